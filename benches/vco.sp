@@ -1,0 +1,153 @@
+* ring_vco tuning range and gain
+
+* ramp the supply, then raise en
+.param ten=2n
+Vdd vdd 0 pwl(0 0 1n {vdd})
+Ven en 0 pwl(0 0 {ten} 0 {ten+50p} {vdd})
+
+* start vctrl at vctrl_lo until .control writes the staircase
+Vctrl vctrl 0 pwl(0 {vctrl_lo} 1n {vctrl_lo})
+
+* pass the corner's control range to .control
+.csparam vctrl_lo={vctrl_lo}
+.csparam vctrl_hi={vctrl_hi}
+.csparam ten={ten}
+
+* load every phase output with 10 fF
+Xdut vdd 0 vctrl en ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ring_vco
+Cck0 ck0 0 10f
+Cck1 ck1 0 10f
+Cck2 ck2 0 10f
+Cck3 ck3 0 10f
+Cck4 ck4 0 10f
+Cck5 ck5 0 10f
+Cck6 ck6 0 10f
+Cck7 ck7 0 10f
+
+.options klu
+
+.control
+set num_threads=1
+
+* define the staircase: fine steps where 1 GHz can fall at any corner
+compose level values $&vctrl_lo
++ 0.63 0.65 0.67 0.69 0.71 0.73 0.75 0.77 0.79 0.81 0.83
++ 0.85 0.87 0.89 0.91 0.93 0.95 0.97 0.99 1.01 1.03
++ 1.2 $&vctrl_hi
+let steps = length(level)
+
+* hold vctrl_lo for 30 ns, 10 cycles of a 0.33 GHz floor
+let thold = 30n
+let tstep = 2.2n
+let tedge = 20p
+let tsettle = 400p
+let tfirst = ten + thold
+let tstop = tfirst + (steps - 1) * tstep
+
+* write the staircase into the pwl source
+let points = vector(4 * steps)
+let points[1] = level[0]
+let k = 1
+while k < steps
+  let points[4 * k - 2] = tfirst + (k - 1) * tstep
+  let points[4 * k - 1] = level[k - 1]
+  let points[4 * k] = tfirst + (k - 1) * tstep + tedge
+  let points[4 * k + 1] = level[k]
+  let k = k + 1
+end
+let points[4 * steps - 2] = tstop
+let points[4 * steps - 1] = level[steps - 1]
+alter @vctrl[pwl] = points
+
+save v(ck0) v(ck4)
+tran 10p $&tstop 0 10p
+
+* find the sign changes of the differential output
+let vd = v(ck0) - v(ck4)
+let samples = length(vd)
+let high = vd ge 0
+let flip = abs(high[1, samples - 1] - high[0, samples - 2])
+let tflip = time[1, samples - 1]
+
+* measure each step over its last cycles
+let freq = vector(steps) * 0 - 1
+let k = 0
+while k < steps
+  if k = 0
+    let wstart = tfirst - 12n
+  else
+    let wstart = tfirst + (k - 1) * tstep + tsettle
+  end
+  let wstop = tfirst + k * tstep
+  * Count only flips one step limit inside the window, because the measure may
+  * place a crossing at either edge outside it.
+  let counted = flip * (tflip gt wstart + 10p) * (tflip lt wstop - 10p)
+  let crossings = floor(mean(counted) * length(counted) + 0.5)
+  * The end steps always run the measures, so a stalled ring fails them.
+  if (crossings ge 3) | (k = 0) | (k = steps - 1)
+    unlet tcross1 tcross2 tcrossn tcrossp
+    meas tran tcross1 when vd=0 cross=1 from=$&wstart to=$&wstop
+    meas tran tcross2 when vd=0 cross=2 from=$&wstart to=$&wstop
+    meas tran tcrossn when vd=0 cross=last from=$&wstart to=$&wstop
+    * Span whole periods only, because rising and falling crossings of an
+    * extracted ring alternate in spacing.
+    let periods = floor(floor((tcrossn - tcross1) / (tcross2 - tcross1) + 0.5) / 2)
+    if periods gt 0
+      let last = 2 * periods + 1
+      meas tran tcrossp when vd=0 cross=$&last from=$&wstart to=$&wstop
+      let freq[k] = 1e-9 * periods / (tcrossp - tcross1)
+    end
+  end
+  let k = k + 1
+end
+
+* print the tuning curve
+echo "  vctrl_v  f_ghz"
+let k = 0
+while k < steps
+  let vstep = level[k]
+  let fstep = freq[k]
+  if fstep gt 0
+    echo "  $&vstep  $&fstep"
+  end
+  let k = k + 1
+end
+
+* take Kvco between adjacent steps whose mean frequency lies in the band
+let kvmax = 0
+let kvmin = 1e30
+let segments = 0
+let k = 1
+while k < steps
+  let fa = freq[k - 1]
+  let fb = freq[k]
+  let fmid = (fa + fb) / 2
+  if (fa gt 0) & (fb gt 0) & (fmid ge 0.9) & (fmid le 1.1)
+    let kv = (fb - fa) / (level[k] - level[k - 1])
+    if kv gt kvmax
+      let kvmax = kv
+    end
+    if kv lt kvmin
+      let kvmin = kv
+    end
+    let segments = segments + 1
+  end
+  let k = k + 1
+end
+
+* report the figures
+let fmin = freq[0]
+let fmax = freq[steps - 1]
+if fmin gt 0
+  echo "fmin_ghz = $&fmin"
+end
+if fmax gt 0
+  echo "fmax_ghz = $&fmax"
+end
+* A falling or flat curve in the band gives no spread.
+if (segments ge 2) & (kvmin gt 0)
+  let spread = kvmax / kvmin
+  echo "kvco_spread = $&spread"
+end
+.endc
+.end

@@ -1,0 +1,242 @@
+Ring VCO
+========
+
+``ring_vco`` is the four-stage pseudo-differential ring of the PD/VCO macro. Each stage
+has two current-starved inverters with a cross-coupled latch between its outputs, and the
+fourth stage feeds the first with its outputs crossed, so the ring gives eight phases
+spaced by T/8. Every ring node drives the next stage, its own stage's latch, a tap buffer
+and the inputs of two blend cells, the loads that the detector will use. The cell
+contains only ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8`` devices.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - 1.8 V
+   * - vss
+     - supply
+     - 0 V, also the substrate tie
+   * - vctrl
+     - analog input
+     - control voltage, used from 0.3 V to 1.5 V; the gain is positive
+   * - en
+     - input
+     - high runs the ring; must stay low until vdd has settled (see Start-up)
+   * - ck0 to ck7
+     - output
+     - buffered ring phases; ck(j+1) lags ck(j) by T/8, ck4 is the complement of ck0
+
+The ring nodes ``p0`` to ``p7`` are labelled in the layout, and ``ck(j)`` is buffered
+from ``p(j)``. Benches probe them as ``v(xdut.p0)``.
+
+Circuit
+-------
+
+The NMOS starving device of each stage is driven by vctrl. The PMOS starving device is
+driven by vbp, which a bias branch derives from vctrl through an NMOS into a
+diode-connected PMOS of the same ratio. A long-channel NMOS with its gate at vdd sits
+beside every NMOS starving device and beside the bias-branch NMOS. These floor devices
+keep both starving devices conducting at vctrl = 0.3 V, where the ring still runs at
+every corner. Both sides of a stage and its latch share the two starved rails, so the
+latch can never overpower a starved stage.
+
+When en is low, an NMOS switch pulls p4 to vss and a PMOS switch pulls p0 to vdd. Every
+ring node carries one NMOS and one PMOS switch, and all but these two have their gates
+tied off, so every node sees the same drains.
+
+The sizes are in ``designs/pd.json`` (W is the total width, nf the number of fingers):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Role
+     - NMOS W/L (um), nf
+     - PMOS W/L (um), nf
+   * - stage inverter, each side
+     - 3.0/0.15, 4
+     - 7.2/0.15, 4
+   * - latch inverter, each side
+     - 1.26/0.15, 2
+     - 3.02/0.15, 2
+   * - starving device, each stage
+     - 24/0.15, 6
+     - 48/0.15, 12
+   * - floor device, each stage
+     - 1.6/1.0, 1
+     -
+   * - bias branch
+     - 1.6/0.15, 1 and floor 0.55/2.0, 1
+     - 3.2/0.15, 2
+   * - enable switch, each node
+     - 1.0/0.15, 1
+     - 4.0/0.15, 2
+   * - tap buffer, first and second inverter
+     - 0.42/0.15 and 1.0/0.15
+     - 0.84/0.15 and 2.0/0.15
+   * - blend input, two on each node
+     - 0.5/0.15
+     - 1.2/0.15
+
+Layout
+------
+
+The layout is drawn by ``delay-window layout pd`` with ``klayout.db`` from the project's
+own primitives. Every item of the row is a PMOS strip in one long nwell over an NMOS
+strip. Where the two strips share a gate, one poly line runs through both, and drains of
+one net are joined by a first-metal strap across the gap. Gate contacts lie on two
+lanes in that gap. Nets that are not ring nodes are routed in a channel of
+second-metal tracks above the PMOS strip or below the NMOS strip.
+
+The two sides of each stage sit on one strip in the order A B B A, and the latch pair on
+the next strip in the order LA LB LB LA, with a dummy device at each end of the pair
+of strips. The starving devices, floor devices and bias branch sit at the left end, out
+of the ring's span. The eight ring nodes run on second-metal tracks over the devices,
+all drawn to one length, so every link between stages, the crossed one included, is
+drawn with the same length. The stages are placed in the order 1, 4, 2, 3, with stages 4
+and 3 drawn right to left, which gives the shortest tracks of the 96 arrangements.
+
+The cell is 160.9 um by 18.3 um (2944 um2 in the LVS figure of the sign-off run below).
+
+Figures
+-------
+
+The sign-off run ``signoff run signoff/pd.toml`` (signoff 1.6c, ngspice 45) on the
+extracted ring gave these figures. The ``vco`` bench holds vctrl_lo for 30 ns after en
+rises and then steps vctrl in one transient up to vctrl_hi. The ``restart`` bench starts
+in the stuck state described below and pulses en low for 3 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fmin (GHz), at most 0.9
+     - fmax (GHz), at least 1.1
+     - kvco_spread, stretch, at most 1.5
+     - restart (GHz), at least 0.5
+   * - tt
+     - 0.444
+     - 1.507
+     - 1.19
+     - 1.326
+   * - tt_cold
+     - 0.455
+     - 1.522
+     - 1.17
+     - 1.329
+   * - tt_hot
+     - 0.420
+     - 1.466
+     - 1.31
+     - 1.311
+   * - ss_cold
+     - 0.406
+     - 1.304
+     - 2.03
+     - 1.121
+   * - ss_hot
+     - 0.365
+     - 1.260
+     - 2.66
+     - 1.115
+   * - ff_cold
+     - 0.515
+     - 1.748
+     - 1.10
+     - 1.558
+   * - ff_hot
+     - 0.486
+     - 1.681
+     - 1.09
+     - 1.520
+   * - sf_cold
+     - 0.460
+     - 1.482
+     - 1.09
+     - 1.346
+   * - sf_hot
+     - 0.432
+     - 1.470
+     - 1.13
+     - 1.351
+   * - fs_cold
+     - 0.442
+     - 1.525
+     - 1.01
+     - 1.260
+   * - fs_hot
+     - 0.404
+     - 1.437
+     - 1.43
+     - 1.242
+
+fmax is lowest at ss_hot, 14.5% above the limit, and fmin is highest at ff_cold, 43%
+below it. The stretch row kvco_linearity is missed at ss_cold and ss_hot, where the
+band from 0.9 GHz to 1.1 GHz lies where the tuning curve flattens towards fmax.
+
+Phase spacing
+-------------
+
+``delay-window phases pd --corners tt,ss_hot,ff_cold`` runs the extracted ring (from
+``signoff extract``) at vctrl = 1.0 V and measures the next rising edge of every ring
+node and every output after a reference edge late in the run. The spacing of phase j to
+phase j+1 is given in units of T/8. The measurement code is checked against hand-built
+edges with a known skew in ``tests/test_phases.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f at vctrl = 1.0 V (GHz)
+     - ring nodes, worst spacing error (% of T/8)
+     - outputs, worst spacing error (% of T/8)
+   * - tt
+     - 1.327
+     - -3.90
+     - +4.91
+   * - ss_hot
+     - 1.116
+     - +2.99
+     - +4.51
+   * - ff_cold
+     - 1.557
+     - -4.32
+     - +5.15
+
+The spacing error is up to 4.3% of T/8 (about 3 ps at 1.56 GHz) on the ring nodes and up
+to 5.2% on the outputs. The ring nodes carry the same devices and tracks of one
+length. The cause of the remaining spread was not traced in this release. It must fit
+in the edge allowance of the joint budget of the detector, which the window and spo
+rows will measure.
+
+Start-up
+--------
+
+A chip must hold en low until vdd has settled and then raise it. With en tied to vdd,
+the ring has a second, static, equilibrium: both outputs of stages 1 and 3 low and both
+outputs of stages 2 and 4 high. Each main inverter is then satisfied, and only the
+weak latches oppose the state. The study deck ``benches/startup_en_high.sp``, run by
+``benches/startup_en_high.sh tt ss_hot ff_cold`` on the schematic, showed that:
+
+- a vdd ramp of 1 ns or 50 ns with en tied high started the ring at vctrl = 0.3 V,
+  0.9 V and 1.5 V at all three corners;
+- the static state is a true equilibrium at vctrl = 0.9 V and 1.5 V, where kicks of
+  0.01 V to 0.3 V on p0 died out, and it was left within 1 ns at vctrl = 0.3 V;
+- a low pulse of 3 ns on en restarted the ring from the static state in every case.
+
+The sign-off bench ``restart`` repeats the last case on the extracted ring at every
+corner with vctrl = 1.0 V, and its row ``restart`` (at least 0.5 GHz) is met. The
+swing of ck0 and ck4 before the pulse, printed as ``stuck_swing_v``, is below 1e-13 V
+at every corner, so every run did start stuck.
+
+en low stops the ring while vctrl is at vctrl_lo. The project's row ``hold`` checks this
+on the extracted ring at every corner: from 10 ns to 20 ns after the supply ramp the
+outputs move by less than 1e-5 V, with p0 held between 1.43 V and 1.64 V and p4 between
+0.36 V and 0.76 V. At vctrl of 1.0 V and above, the starved stages overpower the
+switches in the sizing runs, so the loop must hold vctrl at vctrl_lo while en is low.
