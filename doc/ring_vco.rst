@@ -187,7 +187,9 @@ Phase spacing
 ``signoff extract``) at vctrl = 1.0 V and measures the next rising edge of every ring
 node and every output after a reference edge late in the run. The spacing of phase j to
 phase j+1 is given in units of T/8. The measurement code is checked against hand-built
-edges with a known skew in ``tests/test_phases.py``.
+edges with a known skew in ``tests/test_phases.py``. The frequency it measures at tt,
+1.327 GHz, agrees within 0.3% with the tuning curve that the vco bench of the sign-off run
+printed at tt (1.313 GHz at 0.99 V and 1.335 GHz at 1.01 V).
 
 .. list-table::
    :header-rows: 1

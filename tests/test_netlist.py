@@ -5,7 +5,7 @@ from collections import Counter
 
 import pytest
 
-from delay_window.design import load_design
+from delay_window.design import DesignError, load_design
 from delay_window.netlist import parse_devices, render_ring, subckt_ports
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -94,3 +94,10 @@ def test_garbled_device_line_fails():
 def test_empty_netlist_fails():
     with pytest.raises(ValueError, match="no devices"):
         parse_devices("* title\n.end\n")
+
+
+def test_template_refuses_a_size_below_the_kit_minimum(root):
+    design, kit = load_design(root / "designs" / "pd.json")
+    design["ring_vco"]["blend_n"] = {"w": 0.4, "l": 0.15, "nf": 1}
+    with pytest.raises(DesignError, match="blend_n"):
+        render_ring(design, kit)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from .design import RING_ROLES
+from .design import RING_ROLES, check_ring_sizes
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -47,7 +47,8 @@ def ring_stages():
 
 
 def render_ring(design, kit):
-    sizes = design["ring_vco"]
+    sizes = design.get("ring_vco")
+    check_ring_sizes(sizes, kit)
     models = {role: kit.model(kind) for role, kind in RING_ROLES.items()}
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
