@@ -78,11 +78,12 @@ Findings of the first review
      - Unequal loads and mixed edge directions move the phases.
      - Likely to fail monotonic at the skewed cold corner.
      - Every ring node carries the same devices: the next stage, the latch, two switches,
-       one tap buffer and two blend inputs. All eight phase tracks are drawn to one
-       length over the devices.
+       one tap buffer and two blend inputs, with the same drain junctions. All eight
+       phase tracks are drawn to one length over the devices.
      - ``tests/test_netlist.py`` checks that every phase has the same gates and drains.
        The phase spacing of the extracted ring is measured by ``delay-window phases pd``
-       and recorded in ``doc/ring_vco.rst``.
+       and recorded in ``doc/ring_vco.rst``: up to 4.5% of T/8, against 0.1% in the
+       schematic runs of the plan. It is still open for the detector's budget.
 
 Cases of the second review
 --------------------------

@@ -95,14 +95,15 @@ lanes in that gap. Nets that are not ring nodes are routed in a channel of
 second-metal tracks above the PMOS strip or below the NMOS strip.
 
 The two sides of each stage sit on one strip in the order A B B A, and the latch pair on
-the next strip in the order LA LB LB LA, with a dummy device at each end of the pair
-of strips. The starving devices, floor devices and bias branch sit at the left end, out
-of the ring's span. The eight ring nodes run on second-metal tracks over the devices,
+the next two strips in the order LA LB, LB LA, with a dummy device at each end of the
+group. Each side then owns the same number of end and inner drain regions, so every ring
+node carries the same drain junctions. The starving devices, floor devices and bias
+branch sit at the left end, out of the ring's span. The eight ring nodes run on second-metal tracks over the devices,
 all drawn to one length, so every link between stages, the crossed one included, is
 drawn with the same length. The stages are placed in the order 1, 4, 2, 3, with stages 4
 and 3 drawn right to left, which gives the shortest tracks of the 96 arrangements.
 
-The cell is 160.9 um by 18.3 um (2944 um2 in the LVS figure of the sign-off run below).
+The cell is 166.2 um by 18.3 um (3041 um2 in the LVS figure of the sign-off run below).
 
 Figures
 -------
@@ -121,63 +122,63 @@ in the stuck state described below and pulses en low for 3 ns.
      - kvco_spread, stretch, at most 1.5
      - restart (GHz), at least 0.5
    * - tt
-     - 0.444
-     - 1.507
-     - 1.19
-     - 1.326
+     - 0.431
+     - 1.469
+     - 1.16
+     - 1.292
    * - tt_cold
-     - 0.455
-     - 1.522
-     - 1.17
-     - 1.329
+     - 0.441
+     - 1.483
+     - 1.29
+     - 1.294
    * - tt_hot
-     - 0.420
-     - 1.466
-     - 1.31
-     - 1.311
+     - 0.408
+     - 1.429
+     - 1.22
+     - 1.278
    * - ss_cold
-     - 0.406
-     - 1.304
-     - 2.03
-     - 1.121
+     - 0.394
+     - 1.269
+     - 2.27
+     - 1.091
    * - ss_hot
-     - 0.365
-     - 1.260
-     - 2.66
-     - 1.115
+     - 0.354
+     - 1.227
+     - 2.93
+     - 1.086
    * - ff_cold
-     - 0.515
-     - 1.748
-     - 1.10
-     - 1.558
+     - 0.501
+     - 1.704
+     - 1.02
+     - 1.519
    * - ff_hot
-     - 0.486
-     - 1.681
+     - 0.473
+     - 1.640
      - 1.09
-     - 1.520
+     - 1.483
    * - sf_cold
-     - 0.460
-     - 1.482
-     - 1.09
-     - 1.346
+     - 0.447
+     - 1.444
+     - 1.29
+     - 1.311
    * - sf_hot
-     - 0.432
-     - 1.470
-     - 1.13
-     - 1.351
+     - 0.420
+     - 1.433
+     - 1.30
+     - 1.317
    * - fs_cold
-     - 0.442
-     - 1.525
-     - 1.01
-     - 1.260
+     - 0.429
+     - 1.486
+     - 1.28
+     - 1.227
    * - fs_hot
-     - 0.404
-     - 1.437
-     - 1.43
-     - 1.242
+     - 0.393
+     - 1.401
+     - 1.61
+     - 1.211
 
-fmax is lowest at ss_hot, 14.5% above the limit, and fmin is highest at ff_cold, 43%
-below it. The stretch row kvco_linearity is missed at ss_cold and ss_hot, where the
+fmax is lowest at ss_hot, 11.6% above the limit, and fmin is highest at ff_cold, 44%
+below it. The stretch row kvco_linearity is missed at ss_cold, ss_hot and fs_hot, where the
 band from 0.9 GHz to 1.1 GHz lies where the tuning curve flattens towards fmax.
 
 Phase spacing
@@ -188,8 +189,8 @@ Phase spacing
 node and every output after a reference edge late in the run. The spacing of phase j to
 phase j+1 is given in units of T/8. The measurement code is checked against hand-built
 edges with a known skew in ``tests/test_phases.py``. The frequency it measures at tt,
-1.327 GHz, agrees within 0.3% with the tuning curve that the vco bench of the sign-off run
-printed at tt (1.313 GHz at 0.99 V and 1.335 GHz at 1.01 V).
+1.293 GHz, agrees within 0.3% with the tuning curve that the vco bench of the sign-off run
+printed at tt (1.279 GHz at 0.99 V and 1.300 GHz at 1.01 V).
 
 .. list-table::
    :header-rows: 1
@@ -199,23 +200,27 @@ printed at tt (1.313 GHz at 0.99 V and 1.335 GHz at 1.01 V).
      - ring nodes, worst spacing error (% of T/8)
      - outputs, worst spacing error (% of T/8)
    * - tt
-     - 1.327
-     - -3.90
-     - +4.91
+     - 1.293
+     - +4.17
+     - +4.00
    * - ss_hot
-     - 1.116
-     - +2.99
-     - +4.51
+     - 1.087
+     - +3.35
+     - +3.24
    * - ff_cold
-     - 1.557
-     - -4.32
-     - +5.15
+     - 1.518
+     - +4.46
+     - +4.03
 
-The spacing error is up to 4.3% of T/8 (about 3 ps at 1.56 GHz) on the ring nodes and up
-to 5.2% on the outputs. The ring nodes carry the same devices and tracks of one
-length. The cause of the remaining spread was not traced in this release. It must fit
-in the edge allowance of the joint budget of the detector, which the window and spo
-rows will measure.
+The spacing error is up to 4.5% of T/8 (about 4 ps at 1.52 GHz) on the ring nodes and up
+to 4.0% on the outputs. Three variants of the tt run on the same devices show where it
+comes from. With every parasitic capacitor removed, the spread is 0.06%, so the devices
+and their drain junctions are balanced. With the capacitors between ring nodes moved to
+ground, it is 2.0%, the share of the unequal total wiring on the nodes (19.9 fF on p3
+up to 22.6 fF on p1 in the sign-off extraction). The couplings between neighbouring
+phase tracks add the rest. These variants were run once during this work on edited
+copies of the extracted netlist, and their decks are not in the repository. The spread must fit in the edge allowance
+of the joint budget of the detector, which the window and spo rows will measure.
 
 Start-up
 --------
@@ -228,8 +233,9 @@ weak latches oppose the state. The study deck ``benches/startup_en_high.sp``, ru
 
 - a vdd ramp of 1 ns or 50 ns with en tied high started the ring at vctrl = 0.3 V,
   0.9 V and 1.5 V at all three corners;
-- the static state is a true equilibrium at vctrl = 0.9 V and 1.5 V, where kicks of
-  0.01 V to 0.3 V on p0 died out, and it was left within 1 ns at vctrl = 0.3 V;
+- the static state is a true equilibrium at vctrl = 0.9 V and 1.5 V, where kicks that
+  moved p0 - p4 by 0.01 V to 0.36 V died out, and it was left within 1 ns at
+  vctrl = 0.3 V;
 - a low pulse of 3 ns on en restarted the ring from the static state in every case.
 
 The sign-off bench ``restart`` repeats the last case on the extracted ring at every
@@ -240,5 +246,7 @@ at every corner, so every run did start stuck.
 en low stops the ring while vctrl is at vctrl_lo. The project's row ``hold`` checks this
 on the extracted ring at every corner: from 10 ns to 20 ns after the supply ramp the
 outputs move by less than 1e-5 V, with p0 held between 1.43 V and 1.64 V and p4 between
-0.36 V and 0.76 V. At vctrl of 1.0 V and above, the starved stages overpower the
-switches in the sizing runs, so the loop must hold vctrl at vctrl_lo while en is low.
+0.36 V and 0.76 V. In the sizing runs of this work (schematic, 15 fF added on every
+ring node, five corners) the ring kept running with en low at vctrl = 1.0 V, 1.2 V and
+1.5 V, because the starved stages overpower the switches there. The loop must therefore
+hold vctrl at vctrl_lo while en is low. These sizing runs are not in the repository.

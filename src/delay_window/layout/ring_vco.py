@@ -112,12 +112,13 @@ def slice_entries(k, by_name, sizes, mirrored=False):
     entries.append(pair_entry(f"S{k}D1", [dummy(f"S{k}DP1", "p", sizes["dummy_p"])],
                               [dummy(f"S{k}DN1", "n", sizes["dummy_n"])]))
     # common centroid: A B B A for the inverters, LA LB LB LA for the latch
-    for first, second in (("A", "B"), ("LA", "LB")):
-        strip = {}
-        for kind in "PN":
-            a, b = halves(s(kind + first)), halves(s(kind + second))
-            strip[kind] = [a[0], b[0], b[1], a[1]]
-        entries.append(pair_entry(f"S{k}{first}{second}", strip["P"], strip["N"]))
+    a, b, la, lb = ({kind: halves(s(kind + name)) for kind in "PN"} for name in ("A", "B", "LA", "LB"))
+    entries.append(pair_entry(f"S{k}AB", [a["P"][0], b["P"][0], b["P"][1], a["P"][1]],
+                              [a["N"][0], b["N"][0], b["N"][1], a["N"][1]]))
+    # The latch takes two strips, so that op and on each own one end region of each and
+    # carry equal drain junctions.
+    entries.append(pair_entry(f"S{k}L1", [la["P"][0], lb["P"][0]], [la["N"][0], lb["N"][0]]))
+    entries.append(pair_entry(f"S{k}L2", [lb["P"][1], la["P"][1]], [lb["N"][1], la["N"][1]]))
     entries.append(pair_entry(f"S{k}D2", [dummy(f"S{k}DP2", "p", sizes["dummy_p"])],
                               [dummy(f"S{k}DN2", "n", sizes["dummy_n"])]))
     entries.append(pair_entry(f"S{k}WA", [s("PWA")], [s("NWA")]))

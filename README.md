@@ -53,8 +53,8 @@ corners. Each bench is a plain ngspice deck in `benches/`.
 
 | Bench | What it prints | CPU time, one run at ss_hot on the extracted ring |
 |---|---|---|
-| vco | fmin_ghz, fmax_ghz and kvco_spread from one transient: vctrl_lo held for 30 ns after en rises, then a staircase up to vctrl_hi | 40 s |
-| hold | hold_swing_v, the output swing with en low at vctrl_lo | 10 s |
+| vco | fmin_ghz, fmax_ghz and kvco_spread from one transient: vctrl_lo held for 30 ns after en rises, then a staircase up to vctrl_hi | 38 s |
+| hold | hold_swing_v, the output swing with en low at vctrl_lo | 8 s |
 | restart | restart_ghz, the frequency after a 3 ns low pulse on en from the stuck state | 12 s |
 
 The times are the user CPU time of ngspice on the decks of the sign-off run of this
