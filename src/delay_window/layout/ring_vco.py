@@ -15,7 +15,7 @@ LOWER_NETS = {"vss", "vctrl", "sn1", "sn2", "sn3", "sn4"}
 # this one gives the shortest phase tracks
 STAGE_ORDER = ((1, False), (4, True), (2, False), (3, True))
 CHANNEL_GAP = 0.7
-# heights of the phase tracks over the devices, every phase two rows from its complement
+# heights of the phase tracks over the devices, every phase four rows from its complement
 PHASE_ROWS = (2.6, 1.85, 1.1, 0.35, -0.4, -1.15, -1.9, -2.65)
 
 
@@ -53,7 +53,7 @@ def regions_for(devices):
 
 
 def fingers(device):
-    """A device as nf single-finger devices, sources on the outside."""
+    """A device as nf single-finger devices."""
     one = replace(device, w=device.w / device.nf, nf=1)
     names = [f"{device.name}_f{i}" for i in range(device.nf)] if device.nf > 1 else [device.name]
     return [replace(one, name=name) for name in names]
@@ -155,7 +155,6 @@ def check_placement(devices, entries):
         if entry[0] == "stack":
             placed += [d.name for d in entry[2] + entry[3]]
     base = [name[:-2] if name[-2:] in ("_1", "_2") else name for name in placed]
-    dummies = {name for name in base if name not in {d.name for d in devices}}
     missing = {d.name for d in devices} - set(base)
     if missing:
         raise ValueError(f"devices left out of the placement: {', '.join(sorted(missing))}")
@@ -163,7 +162,6 @@ def check_placement(devices, entries):
         count = base.count(d.name)
         if count not in (1, 2) or (count == 2 and f"{d.name}_1" not in placed):
             raise ValueError(f"{d.name} is placed {count} times")
-    return dummies
 
 
 def draw_ring(devices, design, kit, order=None):

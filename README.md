@@ -27,7 +27,7 @@ items.
 | ngspice 45 | benches and the start-up study |
 | Magic, Netgen, KLayout | run by `signoff` for DRC, LVS and extraction |
 | SKY130 kit under `$PDK_ROOT` | models, DRC decks and technology files |
-| Python 3.10 or later | the `delay_window` package, with Jinja2, NumPy, klayout and pytest from PyPI |
+| Python 3.11 or later | the `delay_window` package, with Jinja2, NumPy, klayout and pytest from PyPI |
 
 These tools come with the machine image and are not installed by `make`. The `make
 install` step stops with the name of any tool it cannot find. Only a run of `signoff run
