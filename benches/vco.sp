@@ -36,8 +36,8 @@ compose level values $&vctrl_lo
 + 1.2 $&vctrl_hi
 let steps = length(level)
 
-* hold vctrl_lo for 30 ns, 10 cycles of a 0.33 GHz floor
-let thold = 30n
+* hold vctrl_lo for 36 ns, 12 cycles of the 0.35 GHz floor at ss_hot
+let thold = 36n
 let tstep = 2.2n
 let tedge = 20p
 let tsettle = 400p

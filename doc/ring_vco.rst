@@ -109,7 +109,7 @@ Figures
 -------
 
 The sign-off run ``signoff run signoff/pd.toml`` (signoff 1.6c, ngspice 45) on the
-extracted ring gave these figures. The ``vco`` bench holds vctrl_lo for 30 ns after en
+extracted ring gave these figures. The ``vco`` bench holds vctrl_lo for 36 ns after en
 rises and then steps vctrl in one transient up to vctrl_hi. The ``restart`` bench starts
 in the stuck state described below and pulses en low for 3 ns.
 
@@ -123,28 +123,28 @@ in the stuck state described below and pulses en low for 3 ns.
      - restart (GHz), at least 0.5
    * - tt
      - 0.431
-     - 1.469
-     - 1.16
+     - 1.468
+     - 1.15
      - 1.292
    * - tt_cold
      - 0.441
      - 1.483
-     - 1.29
+     - 1.27
      - 1.294
    * - tt_hot
      - 0.408
-     - 1.429
+     - 1.430
      - 1.22
      - 1.278
    * - ss_cold
      - 0.394
      - 1.269
-     - 2.27
+     - 2.00
      - 1.091
    * - ss_hot
      - 0.354
-     - 1.227
-     - 2.93
+     - 1.228
+     - 3.29
      - 1.086
    * - ff_cold
      - 0.501
@@ -154,31 +154,31 @@ in the stuck state described below and pulses en low for 3 ns.
    * - ff_hot
      - 0.473
      - 1.640
-     - 1.09
+     - 1.02
      - 1.483
    * - sf_cold
      - 0.447
      - 1.444
-     - 1.29
+     - 1.31
      - 1.311
    * - sf_hot
      - 0.420
      - 1.433
-     - 1.30
+     - 1.32
      - 1.317
    * - fs_cold
      - 0.429
      - 1.486
-     - 1.28
+     - 1.17
      - 1.227
    * - fs_hot
      - 0.393
-     - 1.401
-     - 1.61
+     - 1.402
+     - 1.45
      - 1.211
 
 fmax is lowest at ss_hot, 11.6% above the limit, and fmin is highest at ff_cold, 44%
-below it. The stretch row kvco_linearity is missed at ss_cold, ss_hot and fs_hot, where the
+below it. The stretch row kvco_linearity is missed at ss_cold and ss_hot, where the
 band from 0.9 GHz to 1.1 GHz lies where the tuning curve flattens towards fmax.
 
 Phase spacing

@@ -53,13 +53,14 @@ corners. Each bench is a plain ngspice deck in `benches/`.
 
 | Bench | What it prints | CPU time, one run at ss_hot on the extracted ring |
 |---|---|---|
-| vco | fmin_ghz, fmax_ghz and kvco_spread from one transient: vctrl_lo held for 30 ns after en rises, then a staircase up to vctrl_hi | 38 s |
-| hold | hold_swing_v, the output swing with en low at vctrl_lo | 8 s |
-| restart | restart_ghz, the frequency after a 3 ns low pulse on en from the stuck state | 12 s |
+| vco | fmin_ghz, fmax_ghz and kvco_spread from one transient: vctrl_lo held for 36 ns after en rises, then a staircase up to vctrl_hi | 29 s |
+| hold | hold_swing_v, the output swing with en low at vctrl_lo | 7 s |
+| restart | restart_ghz, the frequency after a 3 ns low pulse on en from the stuck state | 10 s |
 
-The times are the user CPU time of ngspice on the decks of the sign-off run of this
-release, run again alone on one core of this machine. The design review budgets 60 s for
-one run of a bench at ss_hot.
+The times are the user CPU time of ngspice on the ss_hot decks of the sign-off run of
+this release, run again alone on an otherwise quiet machine. Runs made while other jobs
+shared the machine took up to 40 s for the vco bench. The design review budgets 60 s
+for one run of a bench at ss_hot.
 
 Two study runs stay outside CI. `delay-window phases pd` measures the phase spacing of
 the extracted ring, and `benches/startup_en_high.sh` runs the start-up study of the
