@@ -39,6 +39,7 @@ OPEN` means that every failure is on the pending list.
 | Command | What it does |
 |---|---|
 | `delay-window layout pd` | writes the netlist of every cell into build/netlist/ and its layout into build/gds/ |
+| `delay-window phases pd` | extracts the ring with `signoff extract` and measures the spacing of its eight phases at the corners given by `--corners` |
 
 Sizes come from `designs/pd.json`. The netlist is rendered from the Jinja2 template in
 `src/delay_window/templates/`, and the layout generator reads that netlist, so both views
