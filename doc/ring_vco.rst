@@ -179,7 +179,10 @@ in the stuck state described below and pulses en low for 3 ns.
 
 fmax is lowest at ss_hot, 11.6% above the limit, and fmin is highest at ff_cold, 44%
 below it. The stretch row kvco_linearity is missed at ss_cold and ss_hot, where the
-band from 0.9 GHz to 1.1 GHz lies where the tuning curve flattens towards fmax.
+band from 0.9 GHz to 1.1 GHz lies where the tuning curve flattens towards fmax. The
+bench takes Kvco from steps of 20 mV, so it reads an ideal linear ring as 1.14, which is
+its resolution (``tests/test_benches.py`` runs every bench on an ideal ring and checks the
+figures against hand calculations).
 
 Phase spacing
 -------------

@@ -1,0 +1,28 @@
+* ideal ring_vco for bench tests
+* The phase integrates f0 + kv * (vctrl - 0.3) + kq * (vctrl - 0.3)^2 cycles a second
+* while en is high, or always where gated is 0. It starts at zero, because the
+* integrator's operating point would otherwise be the current times the leak resistor.
+.subckt ring_vco vdd vss vctrl en ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7
+Bphase 0 phase I = (time > 0) * ((v(en) > 0.9) + (1 - {gated}) * (v(en) <= 0.9))
++ * max({f0} + {kv} * (v(vctrl) - 0.3) + {kq} * (v(vctrl) - 0.3) ^ 2, 0)
+Cphase phase 0 1
+Rphase phase 0 1e15
+Bck0 ck0 vss V = 0.9 + 0.9 * tanh(20 * sin(2 * pi * v(phase)))
+Bck4 ck4 vss V = 0.9 - 0.9 * tanh(20 * sin(2 * pi * v(phase)))
+Rck1 ck1 vss 1k
+Rck2 ck2 vss 1k
+Rck3 ck3 vss 1k
+Rck5 ck5 vss 1k
+Rck6 ck6 vss 1k
+Rck7 ck7 vss 1k
+* ring nodes that the benches steer or probe
+Rp0 p0 vss 1k
+Rp1 p1 vss 1k
+Rp2 p2 vss 1k
+Rp3 p3 vss 1k
+Rp4 p4 ck4 1
+Rp5 p5 vss 1k
+Rp6 p6 vss 1k
+Rp7 p7 vss 1k
+Rp0b p0 ck0 1
+.ends ring_vco
