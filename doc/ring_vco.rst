@@ -184,6 +184,24 @@ bench takes Kvco from steps of 20 mV, so it reads an ideal linear ring as 1.14, 
 its resolution (``tests/test_benches.py`` runs every bench on an ideal ring and checks the
 figures against hand calculations).
 
+Wire resistance
+---------------
+
+The sign-off extraction is signoff's default, which keeps the wiring capacitance and no
+wire resistance. The same vco bench on an extraction with ``parasitics = "rc"`` (a copy
+of ``signoff/pd.toml`` with that one key added, ``signoff sim`` at ss_hot, on this
+layout) gave fmax = 1.02 GHz and fmin = 0.34 GHz, so vco_high is missed at ss_hot
+once the resistance is kept. In the resistor network of that extraction every device
+terminal sits about 100 ohm to 140 ohm from its neighbours on the same net. A variant
+of the layout with 1.5 um wide starved-rail tracks gained 10% in fmax when the
+resistors of the supply, bias and starved-rail nets were set near zero, and 5% when
+those of the ring nodes were. The contacts of the narrow fingers are the first suspect:
+a trial with the stage inverters at 3.6/8.4 um in two fingers and the latch at
+1.5/3.52 um, so with wider fingers and more contacts, reached 1.11 GHz with wire
+resistance at ss_hot. The cause was not settled in this release, and the macro must not
+be signed off before the ring meets vco_high with wire resistance. The pending row
+``release1:cell:pd_vco`` carries this condition.
+
 Phase spacing
 -------------
 

@@ -50,7 +50,9 @@ always hold the same devices.
 `signoff/pd.toml` includes the locked `signoff/pd.limits.toml` and names the cells, the
 benches and the project's own rows. `signoff run signoff/pd.toml` runs DRC, LVS and
 extraction on `ring_vco`, and then every bench on the extracted netlist at the eleven
-corners. Each bench is a plain ngspice deck in `benches/`.
+corners. Each bench is a plain ngspice deck in `benches/`. The extraction keeps wiring
+capacitance only, which is signoff's default. With wire resistance kept, the ring misses
+vco_high at ss_hot, which is open (`doc/ring_vco.rst`, section Wire resistance).
 
 | Bench | What it prints | CPU time, one run at ss_hot on the extracted ring |
 |---|---|---|
