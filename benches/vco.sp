@@ -29,15 +29,14 @@ Cck7 ck7 0 10f
 .control
 set num_threads=1
 
-* define the staircase: fine steps where 1 GHz can fall at any corner
+* define the staircase: 20 mV steps over the range where 1 GHz falls at the corners
 compose level values $&vctrl_lo
-+ 0.63 0.65 0.67 0.69 0.71 0.73 0.75 0.77 0.79 0.81 0.83
-+ 0.85 0.87 0.89 0.91 0.93 0.95 0.97 0.99 1.01 1.03
++ 0.67 0.69 0.71 0.73 0.75 0.77 0.79 0.81 0.83 0.85 0.87 0.89 0.91 0.93 0.95 0.97
 + 1.2 $&vctrl_hi
 let steps = length(level)
 
-* hold vctrl_lo for 36 ns, 12 cycles of the 0.35 GHz floor at ss_hot
-let thold = 36n
+* hold vctrl_lo for 31 ns, 10.5 cycles of the 0.34 GHz floor at ss_hot
+let thold = 31n
 let tstep = 2.2n
 let tedge = 20p
 let tsettle = 400p

@@ -36,11 +36,11 @@ def test_vco_bench_reads_a_linear_ring(root, tmp_path):
 
 
 def test_vco_bench_reads_a_bent_ring(root, tmp_path):
-    # f = 0.4 + 2 x - 1.2 x^2 GHz with x = vctrl - 0.3: the nine 20 mV steps whose middle
-    # lies in the band (vctrl 0.63 to 0.81) have slopes from 1.184 down to 0.800 GHz/V,
-    # a spread of 1.48 by hand
+    # f = 0.4 + 2 x - 1.2 x^2 GHz with x = vctrl - 0.3: the seven 20 mV steps whose middle
+    # lies in the band (vctrl 0.67 to 0.81) have slopes from 1.088 down to 0.800 GHz/V,
+    # a spread of 1.36 by hand
     figures = run(root, tmp_path, "vco.sp", kv=2.0e9, kq=-1.2e9)
-    assert figures["kvco_spread"] == pytest.approx(1.48, abs=0.15)
+    assert figures["kvco_spread"] == pytest.approx(1.36, abs=0.15)
 
 
 def test_vco_bench_prints_nothing_for_a_stalled_ring(root, tmp_path):

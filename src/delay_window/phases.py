@@ -4,6 +4,7 @@ import math
 import re
 import subprocess
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import jinja2
@@ -69,7 +70,7 @@ def corners_of(limits_path):
     return {corner["name"]: corner for corner in data["corner"]}
 
 
-def run(root, names, vctrl, stop_ns=40):
+def run(root, names, vctrl, stop_ns=40, workers=3):
     root = Path(root)
     kit = load_kit("sky130")
     corners = corners_of(root / "signoff" / "pd.limits.toml")
@@ -82,19 +83,30 @@ def run(root, names, vctrl, stop_ns=40):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), trim_blocks=True,
                                      undefined=jinja2.StrictUndefined)
     template = environment.get_template("phases.spice.j2")
-    results = {}
+    decks = {}
     for name in names:
         folder = root / "build" / "phases" / name
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / "phases.sp"
         deck.write_text(template.render(corner=corners[name], models=kit.models_lib(),
                                         netlist=netlist.resolve(), vctrl=vctrl, stop=stop_ns))
+        decks[name] = deck
+
+    def simulate(name):
+        deck = decks[name]
         print(f"simulating {name}")
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-        (folder / "run.log").write_text(done.stdout + done.stderr)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+        (deck.parent / "run.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0:
-            raise MeasureError(f"ngspice failed at {name}; see {folder / 'run.log'}")
-        values = read_times(done.stdout)
+            raise MeasureError(f"ngspice failed at {name}; see {deck.parent / 'run.log'}")
+        return done.stdout
+
+    # one ngspice run a corner, each in its own folder and on one thread
+    with ThreadPoolExecutor(max(1, min(workers, len(names)))) as pool:
+        logs = dict(zip(names, pool.map(simulate, names)))
+    results = {}
+    for name in names:
+        values = read_times(logs[name])
         period = values["period"]
         results[name] = {
             "f_ghz": 1e-9 / period,
