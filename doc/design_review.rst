@@ -67,8 +67,9 @@ Findings of the first review
      - Blocks the CI time limit.
      - One transient per bench, a vctrl staircase in the vco bench, budgets timed at
        ss_hot on the extracted netlist.
-     - The vco bench timed at ss_hot on the extracted ring (README, bench table) and the
-       per-bench times in ``build/signoff/pd/report.json``.
+     - The vco bench timed at ss_hot on the extracted ring (README, bench table). It
+       takes about 90 s with wire and contact resistance, over the 60 s budget, and
+       this is open in the reason of ``release1:cell:pd_vco``.
    * - 9
      - Lock pulses of 62.5 ps can be clipped.
      - Risk to spo at the slow corners.
@@ -82,7 +83,7 @@ Findings of the first review
        phase tracks are drawn to one length over the devices.
      - ``tests/test_netlist.py`` checks that every phase has the same gates and drains.
        The phase spacing of the extracted ring is measured by ``delay-window phases pd``
-       and recorded in ``doc/ring_vco.rst``: up to 4.5% of T/8, against 0.1% in the
+       and recorded in ``doc/ring_vco.rst``: up to 7.6% of T/8, against 0.1% in the
        schematic runs of the plan. It is still open for the detector's budget.
 
 Cases of the second review

@@ -60,20 +60,20 @@ The sizes are in ``designs/pd.json`` (W is the total width, nf the number of fin
      - NMOS W/L (um), nf
      - PMOS W/L (um), nf
    * - stage inverter, each side
-     - 3.0/0.15, 4
-     - 7.2/0.15, 4
+     - 4.8/0.15, 2
+     - 10.8/0.15, 2
    * - latch inverter, each side
-     - 1.26/0.15, 2
-     - 3.02/0.15, 2
+     - 2.0/0.15, 2
+     - 4.54/0.15, 2
    * - starving device, each stage
-     - 24/0.15, 6
      - 48/0.15, 12
+     - 96/0.15, 24
    * - floor device, each stage
      - 1.6/1.0, 1
      -
    * - bias branch
-     - 1.6/0.15, 1 and floor 0.55/2.0, 1
-     - 3.2/0.15, 2
+     - 2.4/0.15, 1 and floor 0.8/2.0, 1
+     - 4.8/0.15, 2
    * - enable switch, each node
      - 1.0/0.15, 1
      - 4.0/0.15, 2
@@ -103,14 +103,15 @@ all drawn to one length, so every link between stages, the crossed one included,
 drawn with the same length. The stages are placed in the order 1, 4, 2, 3, with stages 4
 and 3 drawn right to left, which gives the shortest tracks of the 96 arrangements.
 
-The cell is 166.2 um by 18.3 um (3041 um2 in the LVS figure of the sign-off run below).
+The cell is 179.9 um by 19.7 um (3544 um2 in the LVS figure of the sign-off run below).
 
 Figures
 -------
 
-The sign-off run ``signoff run signoff/pd.toml`` (signoff 1.6c, ngspice 45) on the
-extracted ring gave these figures. The ``vco`` bench holds vctrl_lo for 36 ns after en
-rises and then steps vctrl in one transient up to vctrl_hi. The ``restart`` bench starts
+The sign-off run ``signoff run signoff/pd.toml`` (signoff 1.6c, ngspice 45) on the ring
+extracted with wire and contact resistance gave these figures. The ``vco`` bench holds
+vctrl_lo for 31 ns after en rises and then steps vctrl in one transient up to vctrl_hi,
+in 20 mV steps from 0.67 V to 0.97 V where 1 GHz falls at the corners. The ``restart`` bench starts
 in the stuck state described below and pulses en low for 3 ns.
 
 .. list-table::
@@ -122,63 +123,63 @@ in the stuck state described below and pulses en low for 3 ns.
      - kvco_spread, stretch, at most 1.5
      - restart (GHz), at least 0.5
    * - tt
-     - 0.431
-     - 1.468
+     - 0.424
+     - 1.379
+     - 1.16
+     - 1.302
+   * - tt_cold
+     - 0.438
+     - 1.384
+     - 1.22
+     - 1.302
+   * - tt_hot
+     - 0.393
+     - 1.363
+     - 1.18
+     - 1.294
+   * - ss_cold
+     - 0.385
+     - 1.238
+     - 2.32
+     - 1.154
+   * - ss_hot
+     - 0.341
+     - 1.223
+     - 2.91
+     - 1.153
+   * - ff_cold
+     - 0.502
+     - 1.552
+     - 1.04
+     - 1.474
+   * - ff_hot
+     - 0.458
+     - 1.517
+     - 1.04
+     - 1.449
+   * - sf_cold
+     - 0.433
+     - 1.347
+     - 1.26
+     - 1.288
+   * - sf_hot
+     - 0.396
+     - 1.354
+     - 1.21
+     - 1.300
+   * - fs_cold
+     - 0.438
+     - 1.402
      - 1.15
      - 1.292
-   * - tt_cold
-     - 0.441
-     - 1.483
-     - 1.27
-     - 1.294
-   * - tt_hot
-     - 0.408
-     - 1.430
-     - 1.22
-     - 1.278
-   * - ss_cold
-     - 0.394
-     - 1.269
-     - 2.00
-     - 1.091
-   * - ss_hot
-     - 0.354
-     - 1.228
-     - 3.29
-     - 1.086
-   * - ff_cold
-     - 0.501
-     - 1.704
-     - 1.02
-     - 1.519
-   * - ff_hot
-     - 0.473
-     - 1.640
-     - 1.02
-     - 1.483
-   * - sf_cold
-     - 0.447
-     - 1.444
-     - 1.31
-     - 1.311
-   * - sf_hot
-     - 0.420
-     - 1.433
-     - 1.32
-     - 1.317
-   * - fs_cold
-     - 0.429
-     - 1.486
-     - 1.17
-     - 1.227
    * - fs_hot
-     - 0.393
-     - 1.402
-     - 1.45
-     - 1.211
+     - 0.384
+     - 1.361
+     - 1.17
+     - 1.273
 
-fmax is lowest at ss_hot, 11.6% above the limit, and fmin is highest at ff_cold, 44%
-below it. The stretch row kvco_linearity is missed at ss_cold and ss_hot, where the
+fmax is lowest at ss_hot, 11.1% above the limit, and fmin is highest at ff_cold, 44%
+below it. At ss_hot fmin is 0.341 GHz, so the 31 ns hold spans 10.5 of its cycles. The stretch row kvco_linearity is missed at ss_cold and ss_hot, where the
 band from 0.9 GHz to 1.1 GHz lies where the tuning curve flattens towards fmax. The
 bench takes Kvco from steps of 20 mV, so it reads an ideal linear ring as 1.14, which is
 its resolution (``tests/test_benches.py`` runs every bench on an ideal ring and checks the
@@ -187,20 +188,15 @@ figures against hand calculations).
 Wire resistance
 ---------------
 
-The sign-off extraction is signoff's default, which keeps the wiring capacitance and no
-wire resistance. The same vco bench on an extraction with ``parasitics = "rc"`` (a copy
-of ``signoff/pd.toml`` with that one key added, ``signoff sim`` at ss_hot, on this
-layout) gave fmax = 1.02 GHz and fmin = 0.34 GHz, so vco_high is missed at ss_hot
-once the resistance is kept. In the resistor network of that extraction every device
-terminal sits about 100 ohm to 140 ohm from its neighbours on the same net. A variant
-of the layout with 1.5 um wide starved-rail tracks gained 10% in fmax when the
-resistors of the supply, bias and starved-rail nets were set near zero, and 5% when
-those of the ring nodes were. The contacts of the narrow fingers are the first suspect:
-a trial with the stage inverters at 3.6/8.4 um in two fingers and the latch at
-1.5/3.52 um, so with wider fingers and more contacts, reached 1.11 GHz with wire
-resistance at ss_hot. The cause was not settled in this release, and the macro must not
-be signed off before the ring meets vco_high with wire resistance. The pending row
-``release1:cell:pd_vco`` carries this condition.
+The ring is signed off on an extraction that keeps wire and contact resistance
+(``parasitics = "rc"`` in ``signoff/pd.toml``). The kit's contacts to diffusion are
+185 ohm (n) and 585 ohm (p) each, so every source and drain region sits behind a
+resistance of the order of 100 ohm unless its finger is wide enough to hold many
+contacts. An earlier version of this cell, with the stage inverters at 3.0/7.2 um in four
+fingers and the starving devices at 24/48 um, met vco_high with 1.23 GHz at ss_hot on a
+capacitance-only extraction but read 1.02 GHz once the resistance was kept. The stage
+inverters therefore use two wide fingers each and the starving devices are twice as
+wide, which brings fmax back to 1.22 GHz with the resistance.
 
 Phase spacing
 -------------
@@ -210,8 +206,9 @@ Phase spacing
 node and every output after a reference edge late in the run. The spacing of phase j to
 phase j+1 is given in units of T/8. The measurement code is checked against hand-built
 edges with a known skew in ``tests/test_phases.py``. The frequency it measures at tt,
-1.293 GHz, agrees within 0.3% with the tuning curve that the vco bench of the sign-off run
-printed at tt (1.279 GHz at 0.99 V and 1.300 GHz at 1.01 V).
+1.300 GHz, agrees within 0.6% with the tuning curve that the vco bench of the sign-off run
+printed at tt, 1.292 GHz at 1.0 V by linear interpolation between 1.283 GHz at 0.97 V
+and 1.352 GHz at 1.2 V.
 
 .. list-table::
    :header-rows: 1
@@ -221,27 +218,29 @@ printed at tt (1.279 GHz at 0.99 V and 1.300 GHz at 1.01 V).
      - ring nodes, worst spacing error (% of T/8)
      - outputs, worst spacing error (% of T/8)
    * - tt
-     - 1.293
-     - +4.17
-     - +4.00
+     - 1.300
+     - +7.55
+     - -5.76
    * - ss_hot
-     - 1.087
-     - +3.35
-     - +3.24
+     - 1.151
+     - +7.54
+     - -5.35
    * - ff_cold
-     - 1.518
-     - +4.46
-     - +4.03
+     - 1.472
+     - +7.15
+     - -5.92
 
-The spacing error is up to 4.5% of T/8 (about 4 ps at 1.52 GHz) on the ring nodes and up
-to 4.0% on the outputs. Three variants of the tt run on the same devices show where it
-comes from. With every parasitic capacitor removed, the spread is 0.06%, so the devices
-and their drain junctions are balanced. With the capacitors between ring nodes moved to
-ground, it is 2.0%, the share of the unequal total wiring on the nodes (19.9 fF on p3
-up to 22.6 fF on p1 in the sign-off extraction). The couplings between neighbouring
-phase tracks add the rest. These variants were run once during this work on edited
-copies of the extracted netlist, and their decks are not in the repository. The spread must fit in the edge allowance
-of the joint budget of the detector, which the window and spo rows will measure.
+The spacing error is up to 7.6% of T/8 (about 7 ps at 1.15 GHz) on the ring nodes and
+up to 5.9% on the outputs. On the capacitance-only extraction of the earlier version of
+the cell it was 4.5%. Three variants of that tt run showed where it came from: with every
+parasitic capacitor removed the spread was 0.06%, so the devices and their drain
+junctions are balanced; with the capacitors between ring nodes moved to ground it was
+2.0%, the share of the unequal total wiring on the nodes; the couplings between
+neighbouring phase tracks added the rest. These variants were run once during this work
+on edited copies of the extracted netlist, and their decks are not in the repository.
+The larger spread with resistance was not analysed. It must fit in the edge allowance of
+the joint budget of the detector, which the window and spo rows will measure, and it is
+the first thing to improve in the ring's layout.
 
 Start-up
 --------
@@ -255,19 +254,20 @@ weak latches oppose the state. The study deck ``benches/startup_en_high.sp``, ru
 - a vdd ramp of 1 ns or 50 ns with en tied high started the ring at vctrl = 0.3 V,
   0.9 V and 1.5 V at all three corners;
 - the static state is a true equilibrium at vctrl = 0.9 V and 1.5 V, where kicks that
-  moved p0 - p4 by 0.01 V to 0.36 V died out, and it was left within 1 ns at
+  moved p0 - p4 by 0.006 V to 0.13 V died out, and it was left within 1 ns at
   vctrl = 0.3 V;
 - a low pulse of 3 ns on en restarted the ring from the static state in every case.
 
 The sign-off bench ``restart`` repeats the last case on the extracted ring at every
 corner with vctrl = 1.0 V, and its row ``restart`` (at least 0.5 GHz) is met. The
-swing of ck0 and ck4 before the pulse, printed as ``stuck_swing_v``, is below 1e-13 V
+swing of ck0 and ck4 before the pulse, printed as ``stuck_swing_v``, is at most 1e-10 V
 at every corner, so every run did start stuck.
 
 en low stops the ring while vctrl is at vctrl_lo. The project's row ``hold`` checks this
 on the extracted ring at every corner: from 10 ns to 20 ns after the supply ramp the
-outputs move by less than 1e-5 V, with p0 held between 1.43 V and 1.64 V and p4 between
-0.36 V and 0.76 V. In the sizing runs of this work (schematic, 15 fF added on every
+outputs move by less than 0.02 V, with p0 held between 1.52 V and 1.66 V and p4 between
+0.95 V and 1.47 V. The NMOS switch does not pull p4 low against the stage's PMOS, but
+the state is static, and the ring starts from it at every corner in the vco bench. In the sizing runs of this work (schematic, 15 fF added on every
 ring node, five corners) the ring kept running with en low at vctrl = 1.0 V, 1.2 V and
 1.5 V, because the starved stages overpower the switches there. The loop must therefore
 hold vctrl at vctrl_lo while en is low. These sizing runs are not in the repository.

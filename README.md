@@ -50,20 +50,22 @@ always hold the same devices.
 `signoff/pd.toml` includes the locked `signoff/pd.limits.toml` and names the cells, the
 benches and the project's own rows. `signoff run signoff/pd.toml` runs DRC, LVS and
 extraction on `ring_vco`, and then every bench on the extracted netlist at the eleven
-corners. Each bench is a plain ngspice deck in `benches/`. The extraction keeps wiring
-capacitance only, which is signoff's default. With wire resistance kept, the ring misses
-vco_high at ss_hot, which is open (`doc/ring_vco.rst`, section Wire resistance).
+corners. Each bench is a plain ngspice deck in `benches/`. The extraction keeps wire
+and contact resistance as well as capacitance (`doc/ring_vco.rst`, section Wire
+resistance).
 
 | Bench | What it prints | CPU time, one run at ss_hot on the extracted ring |
 |---|---|---|
-| vco | fmin_ghz, fmax_ghz and kvco_spread from one transient: vctrl_lo held for 36 ns after en rises, then a staircase up to vctrl_hi | 29 s |
-| hold | hold_swing_v, the output swing with en low at vctrl_lo | 7 s |
-| restart | restart_ghz, the frequency after a 3 ns low pulse on en from the stuck state | 10 s |
+| vco | fmin_ghz, fmax_ghz and kvco_spread from one transient: vctrl_lo held for 31 ns after en rises, then a staircase up to vctrl_hi | 90 s |
+| hold | hold_swing_v, the output swing with en low at vctrl_lo | 23 s |
+| restart | restart_ghz, the frequency after a 3 ns low pulse on en from the stuck state | 26 s |
 
 The times are the user CPU time of ngspice on the ss_hot decks of the sign-off run of
-this release, run again alone on an otherwise quiet machine. Runs made while other jobs
-shared the machine took up to 40 s for the vco bench. The design review budgets 60 s
-for one run of a bench at ss_hot.
+this release, run again one after another while three other ngspice runs shared the
+machine. The same deck took from 67 s to 94 s in other runs of this work, so the times
+vary by about a third. The vco bench is over the design review's budget of 60 s for one
+run at ss_hot, which the resistance of the extraction costs, and this stays open in
+`signoff/pending`.
 
 Two study runs stay outside CI. `delay-window phases pd` measures the phase spacing of
 the extracted ring, and `benches/startup_en_high.sh` runs the start-up study of the
