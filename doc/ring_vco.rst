@@ -47,9 +47,10 @@ keep both starving devices conducting at vctrl = 0.3 V, where the ring still run
 every corner. Both sides of a stage and its latch share the two starved rails, so the
 latch can never overpower a starved stage.
 
-When en is low, an NMOS switch pulls p4 to vss and a PMOS switch pulls p0 to vdd. Every
-ring node carries one NMOS and one PMOS switch, and all but these two have their gates
-tied off, so every node sees the same drains.
+When en is low, an NMOS switch pulls p4 towards vss and a PMOS switch pulls p0 towards
+vdd, which stops the ring in one state (the levels are under Start-up). Every ring node
+carries one NMOS and one PMOS switch, and all but these two have their gates tied off,
+so every node sees the same drains.
 
 The sizes are in ``designs/pd.json`` (W is the total width, nf the number of fingers):
 
@@ -98,9 +99,9 @@ The two sides of each stage sit on one strip in the order A B B A, and the latch
 the next two strips in the order LA LB, LB LA, with a dummy device at each end of the
 group. Each side then owns the same number of end and inner drain regions, so every ring
 node carries the same drain junctions. The starving devices, floor devices and bias
-branch sit at the left end, out of the ring's span. The eight ring nodes run on second-metal tracks over the devices,
-all drawn to one length, so every link between stages, the crossed one included, is
-drawn with the same length. The stages are placed in the order 1, 4, 2, 3, with stages 4
+branch sit at the left end, out of the ring's span. The eight ring nodes run on
+second-metal tracks over the devices, all drawn to one length, so every link between
+stages, the crossed one included, is drawn with the same length. The stages are placed in the order 1, 4, 2, 3, with stages 4
 and 3 drawn right to left, which gives the shortest tracks of the 96 arrangements.
 
 The cell is 179.9 um by 19.7 um (3544 um2 in the LVS figure of the sign-off run below).
@@ -111,8 +112,8 @@ Figures
 The sign-off run ``signoff run signoff/pd.toml`` (signoff 1.6c, ngspice 45) on the ring
 extracted with wire and contact resistance gave these figures. The ``vco`` bench holds
 vctrl_lo for 31 ns after en rises and then steps vctrl in one transient up to vctrl_hi,
-in 20 mV steps from 0.67 V to 0.97 V where 1 GHz falls at the corners. The ``restart`` bench starts
-in the stuck state described below and pulses en low for 3 ns.
+in 20 mV steps from 0.67 V to 0.97 V where 1 GHz falls at the corners. The ``restart``
+bench starts in the stuck state described below and pulses en low for 3 ns.
 
 .. list-table::
    :header-rows: 1
@@ -179,10 +180,11 @@ in the stuck state described below and pulses en low for 3 ns.
      - 1.273
 
 fmax is lowest at ss_hot, 11.1% above the limit, and fmin is highest at ff_cold, 44%
-below it. At ss_hot fmin is 0.341 GHz, so the 31 ns hold spans 10.5 of its cycles. The stretch row kvco_linearity is missed at ss_cold and ss_hot, where the
-band from 0.9 GHz to 1.1 GHz lies where the tuning curve flattens towards fmax. The
-bench takes Kvco from steps of 20 mV, so it reads an ideal linear ring as 1.14, which is
-its resolution (``tests/test_benches.py`` runs every bench on an ideal ring and checks the
+below it. At ss_hot fmin is 0.341 GHz, so the 31 ns hold spans 10.5 of its cycles.
+The stretch row kvco_linearity is missed at ss_cold and ss_hot, where the band from
+0.9 GHz to 1.1 GHz lies where the tuning curve flattens towards fmax. The bench takes
+Kvco from steps of 20 mV, so it reads an ideal linear ring as about 1.1, which is its
+resolution (``tests/test_benches.py`` runs every bench on an ideal ring and checks the
 figures against hand calculations).
 
 Wire resistance
