@@ -62,8 +62,8 @@ resistance).
 
 The times are the user CPU time of ngspice on the ss_hot decks of the sign-off run of
 this release, run again one after another while three other ngspice runs shared the
-machine. The same deck took from 67 s to 94 s in other runs of this work, so the times
-vary by about a third. The vco bench is over the design review's budget of 60 s for one
+machine. Two runs of one deck differed by up to 40% in this work, so the times are
+approximate. The vco bench is over the design review's budget of 60 s for one
 run at ss_hot, which the resistance of the extraction costs, and this stays open in
 `signoff/pending`.
 
