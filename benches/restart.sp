@@ -38,10 +38,12 @@ meas tran bottom4 min v(ck4) from=5n to=10n
 let swing = max(top0 - bottom0, top4 - bottom4)
 echo "stuck_swing_v = $&swing"
 
-* frequency over whole periods after the pulse
+* frequency over whole periods after the pulse, only for a run that started stuck
 meas tran tfirst when v(ck0)=0.9 rise=1 from=17n
 meas tran tlast when v(ck0)=0.9 rise=6 from=17n
-let restart = 1e-9 * 5 / (tlast - tfirst)
-echo "restart_ghz = $&restart"
+if swing lt 0.1
+  let restart = 1e-9 * 5 / (tlast - tfirst)
+  echo "restart_ghz = $&restart"
+end
 .endc
 .end

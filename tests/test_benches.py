@@ -9,11 +9,11 @@ import pytest
 CORNER = ".param vdd=1.8 vctrl_lo=0.3 vctrl_hi=1.5 rate=1e9"
 
 
-def run(root, tmp_path, bench, f0=0.4e9, kv=1e9, kq=0.0, gated=1):
+def run(root, tmp_path, bench, f0=0.4e9, kv=1e9, kq=0.0, gated=1, stuck=1):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     deck = (root / "benches" / bench).read_text().splitlines()
-    header = [deck[0], CORNER, f".param f0={f0} kv={kv} kq={kq} gated={gated}",
+    header = [deck[0], CORNER, f".param f0={f0} kv={kv} kq={kq} gated={gated} stuck={stuck}",
               f'.include "{root / "tests" / "cases" / "fake_ring.spice"}"']
     path = tmp_path / bench
     path.write_text("\n".join(header + deck[1:]) + "\n")
@@ -66,4 +66,10 @@ def test_restart_bench_reads_the_ring_after_the_pulse(root, tmp_path):
 
 def test_restart_bench_prints_nothing_for_a_dead_ring(root, tmp_path):
     figures = run(root, tmp_path, "restart.sp", f0=0.0, kv=0.0)
+    assert "restart_ghz" not in figures
+
+
+def test_restart_bench_prints_nothing_for_a_ring_that_was_never_stuck(root, tmp_path):
+    figures = run(root, tmp_path, "restart.sp", stuck=0)
+    assert figures["stuck_swing_v"] > 0.1
     assert "restart_ghz" not in figures

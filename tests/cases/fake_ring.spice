@@ -2,8 +2,12 @@
 * The phase integrates f0 + kv * (vctrl - 0.3) + kq * (vctrl - 0.3)^2 cycles a second
 * while en is high, or always where gated is 0. It starts at zero, because the
 * integrator's operating point would otherwise be the current times the leak resistor.
+* Where stuck is 1, the ring stays still until en has been low once.
 .subckt ring_vco vdd vss vctrl en ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7
-Bphase 0 phase I = (time > 0) * ((v(en) > 0.9) + (1 - {gated}) * (v(en) <= 0.9))
+Barm 0 arm I = (v(en) < 0.9) * 1e10
+Carm arm 0 1
+Rarm arm 0 1e15
+Bphase 0 phase I = (time > 0) * ((v(arm) > 0.5) + (1 - {stuck})) * ((v(en) > 0.9) + (1 - {gated}) * (v(en) <= 0.9))
 + * max({f0} + {kv} * (v(vctrl) - 0.3) + {kq} * (v(vctrl) - 0.3) ^ 2, 0)
 Cphase phase 0 1
 Rphase phase 0 1e15
