@@ -125,61 +125,61 @@ bench starts in the stuck state described below and pulses en low for 3 ns.
      - restart (GHz), at least 0.5
    * - tt
      - 0.424
-     - 1.379
-     - 1.16
-     - 1.302
+     - 1.382
+     - 1.17
+     - 1.304
    * - tt_cold
      - 0.438
-     - 1.384
+     - 1.387
      - 1.22
-     - 1.302
+     - 1.305
    * - tt_hot
      - 0.393
-     - 1.363
-     - 1.18
-     - 1.294
+     - 1.365
+     - 1.17
+     - 1.296
    * - ss_cold
      - 0.385
-     - 1.238
+     - 1.240
      - 2.32
-     - 1.154
+     - 1.156
    * - ss_hot
      - 0.341
-     - 1.223
+     - 1.224
      - 2.91
-     - 1.153
+     - 1.154
    * - ff_cold
      - 0.502
-     - 1.552
-     - 1.04
-     - 1.474
+     - 1.555
+     - 1.05
+     - 1.477
    * - ff_hot
      - 0.458
-     - 1.517
+     - 1.520
      - 1.04
-     - 1.449
+     - 1.452
    * - sf_cold
      - 0.433
-     - 1.347
+     - 1.350
      - 1.26
-     - 1.288
+     - 1.290
    * - sf_hot
      - 0.396
-     - 1.354
-     - 1.21
-     - 1.300
+     - 1.356
+     - 1.20
+     - 1.302
    * - fs_cold
      - 0.438
-     - 1.402
-     - 1.15
-     - 1.292
+     - 1.405
+     - 1.14
+     - 1.294
    * - fs_hot
      - 0.384
-     - 1.361
+     - 1.363
      - 1.17
-     - 1.273
+     - 1.275
 
-fmax is lowest at ss_hot, 11.1% above the limit, and fmin is highest at ff_cold, 44%
+fmax is lowest at ss_hot, 11.3% above the limit, and fmin is highest at ff_cold, 44%
 below it. At ss_hot fmin is 0.341 GHz, so the 31 ns hold spans 10.5 of its cycles.
 The stretch row kvco_linearity is missed at ss_cold and ss_hot, where the band from
 0.9 GHz to 1.1 GHz lies where the tuning curve flattens towards fmax. The bench takes
@@ -208,9 +208,9 @@ Phase spacing
 node and every output after a reference edge late in the run. The spacing of phase j to
 phase j+1 is given in units of T/8. The measurement code is checked against hand-built
 edges with a known skew in ``tests/test_phases.py``. The frequency it measures at tt,
-1.300 GHz, agrees within 0.6% with the tuning curve that the vco bench of the sign-off run
-printed at tt, 1.292 GHz at 1.0 V by linear interpolation between 1.283 GHz at 0.97 V
-and 1.352 GHz at 1.2 V.
+1.300 GHz, agrees within 0.5% with the tuning curve that the vco bench of the sign-off run
+printed at tt, 1.294 GHz at 1.0 V by linear interpolation between 1.285 GHz at 0.97 V
+and 1.354 GHz at 1.2 V.
 
 .. list-table::
    :header-rows: 1
