@@ -1,8 +1,8 @@
 * ring_vco held by en low at vctrl_lo
 
-* supply ramp with en low throughout
+* supply ramp with en low until 20 ns, then en high
 Vdd vdd 0 pwl(0 0 1n {vdd})
-Ven en 0 0
+Ven en 0 pwl(0 0 20n 0 20.05n {vdd})
 Vctrl vctrl 0 {vctrl_lo}
 
 * load every phase output with 10 fF
@@ -21,18 +21,23 @@ Cck7 ck7 0 10f
 .control
 set num_threads=1
 save v(xdut.p0) v(xdut.p4) v(ck0) v(ck4)
-tran 10p 20n 0 10p
+tran 10p 28n 0 10p
 
-* swing of the outputs over the last 10 ns, and where the held nodes sit
+* the swing once en rises, so that a dead ring prints no figure
+meas tran toprun max v(ck0) from=21n to=28n
+meas tran bottomrun min v(ck0) from=21n to=28n
+
+* swing of the outputs from 10 ns to 20 ns, and where the held nodes sit
 meas tran top0 max v(ck0) from=10n to=20n
 meas tran bottom0 min v(ck0) from=10n to=20n
 meas tran top4 max v(ck4) from=10n to=20n
 meas tran bottom4 min v(ck4) from=10n to=20n
 let swing = max(top0 - bottom0, top4 - bottom4)
-let samples = length(time)
-let held_high = v(xdut.p0)[samples - 1]
-let held_low = v(xdut.p4)[samples - 1]
-echo "hold_swing_v = $&swing"
+meas tran held_high find v(xdut.p0) at=19.9n
+meas tran held_low find v(xdut.p4) at=19.9n
+if toprun - bottomrun gt 0.9
+  echo "hold_swing_v = $&swing"
+end
 echo "held_p0_v = $&held_high"
 echo "held_p4_v = $&held_low"
 .endc

@@ -73,3 +73,8 @@ def test_restart_bench_prints_nothing_for_a_ring_that_was_never_stuck(root, tmp_
     figures = run(root, tmp_path, "restart.sp", stuck=0)
     assert figures["stuck_swing_v"] > 0.1
     assert "restart_ghz" not in figures
+
+
+def test_hold_bench_prints_nothing_for_a_dead_ring(root, tmp_path):
+    figures = run(root, tmp_path, "hold.sp", f0=0.0, kv=0.0)
+    assert "hold_swing_v" not in figures

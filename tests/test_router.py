@@ -44,11 +44,11 @@ def test_packed_tracks_keep_their_spacing():
     assert tracks["a"].y == tracks["d"].y
 
 
-def test_isolated_tracks_sit_nearest_with_empty_rows_between():
-    points = [("p0", 0.0), ("p0", 3.0), ("p1", 0.0), ("p1", 3.0), ("x", 10.0), ("x", 11.0)]
-    tracks = channel.assign_tracks(points, isolated=["p0", "p1"], floor=0.0)
-    assert tracks["p0"].y < tracks["p1"].y < tracks["x"].y
-    assert tracks["p1"].y - tracks["p0"].y == pytest.approx(2 * 0.46)
+def test_wide_tracks_sit_nearest_the_devices():
+    points = [("vdd", 0.0), ("vdd", 20.0), ("x", 10.0), ("x", 11.0)]
+    tracks = channel.assign_tracks(points, wide={"vdd": 1.0}, floor=0.0)
+    assert tracks["vdd"].y == pytest.approx(0.5)
+    assert tracks["x"].y - 0.14 > tracks["vdd"].y + 0.5
 
 
 def test_downward_channel_stacks_below_its_floor():
@@ -70,7 +70,7 @@ def test_track_for_a_net_without_terminals_fails():
 
 
 def test_crossers_keep_a_pitch_apart():
-    crossers = channel.pick_crossers({"a": (0.0, 2.0), "b": (0.0, 2.0)}, {"a": (0.5, 3.0), "b": (1.0, 1.5)}, {})
+    crossers = channel.pick_crossers({"a": (0.0, 2.0), "b": (0.0, 2.0)}, {"a": (0.5, 3.0), "b": (1.0, 1.5)})
     xs = sorted(x for _, x in crossers)
     assert xs[1] - xs[0] >= 0.7 - 1e-9
 

@@ -26,36 +26,19 @@ def spans_of(points):
     return spans
 
 
-def assign_tracks(points, wide=None, lengths=None, isolated=(), floor=1.0, direction=1):
+def assign_tracks(points, wide=None, floor=1.0, direction=1):
     """Give every net a horizontal second-metal track over the span of its points
-    (net, x), packing nets whose spans do not overlap onto one row. Isolated nets come
-    first, nearest the devices, each on a row of its own with an empty row beside it to
-    keep their coupling low; nets in wide follow on rows of their own. Rows stack from
-    floor upwards, or downwards where direction is -1."""
+    (net, x), packing nets whose spans do not overlap onto one row. Nets in wide get
+    rows of their own nearest the devices. Rows stack from floor upwards, or downwards
+    where direction is -1."""
     wide = wide or {}
-    lengths = lengths or {}
-    spans = spans_of(points)
-    high = max(x for _, x in points) + TRACK_END
-
     tracks = {}
-    for net, (left, right) in spans.items():
-        left, right = left - TRACK_END, right + TRACK_END
-        if net in lengths:
-            # stretch to the common length, to the right where the row allows
-            right = left + lengths[net]
-            if right > high:
-                left, right = high - lengths[net], high
-        tracks[net] = Track(net, snap(left), snap(right), width=wide.get(net, r.TRACK))
+    for net, (left, right) in spans_of(points).items():
+        tracks[net] = Track(net, snap(left - TRACK_END), snap(right + TRACK_END), width=wide.get(net, r.TRACK))
 
-    rows = []
-    for net in isolated:
-        if net in tracks:
-            rows += [[tracks[net]], []]
-    rows += [[tracks[net]] for net in wide if net in tracks]
+    rows = [[tracks[net]] for net in wide if net in tracks]
     packed = []
-    shared = sorted((t for t in tracks.values() if t.net not in wide and t.net not in isolated),
-                    key=lambda t: (t.left, t.net))
-    for track in shared:
+    for track in sorted((t for t in tracks.values() if t.net not in wide), key=lambda t: (t.left, t.net)):
         for row in packed:
             if row[-1].right + TRACK_GAP <= track.left:
                 row.append(track)
@@ -66,7 +49,7 @@ def assign_tracks(points, wide=None, lengths=None, isolated=(), floor=1.0, direc
 
     y = 0.0
     for row in rows:
-        height = max((track.width for track in row), default=r.TRACK)
+        height = max(track.width for track in row)
         for track in row:
             track.y = snap(floor + direction * (y + height / 2))
         y += height + (r.TRACK_PITCH - r.TRACK)
@@ -111,39 +94,26 @@ def label(canvas, tracks, nets):
         canvas.label(r.MET2_LABEL, net, x, track.y)
 
 
-def pick_crossers(low_spans, high_spans, power, pitch=r.MET3_PITCH):
+def pick_crossers(low_spans, high_spans, pitch=r.MET3_PITCH):
     """Choose one x for each net in both channels, inside both spans where they overlap,
-    at least a third-metal pitch from every other crosser. Power nets get a crosser
-    every power_step along the overlap."""
+    at least a third-metal pitch from every other crosser."""
     taken = []
-
-    def free(x):
-        return all(abs(x - other) >= pitch for other in taken)
-
-    crossers = []
-    for net, xs in power.items():
-        for x in xs:
-            if not free(x):
-                raise ValueError(f"power crosser of {net} at {x:.2f} is too close to another")
-            taken.append(x)
-            crossers.append((net, snap(x)))
-    shared = [net for net in low_spans if net in high_spans and net not in power]
     windows = {}
-    for net in shared:
+    for net in low_spans:
+        if net not in high_spans:
+            continue
         (a1, b1), (a2, b2) = low_spans[net], high_spans[net]
         left, right = max(a1, a2), min(b1, b2)
         if left > right:
             # spans miss each other: cross at the gap's middle and stretch both tracks
             left = right = (left + right) / 2
         windows[net] = (left, right)
-    for net in sorted(shared, key=lambda n: (windows[n][1] - windows[n][0], n)):
-        left, right = windows[net]
-        middle = (left + right) / 2
-        step = 0.05
+    crossers = []
+    for net in sorted(windows, key=lambda n: (windows[n][1] - windows[n][0], n)):
+        middle = sum(windows[net]) / 2
         for index in range(4000):
-            offset = (index + 1) // 2 * step * (1 if index % 2 else -1)
-            x = snap(middle + offset)
-            if free(x):
+            x = snap(middle + (index + 1) // 2 * 0.05 * (1 if index % 2 else -1))
+            if all(abs(x - other) >= pitch for other in taken):
                 break
         else:
             raise ValueError(f"no room for a crosser of {net}")

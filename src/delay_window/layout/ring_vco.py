@@ -206,7 +206,7 @@ def draw_ring(devices, design, kit, order=None):
                 columns["p" if column.up else "n"].append(column)
     points = {kind: [(c.net, c.x) for c in columns[kind]] for kind in columns}
     spans = {kind: channel.spans_of(points[kind]) for kind in columns}
-    crossers = channel.pick_crossers(spans["n"], spans["p"], {})
+    crossers = channel.pick_crossers(spans["n"], spans["p"])
     for kind in columns:
         points[kind] += [(net, x) for net, x in crossers]
 
