@@ -57,7 +57,7 @@ resistance).
 | Bench | What it prints | CPU time, one run at ss_hot on the extracted ring |
 |---|---|---|
 | vco | fmin_ghz, fmax_ghz and kvco_spread from one transient: vctrl_lo held for 31 ns after en rises, then a staircase up to vctrl_hi | 90 s |
-| hold | hold_swing_v, the output swing with en low at vctrl_lo, printed only if the ring runs once en rises | 23 s |
+| hold | hold_swing_v, the output swing with en low at vctrl_lo, printed only if the ring runs once en rises | 30 s |
 | restart | restart_ghz, the frequency after a 3 ns low pulse on en from the stuck state | 26 s |
 
 The times are the user CPU time of ngspice on the ss_hot decks of the sign-off run of
