@@ -6,16 +6,27 @@ Ven en 0 pwl(0 {vdd} 10n {vdd} 10.05n 0 13n 0 13.05n {vdd})
 Vctrl vctrl 0 {vctrl_stuck}
 .param vctrl_stuck=1.0
 
-* load every phase output with 10 fF
-Xdut vdd 0 vctrl en ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ring_vco
-Cck0 ck0 0 10f
-Cck1 ck1 0 10f
-Cck2 ck2 0 10f
-Cck3 ck3 0 10f
-Cck4 ck4 0 10f
-Cck5 ck5 0 10f
-Cck6 ck6 0 10f
-Cck7 ck7 0 10f
+* two AO22 inputs, 8.0 fF by hand from oxide and overlap and 6.4 fF simulated at tt (studies/load)
+.param cload=6.4f
+
+* load every output with two AO22 inputs
+Xdut vdd 0 vctrl en ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 b0 b1 b2 b3 b4 b5 b6 b7 ring_vco
+Cck0 ck0 0 {cload}
+Cck1 ck1 0 {cload}
+Cck2 ck2 0 {cload}
+Cck3 ck3 0 {cload}
+Cck4 ck4 0 {cload}
+Cck5 ck5 0 {cload}
+Cck6 ck6 0 {cload}
+Cck7 ck7 0 {cload}
+Cb0 b0 0 {cload}
+Cb1 b1 0 {cload}
+Cb2 b2 0 {cload}
+Cb3 b3 0 {cload}
+Cb4 b4 0 {cload}
+Cb5 b5 0 {cload}
+Cb6 b6 0 {cload}
+Cb7 b7 0 {cload}
 
 * steer the operating point to the stuck state: stages 1 and 3 low, 2 and 4 high
 * A .nodeset only guides the solver, so the run starts stuck only where that state is
@@ -41,8 +52,12 @@ echo "stuck_swing_v = $&swing"
 * frequency over whole periods after the pulse, only for a run that started stuck
 meas tran tfirst when v(ck0)=0.9 rise=1 from=17n
 meas tran tlast when v(ck0)=0.9 rise=6 from=17n
+* A ring that never restarts leaves tlast unmeasured, so restart stays 0 and no line is printed.
+let restart = 0
 if swing lt 0.1
   let restart = 1e-9 * 5 / (tlast - tfirst)
+end
+if restart gt 0
   echo "restart_ghz = $&restart"
 end
 .endc

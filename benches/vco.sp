@@ -13,16 +13,27 @@ Vctrl vctrl 0 pwl(0 {vctrl_lo} 1n {vctrl_lo})
 .csparam vctrl_hi={vctrl_hi}
 .csparam ten={ten}
 
-* load every phase output with 10 fF
-Xdut vdd 0 vctrl en ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ring_vco
-Cck0 ck0 0 10f
-Cck1 ck1 0 10f
-Cck2 ck2 0 10f
-Cck3 ck3 0 10f
-Cck4 ck4 0 10f
-Cck5 ck5 0 10f
-Cck6 ck6 0 10f
-Cck7 ck7 0 10f
+* two AO22 inputs, 8.0 fF by hand from oxide and overlap and 6.4 fF simulated at tt (studies/load)
+.param cload=6.4f
+
+* load every output with two AO22 inputs
+Xdut vdd 0 vctrl en ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 b0 b1 b2 b3 b4 b5 b6 b7 ring_vco
+Cck0 ck0 0 {cload}
+Cck1 ck1 0 {cload}
+Cck2 ck2 0 {cload}
+Cck3 ck3 0 {cload}
+Cck4 ck4 0 {cload}
+Cck5 ck5 0 {cload}
+Cck6 ck6 0 {cload}
+Cck7 ck7 0 {cload}
+Cb0 b0 0 {cload}
+Cb1 b1 0 {cload}
+Cb2 b2 0 {cload}
+Cb3 b3 0 {cload}
+Cb4 b4 0 {cload}
+Cb5 b5 0 {cload}
+Cb6 b6 0 {cload}
+Cb7 b7 0 {cload}
 
 .options klu
 
@@ -58,7 +69,7 @@ let points[4 * steps - 2] = tstop
 let points[4 * steps - 1] = level[steps - 1]
 alter @vctrl[pwl] = points
 
-save v(ck0) v(ck4)
+save v(ck0) v(ck4) i(vdd)
 tran 10p $&tstop 0 10p
 
 * find the sign changes of the differential output
@@ -70,6 +81,7 @@ let tflip = time[1, samples - 1]
 
 * measure each step over its last cycles
 let freq = vector(steps) * 0 - 1
+let idd = vector(steps) * 0 - 1
 let k = 0
 while k < steps
   if k = 0
@@ -86,16 +98,35 @@ while k < steps
   if (crossings ge 3) | (k = 0) | (k = steps - 1)
     unlet tcross1 tcross2 tcrossn tcrossp
     meas tran tcross1 when vd=0 cross=1 from=$&wstart to=$&wstop
-    meas tran tcross2 when vd=0 cross=2 from=$&wstart to=$&wstop
+    * ngspice 45 reports a false first crossing before from when from lies one sample
+    * ahead of a true one, so the count then starts at the second crossing.
+    let first = 1
+    if tcross1 lt wstart
+      let first = 2
+      unlet tcross1
+      meas tran tcross1 when vd=0 cross=2 from=$&wstart to=$&wstop
+    end
+    let second = first + 1
+    meas tran tcross2 when vd=0 cross=$&second from=$&wstart to=$&wstop
     meas tran tcrossn when vd=0 cross=last from=$&wstart to=$&wstop
     * Span whole periods only, because rising and falling crossings of an
     * extracted ring alternate in spacing.
     let periods = floor(floor((tcrossn - tcross1) / (tcross2 - tcross1) + 0.5) / 2)
     if periods gt 0
-      let last = 2 * periods + 1
+      let last = 2 * periods + first
       meas tran tcrossp when vd=0 cross=$&last from=$&wstart to=$&wstop
       let freq[k] = 1e-9 * periods / (tcrossp - tcross1)
     end
+  end
+
+  * average the supply current over the same periods
+  * A window that ngspice cannot place averages to 0, so only steps with a frequency
+  * are measured. The source's current flows into its plus node, so the ring reads negative.
+  let fstep = freq[k]
+  if fstep gt 0
+    unlet iavg
+    meas tran iavg avg i(vdd) from=$&tcross1 to=$&tcrossp
+    let idd[k] = -iavg
   end
   let k = k + 1
 end
@@ -135,6 +166,21 @@ while k < steps
   let k = k + 1
 end
 
+* interpolate the supply current in frequency to 1 GHz
+let iring = -1
+let k = 1
+while k < steps
+  let fa = freq[k - 1]
+  let fb = freq[k]
+  let ia = idd[k - 1]
+  let ib = idd[k]
+  if (fa gt 0) & (fa lt 1.0) & (fb ge 1.0) & (ia gt 0) & (ib gt 0)
+    let iring = 1e3 * (ia + (ib - ia) * (1.0 - fa) / (fb - fa))
+    break
+  end
+  let k = k + 1
+end
+
 * report the figures
 let fmin = freq[0]
 let fmax = freq[steps - 1]
@@ -148,6 +194,9 @@ end
 if (segments ge 2) & (kvmin gt 0)
   let spread = kvmax / kvmin
   echo "kvco_spread = $&spread"
+end
+if iring gt 0
+  echo "ring_idd_ma = $&iring"
 end
 .endc
 .end

@@ -1,30 +1,21 @@
 """Benches against an ideal ring"""
 
-import re
-import shutil
-import subprocess
-
 import pytest
+
+from delay_window import decks
 
 CORNER = ".param vdd=1.8 vctrl_lo=0.3 vctrl_hi=1.5 rate=1e9"
 
 
-def run(root, tmp_path, bench, f0=0.4e9, kv=1e9, kq=0.0, gated=1, stuck=1):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    deck = (root / "benches" / bench).read_text().splitlines()
-    header = [deck[0], CORNER, f".param f0={f0} kv={kv} kq={kq} gated={gated} stuck={stuck}",
-              f'.include "{root / "tests" / "cases" / "fake_ring.spice"}"']
-    path = tmp_path / bench
-    path.write_text("\n".join(header + deck[1:]) + "\n")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=tmp_path, capture_output=True, text=True,
-                          timeout=120)
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+def run(root, tmp_path, bench, f0=0.4e9, kv=1e9, kq=0.0, gated=1, stuck=1, i0=0.0, ci=0.0):
+    header = "\n".join([
+        CORNER,
+        f".param f0={f0} kv={kv} kq={kq} gated={gated} stuck={stuck} i0={i0} ci={ci}",
+        f'.include "{root / "tests" / "cases" / "fake_ring.spice"}"',
+    ])
+    deck = decks.write_deck(tmp_path, (root / "benches" / bench).read_text(), header, name=bench)
+    [done] = decks.run([deck])
+    return done.figures
 
 
 def test_vco_bench_reads_a_linear_ring(root, tmp_path):
@@ -46,6 +37,30 @@ def test_vco_bench_reads_a_bent_ring(root, tmp_path):
 def test_vco_bench_prints_nothing_for_a_stalled_ring(root, tmp_path):
     figures = run(root, tmp_path, "vco.sp", f0=0.0, kv=0.0)
     assert "fmin_ghz" not in figures and "fmax_ghz" not in figures
+
+
+def test_vco_bench_reads_the_supply_current_at_1ghz(root, tmp_path):
+    # The ring draws 0.2 mA + 0.3 mA/GHz x f. The steps at 0.89 V (0.99 GHz, 0.497 mA)
+    # and 0.91 V (1.01 GHz, 0.503 mA) straddle 1 GHz, and halfway between them the
+    # current is 0.497 + 0.006 x 0.01 / 0.02 = 0.500 mA. A wrong sign reads -0.5 mA and a
+    # wrong scale 0.0005 or 500, and either step alone is 0.6% off.
+    figures = run(root, tmp_path, "vco.sp", i0=0.2e-3, ci=0.3e-12)
+    assert figures["ring_idd_ma"] == pytest.approx(0.5, rel=0.002)
+
+
+def test_vco_bench_interpolates_the_current_across_a_wide_step(root, tmp_path):
+    # f = 0.4 + 3 x GHz: the hold at 0.3 V (0.40 GHz, 0.2 + 0.4 = 0.6 mA) and the first
+    # step at 0.67 V (1.51 GHz, 1.71 mA) straddle 1 GHz, so the current there is
+    # 0.6 + 1.11 x 0.6 / 1.11 = 1.2 mA, while the nearer step reads 1.71 mA.
+    figures = run(root, tmp_path, "vco.sp", kv=3e9, i0=0.2e-3, ci=1e-12)
+    assert figures["ring_idd_ma"] == pytest.approx(1.2, rel=0.005)
+
+
+def test_vco_bench_prints_no_current_for_a_ring_below_1ghz(root, tmp_path):
+    # f = 0.4 + 0.3 x GHz tops out at 0.76 GHz at 1.5 V
+    figures = run(root, tmp_path, "vco.sp", kv=0.3e9, i0=0.2e-3, ci=0.3e-12)
+    assert figures["fmax_ghz"] == pytest.approx(0.76, rel=0.005)
+    assert "ring_idd_ma" not in figures
 
 
 def test_hold_bench_sees_a_held_ring(root, tmp_path):

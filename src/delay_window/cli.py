@@ -4,9 +4,9 @@ import argparse
 import sys
 from pathlib import Path
 
+from .decks import DeckError
 from .design import DesignError
 from .kit import KitError
-from .phases import MeasureError
 
 
 def main(argv=None):
@@ -32,9 +32,10 @@ def main(argv=None):
             results = run(Path(args.root), args.corners.split(","), args.vctrl)
             print(table(results, args.vctrl))
             for name, result in results.items():
-                nodes = " ".join(f"{value:.4f}" for value in result["nodes"])
-                print(f"{name}: ring node spacings in T/8: {nodes}")
-    except (DesignError, KitError, MeasureError) as error:
+                for key, label in (("nodes", "ring node"), ("outputs", "ck"), ("blends", "b")):
+                    steps = " ".join(f"{value:.4f}" for value in result[key])
+                    print(f"{name}: {label} spacings in T/8: {steps}")
+    except (DeckError, DesignError, KitError) as error:
         print(f"delay-window: {error}", file=sys.stderr)
         return 2
     return 0

@@ -10,27 +10,8 @@ class DesignError(Exception):
     pass
 
 
-RING_ROLES = {
-    "stage_n": "n", "stage_p": "p",
-    "latch_n": "n", "latch_p": "p",
-    "starve_n": "n", "starve_p": "p",
-    "floor_n": "n",
-    "switch_n": "n", "switch_p": "p",
-    "bias_n": "n", "bias_floor_n": "n", "bias_p": "p",
-    "enable_n": "n", "enable_p": "p",
-    "tap1_n": "n", "tap1_p": "p",
-    "tap2_n": "n", "tap2_p": "p",
-    "blend_n": "n", "blend_p": "p",
-    "dummy_n": "n", "dummy_p": "p",
-}
-
-# roles split into two halves for common-centroid placement
-SPLIT_ROLES = ("stage_n", "stage_p", "latch_n", "latch_p")
-# PMOS and NMOS drawn as one item share the gate length, and where they share gates
-# too, the finger count
-SAME_LENGTH = [("starve_n", "starve_p"), ("switch_n", "switch_p"), ("bias_n", "bias_p")]
-SAME_FINGERS = [("stage_n", "stage_p"), ("latch_n", "latch_p"), ("tap1_n", "tap1_p"),
-                ("tap2_n", "tap2_p"), ("blend_n", "blend_p"), ("enable_n", "enable_p")]
+# Gates are contacted at one end, so a longer finger is split instead.
+MAX_FINGER = 2.0
 
 
 def load_design(path):
@@ -41,30 +22,39 @@ def load_design(path):
         design = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise DesignError(f"size table {path} is not valid JSON: {error}") from None
+    if not isinstance(design, dict):
+        raise DesignError(f"size table {path} does not hold a table")
     kit = load_kit(design.get("kit", ""))
-    check_ring_sizes(design.get("ring_vco"), kit)
+    from .cells import CELLS
+    for cell in CELLS:
+        check_sizes(cell, design.get(cell.NAME), kit)
     return design, kit
 
 
-def check_ring_sizes(sizes, kit):
+def check_sizes(cell, sizes, kit):
+    """Every role of the cell has a legal size, and the cell's drawing rules hold."""
+    name = cell.NAME
     if not isinstance(sizes, dict):
-        raise DesignError("size table has no ring_vco section")
-    missing = sorted(set(RING_ROLES) - set(sizes))
+        raise DesignError(f"size table has no {name} section")
+    missing = sorted(set(cell.ROLES) - set(sizes))
     if missing:
-        raise DesignError(f"ring_vco sizes missing for: {', '.join(missing)}")
-    extra = sorted(set(sizes) - set(RING_ROLES))
+        raise DesignError(f"{name} sizes missing for: {', '.join(missing)}")
+    extra = sorted(set(sizes) - set(cell.ROLES))
     if extra:
-        raise DesignError(f"ring_vco sizes for unknown roles: {', '.join(extra)}")
+        raise DesignError(f"{name} sizes for unknown roles: {', '.join(extra)}")
     for role, size in sizes.items():
-        check_size(role, size, kit)
-        if role in SPLIT_ROLES and size["nf"] % 2:
-            raise DesignError(f"{role}: nf must be even, because the device is split in two halves")
-    for first, second in SAME_LENGTH + SAME_FINGERS:
+        check_size(f"{name}.{role}", size, kit)
+    for role in getattr(cell, "SPLIT", ()):
+        if sizes[role]["nf"] % 2:
+            raise DesignError(f"{name}.{role}: nf must be even, because the device is split in two halves")
+    for first, second in getattr(cell, "SAME_LENGTH", ()):
         if float(sizes[first]["l"]) != float(sizes[second]["l"]):
-            raise DesignError(f"{first} and {second} are drawn together and need one L")
-    for first, second in SAME_FINGERS:
+            raise DesignError(f"{name}: {first} and {second} are drawn together and need one L")
+    for first, second in getattr(cell, "SAME_FINGERS", ()):
+        if float(sizes[first]["l"]) != float(sizes[second]["l"]):
+            raise DesignError(f"{name}: {first} and {second} are drawn together and need one L")
         if int(sizes[first]["nf"]) != int(sizes[second]["nf"]):
-            raise DesignError(f"{first} and {second} share their gates and need one nf")
+            raise DesignError(f"{name}: {first} and {second} share their gates and need one nf")
 
 
 def check_size(role, size, kit):
@@ -74,6 +64,9 @@ def check_size(role, size, kit):
         raise DesignError(f"{role}: needs numbers w, l and nf, got {size!r}") from None
     if nf < 1:
         raise DesignError(f"{role}: nf must be 1 or more, got {nf}")
+    if w / nf > MAX_FINGER + 1e-9:
+        raise DesignError(f"{role}: W per finger = {w / nf:.3f} um is over {MAX_FINGER} um, "
+                          "so the gate must be split into more fingers")
     if l < kit.min_l - 1e-9:
         raise DesignError(f"{role}: L = {l} um is below the kit's minimum of {kit.min_l} um")
     if w / nf < kit.min_w - 1e-9:

@@ -1,40 +1,26 @@
 """Phase spacing of the extracted ring"""
 
-import math
-import re
 import subprocess
-import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import jinja2
-
+from . import decks
+from .decks import DeckError
 from .kit import load_kit
-from .netlist import TEMPLATES
 
-LINE = re.compile(r"^\s*(period|p\d|ck\d)\s*=\s*(\S+)\s*$")
+NETS = ("p", "ck", "b")
 
 
-class MeasureError(Exception):
+class MeasureError(DeckError):
     pass
 
 
 def read_times(text):
-    """The period and the rising edge of every phase and output, from a run's log."""
-    values = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise MeasureError(f"cannot read {name} = {value!r}") from None
-        if not math.isfinite(number):
-            raise MeasureError(f"{name} is not a number: {value!r}")
-        values[name] = number
-    missing = [name for name in ["period"] + [f"{k}{j}" for k in ("p", "ck") for j in range(8)]
+    """The period and the rising edge of every ring node, ck output and b output, from a run's log."""
+    try:
+        values = decks.figures(text)
+    except DeckError as error:
+        raise MeasureError(str(error)) from None
+    missing = [name for name in ["period"] + [f"{net}{j}" for net in NETS for j in range(8)]
                if name not in values]
     if missing:
         raise MeasureError(f"the run printed no value for {', '.join(missing)}")
@@ -65,61 +51,50 @@ def worst(spacings):
     return max((value - 1.0 for value in spacings), key=abs)
 
 
-def corners_of(limits_path):
-    data = tomllib.loads(Path(limits_path).read_text())
-    return {corner["name"]: corner for corner in data["corner"]}
+def spacings(values):
+    period = values["period"]
+    return {
+        "f_ghz": 1e-9 / period,
+        "nodes": spacing([values[f"p{j}"] for j in range(8)], period),
+        "outputs": spacing([values[f"ck{j}"] for j in range(8)], period),
+        "blends": spacing([values[f"b{j}"] for j in range(8)], period),
+    }
 
 
-def run(root, names, vctrl, stop_ns=40, workers=3):
+def run(root, names, vctrl, stop_ns=40, workers=3, cload="6f"):
     root = Path(root)
     kit = load_kit("sky130")
-    corners = corners_of(root / "signoff" / "pd.limits.toml")
+    corners = decks.corners(root)
     unknown = [name for name in names if name not in corners]
     if unknown:
         raise MeasureError(f"unknown corners: {', '.join(unknown)}")
-    netlist = root / "build" / "extracted" / "ring_vco.spice"
+
     print("extracting ring_vco")
-    subprocess.run(["signoff", "extract", "signoff/pd.toml", "ring_vco"], cwd=root, check=True)
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), trim_blocks=True,
-                                     undefined=jinja2.StrictUndefined)
-    template = environment.get_template("phases.spice.j2")
-    decks = {}
-    for name in names:
-        folder = root / "build" / "phases" / name
-        folder.mkdir(parents=True, exist_ok=True)
-        deck = folder / "phases.sp"
-        deck.write_text(template.render(corner=corners[name], models=kit.models_lib(),
-                                        netlist=netlist.resolve(), vctrl=vctrl, stop=stop_ns))
-        decks[name] = deck
+    try:
+        subprocess.run(["signoff", "extract", "signoff/pd.toml", "ring_vco"], cwd=root, check=True)
+    except FileNotFoundError:
+        raise MeasureError("signoff is not on the PATH, so the ring cannot be extracted") from None
+    except subprocess.CalledProcessError as error:
+        raise MeasureError(f"signoff extract exited {error.returncode}") from None
+    netlist = root / "build" / "extracted" / "ring_vco.spice"
 
-    def simulate(name):
-        deck = decks[name]
-        print(f"simulating {name}")
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
-        (deck.parent / "run.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise MeasureError(f"ngspice failed at {name}; see {deck.parent / 'run.log'}")
-        return done.stdout
-
-    # one ngspice run a corner, each in its own folder and on one thread
-    with ThreadPoolExecutor(max(1, min(workers, len(names)))) as pool:
-        logs = dict(zip(names, pool.map(simulate, names)))
-    results = {}
+    # write one deck a corner, each in its own folder
+    paths = []
     for name in names:
-        values = read_times(logs[name])
-        period = values["period"]
-        results[name] = {
-            "f_ghz": 1e-9 / period,
-            "nodes": spacing([values[f"p{j}"] for j in range(8)], period),
-            "outputs": spacing([values[f"ck{j}"] for j in range(8)], period),
-        }
-    return results
+        corner = corners[name]
+        text = decks.render("phases.spice.j2", corner=corner, vctrl=vctrl, stop=stop_ns, cload=cload)
+        header = decks.header(corner, kit, includes=[netlist])
+        paths.append(decks.write_deck(root / "build" / "phases" / name, text, header, name="phases.sp"))
+
+    runs = decks.run(paths, workers=workers)
+    return {name: spacings(read_times(done.stdout)) for name, done in zip(names, runs)}
 
 
 def table(results, vctrl):
     lines = [f"| Corner | f at vctrl = {vctrl} V (GHz) | Ring node spacing, worst (% of T/8) "
-             "| Output spacing, worst (% of T/8) |", "|---|---|---|---|"]
+             "| ck spacing, worst (% of T/8) | b spacing, worst (% of T/8) |",
+             "|---|---|---|---|---|"]
     for name, result in results.items():
         lines.append(f"| {name} | {result['f_ghz']:.3f} | {100 * worst(result['nodes']):+.2f} "
-                     f"| {100 * worst(result['outputs']):+.2f} |")
+                     f"| {100 * worst(result['outputs']):+.2f} | {100 * worst(result['blends']):+.2f} |")
     return "\n".join(lines)

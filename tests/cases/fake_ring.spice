@@ -3,7 +3,9 @@
 * while en is high, or always where gated is 0. It starts at zero, because the
 * integrator's operating point would otherwise be the current times the leak resistor.
 * Where stuck is 1, the ring stays still until en has been low once.
-.subckt ring_vco vdd vss vctrl en ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7
+* While en is high the ring draws i0 + ci * f from vdd, with f in Hz from the same
+* expression, whether or not it runs.
+.subckt ring_vco vdd vss vctrl en ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 b0 b1 b2 b3 b4 b5 b6 b7
 Barm 0 arm I = (v(en) < 0.9) * 1e10
 Carm arm 0 1
 Rarm arm 0 1e15
@@ -19,6 +21,18 @@ Rck3 ck3 vss 1k
 Rck5 ck5 vss 1k
 Rck6 ck6 vss 1k
 Rck7 ck7 vss 1k
+Rb0 b0 vss 1k
+Rb1 b1 vss 1k
+Rb2 b2 vss 1k
+Rb3 b3 vss 1k
+Rb4 b4 vss 1k
+Rb5 b5 vss 1k
+Rb6 b6 vss 1k
+Rb7 b7 vss 1k
+
+* supply current
+Bidd vdd vss I = (v(en) > 0.9) * ({i0} + {ci} * max({f0} + {kv} * (v(vctrl) - 0.3) + {kq} * (v(vctrl) - 0.3) ^ 2, 0))
+
 * ring nodes that the benches steer or probe
 Rp0 p0 vss 1k
 Rp1 p1 vss 1k

@@ -10,30 +10,45 @@ from .rules import snap
 
 
 class Canvas:
-    def __init__(self, name):
-        self.layout = kdb.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell(name)
-        self.layers = {}
+    """One cell of a layout; shapes are drawn relative to origin."""
+
+    def __init__(self, name, layout=None):
+        if layout is None:
+            layout = kdb.Layout()
+            layout.dbu = 0.001
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.origin = (0.0, 0.0)
 
     def layer(self, spec):
-        if spec not in self.layers:
-            self.layers[spec] = self.layout.layer(*spec)
-        return self.layers[spec]
+        return self.layout.layer(*spec)
 
     def box(self, spec, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
+        dx, dy = self.origin
+        x0, x1 = sorted((snap(x0 + dx), snap(x1 + dx)))
+        y0, y1 = sorted((snap(y0 + dy), snap(y1 + dy)))
         self.cell.shapes(self.layer(spec)).insert(kdb.DBox(x0, y0, x1, y1))
 
     def square(self, spec, x, y, size):
         self.box(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def label(self, spec, text, x, y):
-        self.cell.shapes(self.layer(spec)).insert(kdb.DText(text, snap(x), snap(y)))
+        dx, dy = self.origin
+        self.cell.shapes(self.layer(spec)).insert(kdb.DText(text, snap(x + dx), snap(y + dy)))
+
+    def place(self, child, x, y, flip_x=False, flip_y=False):
+        """An instance of another canvas's cell with its origin at x, y; flip_x mirrors it
+        left to right and flip_y upside down, both about its origin."""
+        dx, dy = self.origin
+        rotation = {(False, False): kdb.DTrans.R0, (True, False): kdb.DTrans.M90,
+                    (False, True): kdb.DTrans.M0, (True, True): kdb.DTrans.R180}[(flip_x, flip_y)]
+        trans = kdb.DTrans(rotation, kdb.DVector(snap(x + dx), snap(y + dy)))
+        self.cell.insert(kdb.DCellInstArray(child.cell.cell_index(), trans))
 
     def write(self, path):
-        self.layout.write(str(path))
+        options = kdb.SaveLayoutOptions()
+        options.select_cell(self.cell.cell_index())
+        self.layout.write(str(path), options)
 
 
 # PMOS diffusion sits above y = P_EDGE, NMOS diffusion below -N_EDGE; gate contacts lie
@@ -58,6 +73,7 @@ class Column:
     low: float
     high: float
     up: bool
+    free: bool = True
 
     @property
     def start(self):
@@ -185,9 +201,9 @@ def stack(canvas, x, name, l, gates, p=None, n=None, home=lambda net: "p"):
             item.columns.append(Column(xc, p_net, low, high, True))
             continue
         if p_net is not None:
-            item.columns.append(Column(xc, p_net, *ends[(1, index)], True))
+            item.columns.append(Column(xc, p_net, *ends[(1, index)], True, n is None))
         if n_net is not None:
-            item.columns.append(Column(xc, n_net, *ends[(-1, index)], False))
+            item.columns.append(Column(xc, n_net, *ends[(-1, index)], False, p is None))
 
     # gate fingers
     for index, (p_gate, n_gate) in enumerate(gates):
@@ -235,17 +251,21 @@ def stack(canvas, x, name, l, gates, p=None, n=None, home=lambda net: "p"):
     return item
 
 
-def taps(canvas, x, name, depth):
-    """A well tap over a substrate tap, tied to vdd above and vss below."""
+def taps(canvas, x, name, depth, p=True, n=True):
+    """A well tap over a substrate tap, tied to vdd above and vss below; either may be left out."""
     width = r.CONTACT + 2 * r.LICON_TAP
     x0 = snap(x + COLUMN_ROOM)
     x1 = snap(x0 + width)
     xc = snap((x0 + x1) / 2)
-    item = Item(name, x0, x1, depth, depth, "ntap", "ptap")
-    canvas.box(r.TAP, x0, P_EDGE, x1, P_EDGE + depth)
-    item.columns.append(Column(xc, "vdd", *terminal(canvas, xc, P_EDGE, P_EDGE + depth, r.LICON_TAP), True))
-    canvas.box(r.TAP, x0, -N_EDGE - depth, x1, -N_EDGE)
-    item.columns.append(Column(xc, "vss", *terminal(canvas, xc, -N_EDGE - depth, -N_EDGE, r.LICON_TAP), False))
+    item = Item(name, x0, x1)
+    if p:
+        item.p_depth, item.p_kind = depth, "ntap"
+        canvas.box(r.TAP, x0, P_EDGE, x1, P_EDGE + depth)
+        item.columns.append(Column(xc, "vdd", *terminal(canvas, xc, P_EDGE, P_EDGE + depth, r.LICON_TAP), True, not n))
+    if n:
+        item.n_depth, item.n_kind = depth, "ptap"
+        canvas.box(r.TAP, x0, -N_EDGE - depth, x1, -N_EDGE)
+        item.columns.append(Column(xc, "vss", *terminal(canvas, xc, -N_EDGE - depth, -N_EDGE, r.LICON_TAP), False, not p))
     return item
 
 
@@ -253,27 +273,30 @@ def next_x(item):
     return snap(item.x1 + ITEM_GAP - COLUMN_ROOM)
 
 
-def wells_and_implants(canvas, items):
+def wells_and_implants(canvas, items, nwell=True, left=None, right=None):
     """Implants split halfway between unlike neighbours in each strip, one nwell over the
     PMOS strip, and one nitride poly cut stripe over the gate contact lanes."""
     for upper in (True, False):
-        depth = max((i.p_depth if upper else i.n_depth) for i in items)
+        strip = [i for i in items if (i.p_kind if upper else i.n_kind)]
+        if not strip:
+            continue
+        depth = max((i.p_depth if upper else i.n_depth) for i in strip)
         if upper:
             y0, y1 = P_EDGE - r.IMPLANT_DIFF, P_EDGE + depth + r.IMPLANT_DIFF
         else:
             y0, y1 = -N_EDGE - depth - r.IMPLANT_DIFF, -N_EDGE + r.IMPLANT_DIFF
-        strip = [i for i in items if (i.p_kind if upper else i.n_kind)]
         for index, item in enumerate(strip):
             kind = item.p_kind if upper else item.n_kind
-            left = item.x0 - r.IMPLANT_DIFF
-            right = item.x1 + r.IMPLANT_DIFF
+            start = item.x0 - r.IMPLANT_DIFF if left is None else left
+            end = item.x1 + r.IMPLANT_DIFF if right is None else right
             if index > 0:
-                left = (strip[index - 1].x1 + item.x0) / 2
+                start = (strip[index - 1].x1 + item.x0) / 2
             if index < len(strip) - 1:
-                right = (item.x1 + strip[index + 1].x0) / 2
-            canvas.box(r.PSDM if kind in ("p", "ptap") else r.NSDM, left, y0, right, y1)
-        if upper:
+                end = (item.x1 + strip[index + 1].x0) / 2
+            canvas.box(r.PSDM if kind in ("p", "ptap") else r.NSDM, start, y0, end, y1)
+        if upper and nwell:
             canvas.box(r.NWELL, strip[0].x0 - r.NWELL_PDIFF, P_EDGE - r.NWELL_PDIFF,
                        strip[-1].x1 + r.NWELL_PDIFF, P_EDGE + depth + r.NWELL_PDIFF)
     npc = LANES[0] + r.CONTACT / 2 + r.NPC_LICON
-    canvas.box(r.NPC, items[0].x0 - 1.0, -npc, items[-1].x1, npc)
+    canvas.box(r.NPC, items[0].x0 - 1.0 if left is None else left, -npc,
+               items[-1].x1 if right is None else right, npc)

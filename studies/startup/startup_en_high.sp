@@ -1,27 +1,32 @@
 * ring_vco start-up with en tied high
-* Run it from the project root, one ngspice run for each corner:
-*   benches/startup_en_high.sh tt ss_hot ff_cold
-* The script writes build/startup/CORNER/header.spice, which holds the corner's .lib
-* line, its .temp and the ring netlist, and runs this deck in that folder with
-*   STARTUP_HEADER=$PWD/header.spice ngspice -b ../../../benches/startup_en_high.sp
-
-.include $STARTUP_HEADER
+* studies/startup/run.py writes this deck into build/startup/CORNER/ with the corner's
+* .lib, .temp and .param lines and every schematic netlist of build/netlist/ after
+* this title, and runs it there.
 
 * drive the supply, enable and control voltage, which .control sets for each case
 Vdd vdd 0 pwl(0 0 1n 1.8)
 Ven en 0 pwl(0 0 1n 1.8)
 Vctrl vctrl 0 0.9
 
-* load every phase output with 10 fF
-Xdut vdd 0 vctrl en ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ring_vco
-Cck0 ck0 0 10f
-Cck1 ck1 0 10f
-Cck2 ck2 0 10f
-Cck3 ck3 0 10f
-Cck4 ck4 0 10f
-Cck5 ck5 0 10f
-Cck6 ck6 0 10f
-Cck7 ck7 0 10f
+* load every ck and b output with two AO22 inputs
+.param cload=6f
+Xdut vdd 0 vctrl en ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 b0 b1 b2 b3 b4 b5 b6 b7 ring_vco
+Cck0 ck0 0 {cload}
+Cck1 ck1 0 {cload}
+Cck2 ck2 0 {cload}
+Cck3 ck3 0 {cload}
+Cck4 ck4 0 {cload}
+Cck5 ck5 0 {cload}
+Cck6 ck6 0 {cload}
+Cck7 ck7 0 {cload}
+Cb0 b0 0 {cload}
+Cb1 b1 0 {cload}
+Cb2 b2 0 {cload}
+Cb3 b3 0 {cload}
+Cb4 b4 0 {cload}
+Cb5 b5 0 {cload}
+Cb6 b6 0 {cload}
+Cb7 b7 0 {cload}
 
 * kick p0 with a charge, used only in the stuck-state cases
 Ikick 0 xdut.p0 pwl(0 0 1 0)

@@ -1,0 +1,25 @@
+# Studies
+
+A study is a simulation whose results a document quotes but which no sign-off row
+checks, so it stays outside CI. Its deck is kept here or in the package, and every run
+writes its decks and logs under `build/`, which is never committed. The decks are run by
+`delay_window.decks`, which gives each corner its own folder with the corner's `.lib`,
+`.temp` and `.param` lines after the title, and one ngspice thread a run.
+
+| Study | What it runs | Command | Results |
+|---|---|---|---|
+| Start-up | `studies/startup/startup_en_high.sp` on the schematic ring with en tied high: a vdd ramp of 1 ns and of 50 ns, and a start from the static state with small and large kicks on p0 and a 3 ns low pulse on en, each at vctrl = 0.3 V, 0.9 V and 1.5 V | `python3 studies/startup/run.py tt ss_hot ff_cold` | `doc/ring_vco.rst`, section Start-up |
+| Phase spacing | `src/delay_window/templates/phases.spice.j2` on the extracted ring at vctrl = 1.0 V, with 6 fF on every ck and b output | `delay-window phases pd --corners tt,ss_hot,ff_cold` | `doc/ring_vco.rst`, section Phase spacing |
+
+The start-up study first runs `delay-window layout pd` and includes every netlist of
+`build/netlist/` in its deck. It prints the `case` lines of each corner, and it fails if
+a corner did not finish all nine cases. The log of each corner is in
+`build/startup/CORNER/run.log`.
+
+The phase spacing runs `signoff extract signoff/pd.toml ring_vco` first and prints a
+table of the worst spacing of the ring nodes, the ck outputs and the b outputs, followed
+by every spacing in units of T/8. The log of each corner is in
+`build/phases/CORNER/run.log`.
+
+You can run a study at any corner of `signoff/pd.limits.toml`. A run that stops with an
+error names the deck and its log.
