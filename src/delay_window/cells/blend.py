@@ -14,12 +14,15 @@ def stackup(devices):
     from ..layout.placer import Pair, Taps
     from ..layout.rows import Channel, Row
     d = {device.name: device for device in devices}
-    # inputs a and an sit at the left, b and bn at the right, the latch between
+    # one input an item, so that a via from above can land on each gate column; a and an
+    # sit at the left, b and bn at the right, the latch between
     row = [
         Taps("T"),
-        Pair("A", [d["PA"], d["PC"]], [d["NA"], d["NC"]]),
+        Pair("A", [d["PA"]], [d["NA"]]),
+        Pair("C", [d["PC"]], [d["NC"]]),
         Pair("L", [d["PLA"], d["PLB"]], [d["NLA"], d["NLB"]]),
-        Pair("B", [d["PB"], d["PD"]], [d["NB"], d["ND"]]),
+        Pair("B", [d["PB"]], [d["NB"]]),
+        Pair("D", [d["PD"]], [d["ND"]]),
     ]
     return [
         Channel("bottom", ["vss"], wide={"vss": 0.8}, full={"vss"}),
@@ -28,17 +31,16 @@ def stackup(devices):
     ]
 
 
-# band heights: the input stubs take the lowest two, the outputs the next two
-BAND = {"left": 0, "right": 1, "y": 2, "yn": 3}
-STUB = 0.8
+# band heights of the outputs, clear of the gate contact lanes where the inputs are reached,
+# and of the ties that join a to b and an to bn where both inputs take one node
+BAND = {"y": 0, "yn": 3}
+TIES = {"a": ("b", 1), "an": ("bn", 2)}
 
 
 def draw(devices, design, kit, library, records):
-    from ..layout import rules as r
     from ..layout.primitives import Canvas
     from ..layout.record import CellRecord
-    from ..layout.rows import band_level, band_track, build, draw_tracks
-    from ..layout.channel import Track
+    from ..layout.rows import band_track, build
     from .vco_stage import replace_model
     kinds = {kit.nfet: "n", kit.pfet: "p"}
     devices = [replace_model(device, kinds) for device in devices]
@@ -46,24 +48,13 @@ def draw(devices, design, kit, library, records):
     built = build(canvas, stackup(devices), kit.min_w)
     record = CellRecord(NAME, canvas, outline=(0.0, 0.0, built.width, built.height), built=built)
     built.tracks["band"] = {}
-    for net in ("y", "yn"):
-        track = band_track(canvas, built, "blend", net, BAND[net])
+    for net, index in BAND.items():
+        track = band_track(canvas, built, "blend", net, index)
         built.tracks["band"][net] = track
         record.pin(net, "met2", track.left, track.y - track.width / 2, track.right, track.y + track.width / 2)
-
-    # each input leaves on a short stub, away from its neighbour, so that a via from above
-    # can land at the stub's far end
-    columns = {c.net: c for c in built.columns["blend"] if c.net in ("a", "b", "an", "bn")}
-    for first, second in (("a", "an"), ("b", "bn")):
-        left, right = sorted((columns[first], columns[second]), key=lambda c: c.x)
-        for column, sign, y in ((left, -1, band_level(built, "blend", BAND["left"])),
-                                (right, 1, band_level(built, "blend", BAND["right"]))):
-            ends = sorted((column.x - sign * 0.17, column.x + sign * STUB))
-            track = Track(column.net, ends[0], ends[1], y)
-            draw_tracks(canvas, [column], {column.net: track})
-            built.tracks["band"][column.net] = track
-            tip = column.x + sign * (STUB - 0.15)
-            record.pin(column.net, "met2", tip - 0.15, y - r.TRACK / 2, tip + 0.15, y + r.TRACK / 2)
+    for net in ("a", "b", "an", "bn"):
+        column, = [c for c in built.columns["blend"] if c.net == net]
+        record.pin(net, "met1", column.x - 0.115, column.low, column.x + 0.115, column.high)
     for channel, net in (("top", "vdd"), ("bottom", "vss")):
         track = built.tracks[channel][net]
         record.pin(net, "met2", 0.2, track.y - track.width / 2, 0.6, track.y + track.width / 2)

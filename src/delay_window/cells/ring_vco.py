@@ -32,11 +32,20 @@ def context(design):
 # tiles along the row, left to right, and which are mirrored; every link then spans two
 # tile widths and passes over one other tile
 ORDER = ((1, False), (4, True), (2, False), (3, True))
-# band heights of the links over the tiles; the tiles' own outputs take heights 0 and 1
-LINK_ROWS = {"p0": 2, "p4": 3, "p7": 4, "p3": 5, "p5": 2, "p1": 3, "p2": 4, "p6": 5}
-# blends from the middle of the row outwards, left half; the right half mirrors it
-BLENDS_LEFT = ("I2", "J4", "J1", "I3")
-BLENDS_RIGHT = ("I0", "J2", "J3", "I1")
+# band heights of the links over the tiles; the tiles' own outputs take heights 5 and 2
+# complementary nodes never take neighbouring heights, and links that meet at the middle of
+# the row take different ones
+LINK_ROWS = {"p0": 1, "p4": 4, "p7": 0, "p3": 3, "p5": 1, "p1": 4, "p2": 0, "p6": 3}
+# blends from the middle of the row outwards, the joined ones over the tiles and the
+# interpolating ones under them, so that every node has one drop up and two down; the right
+# half mirrors the left
+BLENDS = {"top": (("J4", "J1"), ("J2", "J3")), "bottom": (("I2", "I3"), ("I0", "I1"))}
+# mirrored blends: I2 takes its a and an from the right and I0 from the left, and each joined
+# blend follows the one under it, so that the drops of the two rows stand one pitch apart
+FLIPPED = {"I2", "J4", "I1", "J3"}
+# fourth-metal verticals: a 0.3 um line beside a 0.33 um via pad at this pitch keeps 0.3 um apart,
+# and the pins of a blend stand two pitches apart
+PITCH = 0.62
 
 
 def bias_stackup(devices, tile):
@@ -63,10 +72,11 @@ def bias_stackup(devices, tile):
 
 
 def draw(devices, design, kit, library, records):
+    from dataclasses import replace
     from ..layout import rules as r
     from ..layout.channel import Track
     from ..layout.placer import check_placement
-    from ..layout.primitives import Canvas, Column
+    from ..layout.primitives import Canvas, via_stack
     from ..layout.record import CellRecord, transform
     from ..layout.rows import band_level, build, draw_tracks
     from .vco_stage import replace_model
@@ -99,81 +109,134 @@ def draw(devices, design, kit, library, records):
         track = tile.built.tracks["a"][net]
         start = bias.tracks["a"][net].right
         canvas.box(r.MET2, start - 0.2, levels[net] - r.TRACK / 2, at(1, track.right), levels[net] + r.TRACK / 2)
-    # third-metal verticals already in the tiles
+    # fourth-metal verticals: drops, then the en ties
     taken = []
-    for k in place:
-        for _, x, y0, y1 in tile.built.crossers:
-            taken.append((at(k, x), min(y0, y1), max(y0, y1)))
-    # links: each ring node on one band height from its driver's nearest output column to
-    # its load's gate column
+    # links on third metal: each ring node on one band height from its driver's nearest
+    # output column to its load's gate column
     segments = {}
-    low, high = tile.built.bands["core"]
     columns = tile.built.columns["core"]
+    half = r.LINK / 2
     for k, stage in stages.items():
         for port in ("op", "on"):
             net = stage[port]
             load, load_port = next((j, p) for j, s in stages.items() for p in ("ip", "in") if s[p] == net)
-            gate, = [at(load, c.x) for c in columns if c.net == load_port]
-            outputs = [at(k, c.x) for c in columns if c.net == port]
-            start = min(outputs, key=lambda x: abs(x - gate))
+            gate, = [replace(c, x=at(load, c.x), net=net) for c in columns if c.net == load_port]
+            outputs = [replace(c, x=at(k, c.x), net=net) for c in columns if c.net == port]
+            start = min(outputs, key=lambda c: abs(c.x - gate.x))
             y = band_level(tile.built, "core", LINK_ROWS[net])
-            track = Track(net, min(start, gate) - 0.2, max(start, gate) + 0.2, y)
-            draw_tracks(canvas, [Column(start, net, low, high, True), Column(gate, net, low, high, True)],
-                        {net: track})
+            for end in (start, gate):
+                canvas.box(r.MET1, end.x - r.MET1_COLUMN / 2, min(end.low, y), end.x + r.MET1_COLUMN / 2, max(end.high, y))
+                via_stack(canvas, end.x, y, 1, 3)
+            track = Track(net, min(start.x, gate.x) - 0.32, max(start.x, gate.x) + 0.32, y, r.LINK)
+            canvas.box(r.MET3, track.left, y - half, track.right, y + half)
             own = tile.built.tracks["band"][port]
             left, right = sorted((at(k, own.left), at(k, own.right)))
             segments[net] = [track, Track(net, left, right, own.y)]
-    # blends in one row over the tiles, sharing the tiles' vdd rail, mirrored about the middle
+
+    # blend rows over and under the tiles, upside down so that each meets the tiles' rail of
+    # its own supply
     middle = x0 + 2 * width
     bwidth, bheight = blend.outline[2], blend.outline[3]
     top = tile.outline[3]
-    # the blends' vdd rail lies on the tiles' vdd rail
-    yb = top + bheight
+    rows = {"top": top + bheight, "bottom": 0.0}
     instances = {}
     blends = {i.name: i for i in parse_instances(design, kit)}
-    for index, name in enumerate(BLENDS_LEFT):
-        instances[name] = (middle - (index + 1) * bwidth, name == "I2")
-    for index, name in enumerate(BLENDS_RIGHT):
-        instances[name] = (middle + index * bwidth, name != "I0")
+    # the upper row stands apart at the middle by one drop pitch, so that each drop of one row
+    # falls midway between two of the other's
+    for row, (left, right) in BLENDS.items():
+        gap = PITCH if row == "top" else 0.0
+        for index, name in enumerate(left):
+            instances[name] = (middle - gap - (index + 1) * bwidth, name in FLIPPED, rows[row])
+        for index, name in enumerate(right):
+            instances[name] = (middle + gap + index * bwidth, name in FLIPPED, rows[row])
     pins = {}
-    for name, (x, flip) in instances.items():
+    for name, (x, flip, yb) in instances.items():
         origin = x + bwidth if flip else x
         canvas.place(blend.canvas, origin, yb, flip_x=flip, flip_y=True)
         ports = dict(zip(blend_ports(), blends[name].nets))
         for port, pin in blend.pins.items():
             pins[(name, port)] = (ports[port], transform(pin.box, origin, yb, flip, True))
 
-    # the blends' vss rail runs on over the bias block, where a strap takes it down to the tiles'
-    rail = blend.built.tracks["bottom"]["vss"]
-    y = yb - rail.y
-    left = min(x for x, _ in instances.values())
-    canvas.box(r.MET2, 0.2, y - rail.width / 2, left + 0.5, y + rail.width / 2)
-    strap(canvas, 0.6, bias.tracks["bottom"]["vss"].y, y)
+    # the far rail of each blend row runs on over the bias block, where a strap joins it to
+    # the tiles' rail of the same supply, and on over the gap at the middle of the upper row
+    for net, channel in (("vss", "bottom"), ("vdd", "top")):
+        rail = blend.built.tracks[channel][net]
+        y = rows["top"] - rail.y
+        canvas.box(r.MET2, middle - 0.8, y - rail.width / 2, middle + 0.8, y + rail.width / 2)
+    # and the well of the upper row runs on over that gap
+    wells = blend.canvas.cell.dbbox_per_layer(blend.canvas.layer(r.NWELL))
+    canvas.box(r.NWELL, middle - 0.8, rows["top"] - wells.top, middle + 0.8, rows["top"] - wells.bottom)
+    for row, net, x, target in (("top", "vss", 0.6, bias.tracks["bottom"]["vss"].y),
+                                ("bottom", "vdd", 1.3, bias.tracks["top"]["vdd"].y)):
+        rail = blend.built.tracks["bottom" if net == "vss" else "top"][net]
+        y = rows[row] - rail.y
+        left = min(x for x, _, yb in instances.values() if yb == rows[row])
+        canvas.box(r.MET2, 0.2, y - rail.width / 2, left + 0.5, y + rail.width / 2)
+        strap(canvas, x, target, y)
 
-    # drops from every node to the blend inputs, on third metal
+    # a joined blend takes one node on both a and b, so b is tied to a at the blend
+    from . import blend as blend_cell
+    for name, (x, flip, yb) in instances.items():
+        if not name.startswith("J"):
+            continue
+        origin = x + bwidth if flip else x
+        for first, (second, row) in blend_cell.TIES.items():
+            level = band_level(blend.built, "blend", row)
+            ends = []
+            for port in (first, second):
+                local = blend.pins[port].box
+                centre = (local[0] + local[2]) / 2
+                low, high = sorted((local[1], local[3]))
+                ring_x = origin - centre if flip else origin + centre
+                ends.append(ring_x)
+                # the first input also takes a drop, whose pad on the gate lane the tie meets
+                if port == first and abs(level - (low + high) / 2) < 0.3:
+                    continue
+                column = (centre - 0.115, min(low, level - 0.16), centre + 0.115, max(high, level + 0.16))
+                canvas.box(r.MET1, *transform(column, origin, yb, flip, True))
+                via_stack(canvas, ring_x, yb - level, 1, 2)
+            canvas.box(r.MET2, min(ends) - 0.23, yb - level - r.TRACK / 2, max(ends) + 0.23, yb - level + r.TRACK / 2)
+
+    # drops on fourth metal from every node to the blend inputs, from its link where the link
+    # passes, else from the tile's own output track
     drops = []
     for (name, port), (net, box) in pins.items():
-        if port not in ("a", "b", "an", "bn"):
+        if port not in ("a", "b", "an", "bn") or (name.startswith("J") and port in ("b", "bn")):
             continue
-        tip = round((box[0] + box[2]) / 2, 3)
+        x = round((box[0] + box[2]) / 2, 3)
         y = (box[1] + box[3]) / 2
-        # the via may land anywhere along the pin's stub, which runs away from the tip
-        inward = -1 if tip > blend_centre(box, instances, name, bwidth) else 1
-        candidates = [round(tip + inward * step * 0.05, 3) for step in range(9)]
-        x = free(candidates, min(s.y for s in segments[net]), y, taken)
-        if x is None:
+        link, own = segments[net]
+        covers = lambda t: t.left + 0.2 <= x <= t.right - 0.2
+        if not covers(own) and not covers(link):
+            # a pin just past the end of a track: run the track on to it
+            for track, reach, layer in ((own, 1.0, r.MET2), (link, 3.0, r.MET3)):
+                if track.left - reach < x < track.right + reach:
+                    track.left, track.right = min(track.left, x - 0.25), max(track.right, x + 0.25)
+                    canvas.box(layer, track.left, track.y - track.width / 2, track.right, track.y + track.width / 2)
+                    break
+            else:
+                raise ValueError(f"{name}.{port} at x = {x:.2f} lies over no track of {net}")
+        # drops up leave from a node's highest track and drops down from its lowest, so that
+        # the two rows' drops seldom meet; where they would, the drop lands on a short stub
+        # beside the pin
+        under = [(t, level) for t, level in ((link, 3), (own, 2))]
+        under.sort(key=lambda pair: pair[0].y, reverse=y > pair_y(under))
+        pin = x
+        for shift, (source, level) in ((shift, pair) for shift in (0.0, PITCH / 2, -PITCH / 2, PITCH, -PITCH)
+                                       for pair in under):
+            x = round(pin + shift, 3)
+            if source.left + 0.2 <= x <= source.right - 0.2 and \
+                    free([x], min(source.y, y), max(source.y, y), taken) is not None:
+                break
+        else:
             raise ValueError(f"no room for the drop to {name}.{port}")
-        under = [s for s in segments[net] if s.left + 0.2 <= x <= s.right - 0.2]
-        link = segments[net][0]
-        if not under and link.left - 1.0 < x < link.right + 1.0:
-            # a pin just past the end of its link: run the link on to it
-            link.left, link.right = min(link.left, x - 0.25), max(link.right, x + 0.25)
-            canvas.box(r.MET2, link.left, link.y - r.TRACK / 2, link.right, link.y + r.TRACK / 2)
-            under = [link]
-        if not under:
-            raise ValueError(f"{name}.{port} at x = {x:.2f} lies over no track of {net}")
-        source = max(under, key=lambda s: s.y)
-        strap(canvas, x, source.y, y)
+        via_stack(canvas, pin, y, 1, 2)
+        if x != pin:
+            canvas.box(r.MET2, min(x, pin) - 0.23, y - r.TRACK / 2, max(x, pin) + 0.23, y + r.TRACK / 2)
+        via_stack(canvas, x, source.y, level, 4)
+        via_stack(canvas, x, y, 2, 4)
+        pad = r.STACK[4][1] / 2
+        canvas.box(r.MET4, x - r.MET4_WIDTH / 2, min(source.y, y) - pad, x + r.MET4_WIDTH / 2, max(source.y, y) + pad)
         drops.append((net, x, source.y, y))
 
     for net, (track, _) in segments.items():
@@ -182,25 +245,32 @@ def draw(devices, design, kit, library, records):
                 raise ValueError(f"links {net} and {other} overlap on one band height")
 
     # ties go last, because their tracks can run along to any free place
+    # en rises to vdd over the band on fourth metal; enb drops to vss inside its channel on third
+    ties = {"en": ("vdd", 4, taken), "enb": ("vss", 3, [])}
     for k in (2, 3, 4):
-        for net, rail in (("en", "vdd"), ("enb", "vss")):
+        for net, (rail, level, used) in ties.items():
             track = tile.built.tracks["a"][net]
-            middle = (track.left + track.right) / 2
+            centre = (track.left + track.right) / 2
             # the net's row in the channel is its own, so its track may run along to a free place
-            candidates = [at(k, middle + sign * step * 0.05) for step in range(120) for sign in (1, -1)
-                          if 0.6 < middle + sign * step * 0.05 < width - 0.6]
-            x = free(candidates, min(levels[net], levels[rail]), max(levels[net], levels[rail]), taken)
+            candidates = [at(k, centre + sign * step * 0.05) for step in range(120) for sign in (1, -1)
+                          if 0.6 < centre + sign * step * 0.05 < width - 0.6]
+            x = free(candidates, min(levels[net], levels[rail]), max(levels[net], levels[rail]), used)
             if x is None:
                 raise ValueError(f"no room for the {net} tie of stage {k}")
-            ends = sorted((x, at(k, middle)))
+            ends = sorted((x, at(k, centre)))
             canvas.box(r.MET2, ends[0] - 0.2, levels[net] - r.TRACK / 2, ends[1] + 0.2, levels[net] + r.TRACK / 2)
-            strap(canvas, x, levels[net], levels[rail])
+            # the vertical is as wide as the pads, so that no notch is left between them
+            layer, pad, height = r.STACK[level]
+            for y in (levels[net], levels[rail]):
+                via_stack(canvas, x, y, 2, level)
+            canvas.box(layer, x - pad / 2, min(levels[net], levels[rail]) - height / 2,
+                       x + pad / 2, max(levels[net], levels[rail]) + height / 2)
 
-    record = CellRecord(NAME, canvas, outline=(0.0, 0.0, middle + 2 * width, top + bheight))
+    record = CellRecord(NAME, canvas, outline=(0.0, -bheight, middle + 2 * width, top + bheight))
     record.drops = drops
     record.links = segments
     for net, (track, _) in segments.items():
-        record.pin(net, "met2", track.left + 0.3, track.y - r.TRACK / 2, track.left + 0.7, track.y + r.TRACK / 2)
+        record.pin(net, "met3", track.left + 0.3, track.y - track.width / 2, track.left + 0.7, track.y + track.width / 2)
         del record.pins[net]
     for (name, port), (net, box) in pins.items():
         if port in ("y", "yn"):
@@ -225,19 +295,19 @@ def strap(canvas, x, y0, y1):
         canvas.box(r.MET2, x - pad, y - r.TRACK / 2, x + pad, y + r.TRACK / 2)
 
 
-def free(candidates, low, high, taken, pitch=0.7):
+def free(candidates, low, high, taken, pitch=None):
     """The first x of candidates whose third-metal vertical from low to high keeps its
     distance from every vertical already taken; that vertical is then taken too."""
+    pitch = pitch or PITCH
     for x in candidates:
-        if all(abs(x - other) >= pitch or high < lo - 0.4 or low > hi + 0.4 for other, lo, hi in taken):
+        if all(abs(x - other) >= pitch - 1e-6 or high < lo - 0.4 or low > hi + 0.4 for other, lo, hi in taken):
             taken.append((x, low, high))
             return x
     return None
 
 
-def blend_centre(box, instances, name, width):
-    x, flip = instances[name]
-    return x + width / 2
+def pair_y(under):
+    return sum(t.y for t, _ in under) / len(under)
 
 
 def blend_ports():

@@ -58,8 +58,9 @@ def stackup(devices, sizes):
     ]
 
 
-# band heights of the tile's own output tracks; the ring runs its links on the others
-BAND = {"op": 0, "on": 1}
+# band heights of the tile's own output tracks, apart so that the complementary outputs do
+# not run side by side and op nearest the blends above; the ring runs its links on the others
+BAND = {"op": 5, "on": 2}
 
 
 def draw(devices, design, kit, library, records):
@@ -85,10 +86,9 @@ def draw(devices, design, kit, library, records):
         track = built.tracks[channel][net]
         middle = (track.left + track.right) / 2
         record.pin(net, "met2", middle - 0.2, track.y - track.width / 2, middle + 0.2, track.y + track.width / 2)
-    low, high = built.bands["core"]
     for net in ("ip", "in"):
         column, = [c for c in built.columns["core"] if c.net == net]
-        record.pin(net, "met1", column.x - 0.115, low, column.x + 0.115, high)
+        record.pin(net, "met1", column.x - 0.115, column.low, column.x + 0.115, column.high)
     return record
 
 

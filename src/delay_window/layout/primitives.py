@@ -245,7 +245,8 @@ def stack(canvas, x, name, l, gates, p=None, n=None, home=lambda net: "p"):
         canvas.box(r.LI1, xg - r.LI_WIDTH / 2, lane - r.LI_WIDTH / 2, last, lane + r.LI_WIDTH / 2)
         canvas.box(r.LI1, xg - r.LI_WIDTH / 2, lane - PAD_Y, xg + r.LI_WIDTH / 2, lane + PAD_Y)
         canvas.square(r.MCON, xg, lane, r.CONTACT)
-        reach = r.CONTACT / 2 + r.MET1_MCON_END
+        # tall enough for the first-metal minimum area
+        reach = 0.19
         canvas.box(r.MET1, xg - r.MET1_COLUMN / 2, lane - reach, xg + r.MET1_COLUMN / 2, lane + reach)
         item.columns.append(Column(xg, net, lane - reach, lane + reach, home(net) == "p"))
     return item
@@ -300,3 +301,14 @@ def wells_and_implants(canvas, items, nwell=True, left=None, right=None):
     npc = LANES[0] + r.CONTACT / 2 + r.NPC_LICON
     canvas.box(r.NPC, items[0].x0 - 1.0 if left is None else left, -npc,
                items[-1].x1 if right is None else right, npc)
+
+
+def via_stack(canvas, x, y, low, high):
+    """Vias from metal level low up to metal level high at one point, with a pad on
+    every level between them and on both ends."""
+    for level in range(low, high + 1):
+        layer, width, height = r.STACK[level]
+        canvas.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+    for level in range(low, high):
+        layer, size = r.VIAS[level]
+        canvas.square(layer, x, y, size)

@@ -8,10 +8,10 @@ from .placer import draw_entry
 from .primitives import LANES, N_EDGE, P_EDGE, PAD_Y, COLUMN_ROOM, wells_and_implants
 from .rules import snap
 
-CHANNEL_GAP = 0.3
+CHANNEL_GAP = 0.4
 TRACK_GAP = r.TRACK_PITCH - r.TRACK
 EDGE = 0.3
-BAND_PITCH = 0.6
+BAND_PITCH = 0.7
 VIA_ROOM = 0.6
 GAP = 0.52
 
@@ -165,9 +165,7 @@ def build(canvas, stackup, tap_depth, width=None, frame=None):
                 raise ValueError(f"row {row.name}: net {column.net} needs exactly one way out, has {ways}")
             way = ways[0]
             if way == "band":
-                low, high = extents[row.name]
-                canvas.box(r.MET1, column.x - r.MET1_COLUMN / 2, min(low, column.low),
-                           column.x + r.MET1_COLUMN / 2, max(high, column.high))
+                # tracks over the row reach these columns, each only as far as it needs
                 continue
             if way == "both":
                 if below is None or above is None or not column.free:

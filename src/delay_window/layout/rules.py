@@ -19,6 +19,8 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 MET3_LABEL = (70, 5)
 MET3_PIN = (70, 16)
+VIA3 = (70, 44)
+MET4 = (71, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
@@ -64,6 +66,19 @@ VIA2_MET3_END = 0.085
 VIA2_MET2 = 0.04
 VIA2_MET2_END = 0.085
 MET3_SPACE = 0.3
+MET3_WIDTH = 0.3
+MET4_WIDTH = 0.3
+VIA3_SIZE = 0.2
+# pads of a via stack, width and height: each encloses its vias as the rules ask, lies along
+# the tracks of its level, and meets the level's minimum area
+STACK = {
+    1: (MET1, 0.26, 0.32),
+    2: (MET2, 0.46, 0.28),
+    3: (MET3, 0.64, 0.38),
+    4: (MET4, 0.33, 0.33),
+}
+LINK = 0.38
+VIAS = {1: (VIA, VIA_SIZE), 2: (VIA2, VIA2_SIZE), 3: (VIA3, VIA3_SIZE)}
 MET3_CROSSER = 0.37
 MET3_PITCH = 0.7
 
