@@ -40,10 +40,10 @@ Cb7 b7 0 {cload}
 .control
 set num_threads=1
 
-* define the staircase: 20 mV steps over the range where 1 GHz falls at the corners
+* define the staircase: 30 mV steps over the range where 1 GHz falls at the corners
 compose level values $&vctrl_lo
-+ 0.67 0.69 0.71 0.73 0.75 0.77 0.79 0.81 0.83 0.85 0.87 0.89 0.91 0.93 0.95 0.97
-+ 1.2 $&vctrl_hi
++ 0.72 0.75 0.78 0.81 0.84 0.87 0.90 0.93 0.96 0.99 1.02 1.05 1.08 1.11 1.14 1.17 1.20
++ 1.23 1.26 $&vctrl_hi
 let steps = length(level)
 
 * hold vctrl_lo for 31 ns, 10.5 cycles of the 0.34 GHz floor at ss_hot
@@ -51,8 +51,10 @@ let thold = 31n
 let tstep = 2.2n
 let tedge = 20p
 let tsettle = 400p
+* the last step, vctrl_hi, is held longer so that a slow ring still shows whole periods
+let tlast = 4n
 let tfirst = ten + thold
-let tstop = tfirst + (steps - 1) * tstep
+let tstop = tfirst + (steps - 2) * tstep + tlast
 
 * write the staircase into the pwl source
 let points = vector(4 * steps)
@@ -90,6 +92,9 @@ while k < steps
     let wstart = tfirst + (k - 1) * tstep + tsettle
   end
   let wstop = tfirst + k * tstep
+  if k = steps - 1
+    let wstop = tstop
+  end
   * Count only flips one step limit inside the window, because the measure may
   * place a crossing at either edge outside it.
   let counted = flip * (tflip gt wstart + 10p) * (tflip lt wstop - 10p)

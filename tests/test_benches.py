@@ -22,16 +22,16 @@ def test_vco_bench_reads_a_linear_ring(root, tmp_path):
     figures = run(root, tmp_path, "vco.sp")
     assert figures["fmin_ghz"] == pytest.approx(0.4, rel=0.005)
     assert figures["fmax_ghz"] == pytest.approx(1.6, rel=0.005)
-    # finite differences over 20 mV steps limit the resolution of the spread
+    # finite differences over 30 mV steps limit the resolution of the spread
     assert 1.0 <= figures["kvco_spread"] <= 1.2
 
 
 def test_vco_bench_reads_a_bent_ring(root, tmp_path):
-    # f = 0.4 + 2 x - 1.2 x^2 GHz with x = vctrl - 0.3: the seven 20 mV steps whose middle
-    # lies in the band (vctrl 0.67 to 0.81) have slopes from 1.088 down to 0.800 GHz/V,
-    # a spread of 1.36 by hand
-    figures = run(root, tmp_path, "vco.sp", kv=2.0e9, kq=-1.2e9)
-    assert figures["kvco_spread"] == pytest.approx(1.36, abs=0.15)
+    # f = 0.4 + 1.0 x - 0.3 x^2 GHz with x = vctrl - 0.3: the twelve 30 mV steps whose middle
+    # lies in the band (vctrl 0.90 to 1.26) have slopes from 0.631 down to 0.433 GHz/V,
+    # a spread of 1.46 by hand
+    figures = run(root, tmp_path, "vco.sp", kv=1.0e9, kq=-0.3e9)
+    assert figures["kvco_spread"] == pytest.approx(1.46, abs=0.1)
 
 
 def test_vco_bench_prints_nothing_for_a_stalled_ring(root, tmp_path):
@@ -40,18 +40,18 @@ def test_vco_bench_prints_nothing_for_a_stalled_ring(root, tmp_path):
 
 
 def test_vco_bench_reads_the_supply_current_at_1ghz(root, tmp_path):
-    # The ring draws 0.2 mA + 0.3 mA/GHz x f. The steps at 0.89 V (0.99 GHz, 0.497 mA)
-    # and 0.91 V (1.01 GHz, 0.503 mA) straddle 1 GHz, and halfway between them the
-    # current is 0.497 + 0.006 x 0.01 / 0.02 = 0.500 mA. A wrong sign reads -0.5 mA and a
-    # wrong scale 0.0005 or 500, and either step alone is 0.6% off.
+    # The ring draws 0.2 mA + 0.3 mA/GHz x f. The steps at 0.87 V (0.97 GHz, 0.491 mA)
+    # and 0.93 V (1.03 GHz, 0.509 mA) lie either side of the 0.90 V step at 1.00 GHz, and
+    # on that line the current at 1 GHz is 0.500 mA. A wrong sign reads -0.5 mA and a
+    # wrong scale 0.0005 or 500, and either outer step alone is 1.8% off.
     figures = run(root, tmp_path, "vco.sp", i0=0.2e-3, ci=0.3e-12)
     assert figures["ring_idd_ma"] == pytest.approx(0.5, rel=0.002)
 
 
 def test_vco_bench_interpolates_the_current_across_a_wide_step(root, tmp_path):
     # f = 0.4 + 3 x GHz: the hold at 0.3 V (0.40 GHz, 0.2 + 0.4 = 0.6 mA) and the first
-    # step at 0.67 V (1.51 GHz, 1.71 mA) straddle 1 GHz, so the current there is
-    # 0.6 + 1.11 x 0.6 / 1.11 = 1.2 mA, while the nearer step reads 1.71 mA.
+    # step at 0.72 V (1.66 GHz, 1.86 mA) straddle 1 GHz, so the current there is
+    # 0.6 + 0.6 x 1.26 / 1.26 = 1.2 mA, while the nearer step reads 1.86 mA.
     figures = run(root, tmp_path, "vco.sp", kv=3e9, i0=0.2e-3, ci=1e-12)
     assert figures["ring_idd_ma"] == pytest.approx(1.2, rel=0.005)
 

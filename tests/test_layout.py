@@ -1,65 +1,96 @@
-"""Drawn devices against the size table"""
+"""Drawn cells against their netlists and sizes"""
 
-import re
-from collections import defaultdict
+import json
+from collections import Counter
 
 import klayout.db as kdb
 import pytest
 
-from delay_window.design import load_design
+from conftest import CASES, ROOT
+from delay_window.cells import CELLS
+from delay_window.layout import rules as r
 from delay_window.layout_cmd import layout_pd
-from test_netlist import EXPECTED
+from delay_window.netlist import subckt_ports
+from test_cells import ROLES
 
-DIFF = (65, 20)
-POLY = (66, 20)
+NAMES = [cell.NAME for cell in CELLS]
 
 
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    from pathlib import Path
-    root = Path(__file__).resolve().parents[1]
+# the distinct table gives every role its own size, which catches a role drawn with another's size
+TABLES = {"pd": ROOT / "designs" / "pd.json", "distinct": CASES / "sizes_distinct.json"}
+
+
+@pytest.fixture(scope="module", params=list(TABLES))
+def built(request, tmp_path_factory):
     out = tmp_path_factory.mktemp("layout")
-    _, items = layout_pd(out, root / "designs" / "pd.json")
+    records = layout_pd(out, TABLES[request.param])
+    return out / "build", records, TABLES[request.param]
+
+
+def read(path):
     layout = kdb.Layout()
-    layout.read(str(out / "build" / "gds" / "ring_vco.gds"))
+    layout.read(str(path))
+    return layout
+
+
+def test_registry_builds_every_cell(built):
+    build, records, _ = built
+    assert list(records) == NAMES
+    for name in NAMES:
+        assert (build / "netlist" / f"{name}.spice").is_file(), name
+        layout = read(build / "gds" / f"{name}.gds")
+        assert [cell.name for cell in layout.top_cells()] == [name]
+
+
+def test_ring_places_four_tiles_and_eight_blends(built):
+    build, _, _ = built
+    layout = read(build / "gds" / "ring_vco.gds")
+    children = Counter(layout.cell(i.cell_index).name for i in layout.top_cell().each_inst())
+    assert children == {"vco_stage": 4, "blend": 8}
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_pins_match_the_subcircuit_ports(built, name):
+    build, records, _ = built
+    record = records[name]
+    ports = subckt_ports((build / "netlist" / f"{name}.spice").read_text(), name)
+    assert set(record.pins) == set(ports)
+
+    # check every pin lies on the cell
+    box = record.bbox()
+    for pin in record.pins.values():
+        x0, y0, x1, y1 = pin.box
+        assert box.left <= x0 < x1 <= box.right and box.bottom <= y0 < y1 <= box.top, pin
+
+
+def tile_gates(layout, instance):
+    """Gates inside one placed tile, as (kind, W, L) from the ring's flat view."""
     top = layout.top_cell()
-    region = lambda spec: kdb.Region(top.begin_shapes_rec(layout.layer(*spec))).merged()
-    gates = [gate.bbox().to_dtype(layout.dbu) for gate in (region(POLY) & region(DIFF)).each()]
-    design, _ = load_design(root / "designs" / "pd.json")
-    return items, gates, design["ring_vco"]
+    shapes = lambda spec: kdb.Region(top.begin_shapes_rec(layout.layer(*spec))).merged()
+    gates = (shapes(r.POLY) & shapes(r.DIFF)).inside(kdb.Region(instance.bbox()))
+    p_gates = gates.inside(shapes(r.NWELL))
+    counts = Counter()
+    for kind, region in (("p", p_gates), ("n", gates - p_gates)):
+        for gate in region.each():
+            box = gate.bbox().to_dtype(layout.dbu)
+            counts[(kind, round(box.height(), 3), round(box.width(), 3))] += 1
+    return counts
 
 
-def base_name(finger):
-    return re.sub(r"(_[12])?(_f\d+)?$", "", finger)
+def test_every_tile_in_the_ring_has_the_sizes_asked_for(built):
+    build, _, table = built
+    sizes = json.loads(table.read_text())["vco_stage"]
 
-
-def test_stage_one_devices_match_the_size_table(drawn):
-    items, gates, sizes = drawn
-    measured = defaultdict(list)
-    for item in items:
-        if not item.name.startswith("S1"):
-            continue
-        for kind, upper in (("p", True), ("n", False)):
-            names = [f.name for f in item.fingers if f.kind == kind]
-            boxes = sorted((g for g in gates if item.x0 <= g.center().x <= item.x1
-                            and (g.center().y > 0) == upper), key=lambda g: g.left)
-            assert len(boxes) == len(names), item.name
-            for name, box in zip(names, boxes):
-                measured[base_name(name)].append((round(box.height(), 4), round(box.width(), 4)))
-
-    roles = {name: role for name, role in EXPECTED.items() if name.startswith("S1")}
-    roles.update({"S1DP1": "dummy_p", "S1DP2": "dummy_p", "S1DN1": "dummy_n", "S1DN2": "dummy_n"})
-    assert set(measured) == set(roles)
-    for name, role in roles.items():
+    # count the fingers the table asks for, with the layout's two dummy pairs
+    roles = list(ROLES["vco_stage"].values()) + ["dummy_n", "dummy_p"] * 2
+    expected = Counter()
+    for role in roles:
         size = sizes[role]
-        fingers = measured[name]
-        assert len(fingers) == size["nf"], name
-        for width, length in fingers:
-            assert width == pytest.approx(size["w"] / size["nf"], abs=1e-3), name
-            assert length == pytest.approx(size["l"], abs=1e-3), name
+        finger = (role[-1], round(size["w"] / size["nf"], 3), round(size["l"], 3))
+        expected[finger] += size["nf"]
 
-
-def test_every_netlist_device_is_drawn(drawn):
-    items, _, _ = drawn
-    placed = {base_name(f.name) for item in items for f in item.fingers}
-    assert set(EXPECTED) <= placed
+    layout = read(build / "gds" / "ring_vco.gds")
+    tiles = [i for i in layout.top_cell().each_inst() if layout.cell(i.cell_index).name == "vco_stage"]
+    assert len(tiles) == 4
+    for tile in tiles:
+        assert tile_gates(layout, tile) == expected, tile.dcplx_trans

@@ -1,103 +1,111 @@
-"""Ring netlist from the template"""
-
-import re
-from collections import Counter
+"""Netlist reader and flattening"""
 
 import pytest
 
-from delay_window.design import DesignError, load_design
-from delay_window.netlist import parse_devices, render_ring, subckt_ports
+from conftest import CASES, ROOT
+from delay_window.cells import CELLS
+from delay_window.design import load_design
+from delay_window.netlist import flatten, parse, parse_devices, render
 
 NFET = "sky130_fd_pr__nfet_01v8"
-PFET = "sky130_fd_pr__pfet_01v8"
-
-# role of every device, written out by name from the plan of the cell
-EXPECTED = {"BN": "bias_n", "BF": "bias_floor_n", "BP": "bias_p", "EN": "enable_n", "EP": "enable_p"}
-for k in range(1, 5):
-    EXPECTED.update({
-        f"S{k}NS": "starve_n", f"S{k}NF": "floor_n", f"S{k}PS": "starve_p",
-        f"S{k}NA": "stage_n", f"S{k}NB": "stage_n", f"S{k}PA": "stage_p", f"S{k}PB": "stage_p",
-        f"S{k}NLA": "latch_n", f"S{k}NLB": "latch_n", f"S{k}PLA": "latch_p", f"S{k}PLB": "latch_p",
-        f"S{k}NWA": "switch_n", f"S{k}NWB": "switch_n", f"S{k}PWA": "switch_p", f"S{k}PWB": "switch_p",
-    })
-for j in range(8):
-    EXPECTED.update({
-        f"T{j}N1": "tap1_n", f"T{j}P1": "tap1_p", f"T{j}N2": "tap2_n", f"T{j}P2": "tap2_p",
-        f"L{j}N": "blend_n", f"L{j}P": "blend_p", f"R{j}N": "blend_n", f"R{j}P": "blend_p",
-    })
+CELL = ".subckt inv a y vdd vss\nXN y a vss vss {} W=0.5 L=0.15 m=1\n.ends inv\n".format(NFET)
 
 
-@pytest.fixture
-def distinct(cases):
-    design, kit = load_design(cases / "sizes_distinct.json")
-    return design, kit, render_ring(design, kit)
+def ring(path):
+    design, kit = load_design(path)
+    cells = {}
+    for cell in CELLS:
+        cells.update(parse(render(cell, design, kit)))
+    return cells
 
 
-def test_netlist_holds_exactly_the_devices_asked_for(distinct):
-    design, kit, text = distinct
-    devices = parse_devices(text)
-    assert Counter(d.name for d in devices) == Counter(EXPECTED.keys())
-    for device in devices:
-        size = design["ring_vco"][EXPECTED[device.name]]
-        assert device.model == (NFET if EXPECTED[device.name].endswith("_n") else PFET), device.name
-        assert device.w == pytest.approx(size["w"]), device.name
-        assert device.l == pytest.approx(size["l"]), device.name
-        assert device.nf == size["nf"], device.name
-
-
-def test_fingers_are_written_as_parallel_devices(distinct):
-    _, _, text = distinct
-    line = next(line for line in text.splitlines() if line.startswith("XS1NS "))
-    assert re.search(r"W=(\S+) L=\S+ m=3$", line)
-
-
-def test_ports_and_no_ideal_elements(distinct):
-    _, _, text = distinct
-    assert subckt_ports(text, "ring_vco") == ["vdd", "vss", "vctrl", "en"] + [f"ck{j}" for j in range(8)]
-    body = [line for line in text.splitlines() if line and line[0] not in "*."]
-    assert body and all(line.startswith("X") for line in body)
-
-
-def test_ring_wiring(root):
-    design, kit = load_design(root / "designs" / "pd.json")
-    devices = {d.name: d for d in parse_devices(render_ring(design, kit))}
-    # crossed feedback: stage 1 takes stage 4's outputs swapped
-    assert (devices["S4NA"].drain, devices["S4NB"].drain) == ("p7", "p3")
-    assert (devices["S1NA"].gate, devices["S1NB"].gate) == ("p3", "p7")
-    for k in range(2, 5):
-        previous = devices[f"S{k - 1}NA"].drain, devices[f"S{k - 1}NB"].drain
-        assert (devices[f"S{k}NA"].gate, devices[f"S{k}NB"].gate) == previous
-    # only stage 1 switches are driven
-    assert {devices["S1NWB"].gate, devices["S1PWA"].gate} == {"enb", "en"}
-    for k in range(2, 5):
-        assert devices[f"S{k}NWA"].gate == devices[f"S{k}NWB"].gate == "vss"
-        assert devices[f"S{k}PWA"].gate == devices[f"S{k}PWB"].gate == "vdd"
-
-
-def test_every_phase_carries_the_same_gates_and_drains(root):
-    design, kit = load_design(root / "designs" / "pd.json")
-    devices = parse_devices(render_ring(design, kit))
+@pytest.mark.parametrize("path", [ROOT / "designs" / "pd.json", CASES / "sizes_distinct.json"], ids=["pd", "distinct"])
+def test_every_ring_node_carries_the_same_loads(path):
+    devices = flatten(ring(path), "ring_vco")
     loads = {}
     for j in range(8):
         net = f"p{j}"
         gates = sorted((d.model, d.w, d.l) for d in devices if d.gate == net)
-        drains = sorted((d.model, d.w, d.l) for d in devices if net in (d.drain, d.source))
-        loads[net] = (gates, drains)
-    assert len({repr(value) for value in loads.values()}) == 1
+        ends = sorted((d.model, d.w, d.l) for d in devices for end in (d.drain, d.source) if end == net)
+        loads[net] = (gates, ends)
+    assert loads["p0"][0] and loads["p0"][1]
+    for net, load in loads.items():
+        assert load == loads["p0"], net
 
 
-def test_garbled_device_line_fails():
-    with pytest.raises(ValueError, match="line 2"):
-        parse_devices("* title\nXM1 a b c sky130_fd_pr__nfet_01v8 W=1\n")
+def test_flattened_ring_names_devices_by_path():
+    devices = {d.name: d for d in flatten(ring(ROOT / "designs" / "pd.json"), "ring_vco")}
+    assert len(devices) == 5 + 4 * 15 + 8 * 12
+    assert (devices["S1/NA"].gate, devices["S1/NA"].drain, devices["S1/NA"].source) == ("p3", "p0", "S1/sn")
+    assert devices["I2/NB"].gate == "p3"
 
 
-def test_empty_netlist_fails():
+def test_one_subcircuit_reads_back():
+    (device,) = parse_devices(CELL)
+    assert (device.name, device.drain, device.gate, device.w, device.nf) == ("N", "y", "a", 0.5, 1)
+
+
+def test_garbled_element_line_fails_with_its_number():
+    with pytest.raises(ValueError, match="line 3: cannot read element"):
+        parse(".subckt inv a y\n* inverter\nXN y a vss vss nfet W=0.5 L=0.15\n.ends inv\n")
+
+
+def test_unreadable_line_fails_with_its_number():
+    with pytest.raises(ValueError, match="line 2: cannot read line"):
+        parse(".subckt inv a y\nMN y a vss vss nfet W=0.5 L=0.15\n.ends inv\n")
+
+
+def test_element_outside_a_subcircuit_fails():
+    with pytest.raises(ValueError, match="line 1: element outside a subcircuit"):
+        parse("XN y a vss vss nfet W=0.5 L=0.15 m=1\n" + CELL)
+
+
+def test_subcircuit_without_ends_fails():
+    with pytest.raises(ValueError, match="inv has no .ends"):
+        parse(CELL.replace(".ends inv\n", ""))
+
+
+def test_nested_subcircuit_fails():
+    with pytest.raises(ValueError, match="line 2: .subckt inside inv"):
+        parse(".subckt inv a y\n.subckt buf a y\n.ends buf\n.ends inv\n")
+
+
+def test_ends_without_subcircuit_fails():
+    with pytest.raises(ValueError, match="line 1: .ends outside"):
+        parse(".ends inv\n")
+
+
+@pytest.mark.parametrize("text", ["", "* title only\n\n"], ids=["empty", "comments"])
+def test_netlist_without_subcircuit_fails(text):
+    with pytest.raises(ValueError, match="no subcircuit"):
+        parse(text)
+
+
+def test_subcircuit_without_devices_fails():
     with pytest.raises(ValueError, match="no devices"):
-        parse_devices("* title\n.end\n")
+        parse_devices(".subckt empty a\n.ends empty\n")
 
 
-def test_template_refuses_a_size_below_the_kit_minimum(root):
-    design, kit = load_design(root / "designs" / "pd.json")
-    design["ring_vco"]["blend_n"] = {"w": 0.4, "l": 0.15, "nf": 1}
-    with pytest.raises(DesignError, match="blend_n"):
-        render_ring(design, kit)
+def test_two_subcircuits_where_one_is_expected_fail():
+    with pytest.raises(ValueError, match="one subcircuit"):
+        parse_devices(CELL + CELL.replace("inv", "inv2"))
+
+
+def test_flatten_maps_nets_to_the_top():
+    cells = parse(CELL + ".subckt buf a y vdd vss\nX1 a m vdd vss inv\nX2 m y vdd vss inv\n.ends buf\n")
+    devices = {d.name: d for d in flatten(cells, "buf")}
+    assert (devices["1/N"].gate, devices["1/N"].drain) == ("a", "m")
+    assert (devices["2/N"].gate, devices["2/N"].drain) == ("m", "y")
+
+
+def test_flatten_refuses_an_unknown_cell():
+    cells = parse(CELL + ".subckt buf a y vdd vss\nX1 a y vdd vss nocell\n.ends buf\n")
+    with pytest.raises(ValueError, match="instance 1 of unknown cell nocell"):
+        flatten(cells, "buf")
+
+
+@pytest.mark.parametrize("nets", ["a y vdd", "a y vdd vss vss"], ids=["fewer", "more"])
+def test_flatten_refuses_a_wrong_net_count(nets):
+    cells = parse(CELL + f".subckt buf a y vdd vss\nX1 {nets} inv\n.ends buf\n")
+    with pytest.raises(ValueError, match="instance 1 has .* nets for 4 ports of inv"):
+        flatten(cells, "buf")

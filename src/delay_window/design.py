@@ -1,6 +1,7 @@
 """Size tables"""
 
 import json
+import math
 from pathlib import Path
 
 from .kit import load_kit
@@ -59,9 +60,14 @@ def check_sizes(cell, sizes, kit):
 
 def check_size(role, size, kit):
     try:
-        w, l, nf = float(size["w"]), float(size["l"]), int(size["nf"])
-    except (KeyError, TypeError, ValueError):
+        w, l, nf = size["w"], size["l"], size["nf"]
+    except (KeyError, TypeError):
         raise DesignError(f"{role}: needs numbers w, l and nf, got {size!r}") from None
+    numbers = all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in (w, l))
+    if not numbers or not all(math.isfinite(v) for v in (w, l)):
+        raise DesignError(f"{role}: needs numbers w, l and nf, got {size!r}")
+    if isinstance(nf, bool) or not isinstance(nf, int):
+        raise DesignError(f"{role}: needs numbers w, l and nf, with nf a whole number, got {size!r}")
     if nf < 1:
         raise DesignError(f"{role}: nf must be 1 or more, got {nf}")
     if w / nf > MAX_FINGER + 1e-9:

@@ -61,7 +61,7 @@ def spacings(values):
     }
 
 
-def run(root, names, vctrl, stop_ns=40, workers=3, cload="6f"):
+def run(root, names, vctrl, stop_ns=40, workers=3, cload="6.4f"):
     root = Path(root)
     kit = load_kit("sky130")
     corners = decks.corners(root)

@@ -9,7 +9,7 @@ Ven en 0 pwl(0 0 1n 1.8)
 Vctrl vctrl 0 0.9
 
 * load every ck and b output with two AO22 inputs
-.param cload=6f
+.param cload=6.4f
 Xdut vdd 0 vctrl en ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 b0 b1 b2 b3 b4 b5 b6 b7 ring_vco
 Cck0 ck0 0 {cload}
 Cck1 ck1 0 {cload}

@@ -74,11 +74,10 @@ def bias_stackup(devices, tile):
 def draw(devices, design, kit, library, records):
     from dataclasses import replace
     from ..layout import rules as r
-    from ..layout.channel import Track
     from ..layout.placer import check_placement
     from ..layout.primitives import Canvas, via_stack
     from ..layout.record import CellRecord, transform
-    from ..layout.rows import band_level, build, draw_tracks
+    from ..layout.rows import Track, band_level, build
     from .vco_stage import replace_model
     tile, blend = records["vco_stage"], records["blend"]
     kinds = {kit.nfet: "n", kit.pfet: "p"}
@@ -208,11 +207,16 @@ def draw(devices, design, kit, library, records):
         link, own = segments[net]
         covers = lambda t: t.left + 0.2 <= x <= t.right - 0.2
         if not covers(own) and not covers(link):
-            # a pin just past the end of a track: run the track on to it
-            for track, reach, layer in ((own, 1.0, r.MET2), (link, 3.0, r.MET3)):
-                if track.left - reach < x < track.right + reach:
-                    track.left, track.right = min(track.left, x - 0.25), max(track.right, x + 0.25)
-                    canvas.box(layer, track.left, track.y - track.width / 2, track.right, track.y + track.width / 2)
+            # a pin just past the end of a track: run the track on to it, where no other net's
+            # track of that height is in the way
+            for track in (own, link):
+                left, right = min(track.left, x - 0.25), max(track.right, x + 0.25)
+                clear = all(other.y != track.y or other.right + 0.3 < left or other.left - 0.3 > right
+                            for key, pair in segments.items() if key != net for other in pair)
+                if clear and right - left - (track.right - track.left) < 4.0:
+                    track.left, track.right = left, right
+                    layer = r.MET2 if track is own else r.MET3
+                    canvas.box(layer, left, track.y - track.width / 2, right, track.y + track.width / 2)
                     break
             else:
                 raise ValueError(f"{name}.{port} at x = {x:.2f} lies over no track of {net}")

@@ -39,8 +39,10 @@ def entries(devices, sizes):
         Pair("WA", [d["PWA"]], [d["NWA"]]),
         Pair("WB", [d["PWB"]], [d["NWB"]]),
     ]
-    starve_n = [Taps("T0", p=False, join=True), Pair("NS", [], [d["NS"]]), Pair("NF", [], [d["NF"]])]
-    starve_p = [Taps("T2", n=False, join=True), Pair("PS", [d["PS"]], [])]
+    # taps at both ends of the starving rows keep every diffusion of the tile near a tap
+    starve_n = [Taps("T0", p=False, join=True), Pair("NS", [], [d["NS"]]), Pair("NF", [], [d["NF"]]),
+                Taps("T1", p=False)]
+    starve_p = [Taps("T2", n=False, join=True), Pair("PS", [d["PS"]], []), Taps("T3", n=False)]
     return starve_n, core, starve_p
 
 

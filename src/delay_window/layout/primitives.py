@@ -59,7 +59,6 @@ LANES = (0.29, -0.29)
 # gate contact columns sit left of the diffusion, one per lane used
 COLUMN_ROOM = 0.44
 COLUMN_PITCH = 0.43
-ITEM_GAP = 0.6
 PAD_X = r.CONTACT / 2 + r.LICON_POLY
 PAD_Y = r.CONTACT / 2 + r.LICON_POLY_END
 
@@ -140,13 +139,13 @@ def terminal(canvas, x, low, high, enclosure):
     return low_edge, high_edge
 
 
-def stack(canvas, x, name, l, gates, p=None, n=None, home=lambda net: "p"):
+def stack(canvas, x, name, l, gates, p=None, n=None):
     """A PMOS strip over an NMOS strip sharing gate positions.
 
     gates holds one (p_gate, n_gate) pair a finger; a shared gate runs straight through
     both strips. Regions that carry the same net in both strips are joined by a strap,
     other regions rise to the channel above (PMOS) or drop to the one below (NMOS).
-    home(net) names the channel, "p" above or "n" below, of each gate net."""
+    Each gate net leaves on a first-metal column left of the strips."""
     nets = []
     for p_gate, n_gate in gates:
         for net in (p_gate, n_gate):
@@ -248,7 +247,7 @@ def stack(canvas, x, name, l, gates, p=None, n=None, home=lambda net: "p"):
         # tall enough for the first-metal minimum area
         reach = 0.19
         canvas.box(r.MET1, xg - r.MET1_COLUMN / 2, lane - reach, xg + r.MET1_COLUMN / 2, lane + reach)
-        item.columns.append(Column(xg, net, lane - reach, lane + reach, home(net) == "p"))
+        item.columns.append(Column(xg, net, lane - reach, lane + reach, True))
     return item
 
 
@@ -268,10 +267,6 @@ def taps(canvas, x, name, depth, p=True, n=True):
         canvas.box(r.TAP, x0, -N_EDGE - depth, x1, -N_EDGE)
         item.columns.append(Column(xc, "vss", *terminal(canvas, xc, -N_EDGE - depth, -N_EDGE, r.LICON_TAP), False, not p))
     return item
-
-
-def next_x(item):
-    return snap(item.x1 + ITEM_GAP - COLUMN_ROOM)
 
 
 def wells_and_implants(canvas, items, nwell=True, left=None, right=None):

@@ -3,17 +3,26 @@
 from dataclasses import dataclass, field, replace
 
 from . import rules as r
-from .channel import TRACK_END, Track
 from .placer import draw_entry
 from .primitives import LANES, N_EDGE, P_EDGE, PAD_Y, COLUMN_ROOM, wells_and_implants
 from .rules import snap
 
 CHANNEL_GAP = 0.4
+TRACK_END = 0.2
 TRACK_GAP = r.TRACK_PITCH - r.TRACK
 EDGE = 0.3
 BAND_PITCH = 0.7
 VIA_ROOM = 0.6
 GAP = 0.52
+
+
+@dataclass
+class Track:
+    net: str
+    left: float
+    right: float
+    y: float = 0.0
+    width: float = r.TRACK
 
 
 @dataclass

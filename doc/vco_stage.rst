@@ -1,0 +1,129 @@
+Ring stage tile
+===============
+
+``vco_stage`` is one stage of the ring VCO, drawn once and placed as an instance wherever
+the design needs a stage: four times in ``ring_vco``, and in the delay line that follows.
+It holds two current-starved inverters, one for each side, a cross-coupled latch between
+their outputs, the NMOS and PMOS starving devices with the floor leg, and the enable
+switches. It contains only ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8``
+devices.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V and 0 V
+   * - vctrl
+     - analog input
+     - gate of the NMOS starving device
+   * - vbp
+     - analog input
+     - gate of the PMOS starving device, from the bias branch of the cell that places the
+       tile
+   * - ip, in
+     - input
+     - the two sides' inputs
+   * - op, on
+     - output
+     - op is ip inverted and on is in inverted, each one stage delay later
+   * - en
+     - input
+     - low pulls op to vdd and cuts the floor leg; tie it to vdd where the stage is not held
+   * - enb
+     - input
+     - high pulls on to vss; tie it to vss where the stage is not held
+
+Circuit
+-------
+
+Both sides and both latch inverters share the two starved rails, sn and sp, so the latch
+can never overpower a starved stage. The NMOS starving device is driven by vctrl and the
+PMOS one by vbp. A long-channel NMOS, the floor leg, sits beside the NMOS starving device
+and keeps the stage running at vctrl = 0.3 V. Its gate is on en, which is vdd for every
+stage that is not held, so en low also cuts the floor of the held stage.
+
+Every output carries one NMOS and one PMOS switch. Only the PMOS switch on op (gate en)
+and the NMOS switch on on (gate enb) can turn on; the other two have their gates on vss
+and vdd and only give both outputs the same drains.
+
+The sizes are the ``vco_stage`` section of ``designs/pd.json``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Role
+     - NMOS W/L (um), nf
+     - PMOS W/L (um), nf
+   * - inverter, each side
+     - 4.8/0.15, 4
+     - 8.0/0.15, 4
+   * - latch inverter, each side
+     - 1.68/0.15, 2
+     - 3.0/0.15, 2
+   * - starving device
+     - 40/0.15, 20
+     - 60/0.15, 30
+   * - floor leg
+     - 1.6/1.0, 1
+     -
+   * - enable switch, each output
+     - 0.5/0.15, 1
+     - 2.0/0.15, 1
+   * - dummy, two of each
+     - 1.2/0.15, 1
+     - 2.0/0.15, 1
+
+No finger is wider than 2 um, because every gate is contacted at one end only.
+
+Layout
+------
+
+The tile has three rows of devices with second-metal channels between them. From the
+bottom up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row or channel
+     - Contents
+   * - channel
+     - vss rail, vctrl
+   * - NMOS starving row
+     - substrate tap, the NMOS starving device, the floor leg
+   * - channel
+     - en, sn, vss, enb
+   * - core row
+     - dummy, the inverters in the order A B B A, the latch in two strips (LA LB and
+       LB LA), dummy, the switches on op and on; PMOS over NMOS with shared gates
+   * - channel
+     - vdd, sp, vbp
+   * - PMOS starving row
+     - well tap, the PMOS starving device
+   * - channel
+     - vdd rail
+
+The starving devices face the strips they feed, so sn and sp are each one second-metal
+track of about 10 um between the rows, reached by first-metal columns a few um long. Each
+output has its own second-metal track over the core row, op nearest the top and on three
+heights below it, so that the two outputs never run side by side. The inputs are
+first-metal columns at the left edge of the inverter strip, where the ring's links reach
+them. The tap columns of the starving rows join the rail on both sides of their row.
+
+vss, vctrl, vbp and both vdd tracks run the full width of the tile, so tiles placed side by
+side, or mirrored, join them. Every port is labelled on metal. The tile is 15.9 um by
+18.6 um (295 um2 in the LVS figure of the sign-off run of ``doc/ring_vco.rst``).
+
+Sign-off
+--------
+
+``signoff run signoff/pd.toml`` checks the tile as a cell of its own: DRC (KLayout deck
+and Magic), LVS against ``build/netlist/vco_stage.spice`` and extraction with wire and
+contact resistance. The tile's figures as a stage are those of the ring, in
+``doc/ring_vco.rst``.

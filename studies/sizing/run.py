@@ -1,0 +1,232 @@
+#!/usr/bin/env python3
+"""ring_vco sizing study"""
+
+import argparse
+import copy
+import shlex
+import sys
+from pathlib import Path
+
+from delay_window import decks
+from delay_window.cells import CELLS
+from delay_window.design import DesignError, load_design
+from delay_window.kit import KitError
+from delay_window.netlist import render
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
+DECK = HERE / "ring_points.sp"
+DESIGN = ROOT / "designs" / "pd.json"
+BUILD = ROOT / "build" / "studies" / "sizing"
+RESULTS = HERE / "results.md"
+CORNERS = ["tt", "ss_hot", "ff_cold", "ff_hot"]
+
+# stand-ins for the layout's parasitics
+NODE_CAP = 8.0
+RAIL_CAP = "4f"
+SOURCE_RES = "60"
+STARVING = {"XNS": ("nsource", "vss"), "XPS": ("psource", "vdd")}
+RAILS = ("sn", "sp")
+
+# the deck's end points
+VCTRL_LO = 0.3
+VCTRL_HI = 1.5
+
+
+def size(w, nf=1, l=0.15):
+    return {"w": w, "l": l, "nf": nf}
+
+
+# overrides of designs/pd.json, cell by cell
+SETS = {
+    "first_guess": {
+        "vco_stage": {
+            "stage_n": size(2.4, 4), "stage_p": size(5.4, 4),
+            "latch_n": size(1.0, 2), "latch_p": size(2.28, 2),
+            "starve_n": size(24.0, 12), "starve_p": size(48.0, 24),
+            "floor_n": size(0.8, 1, 1.0),
+        },
+        "blend": {
+            "half_n": size(0.5), "half_p": size(1.2),
+            "latch_n": size(0.42), "latch_p": size(1.0),
+        },
+    },
+    "compact": {
+        "vco_stage": {
+            "stage_n": size(2.1, 4), "stage_p": size(3.4, 4),
+            "latch_n": size(0.84, 2), "latch_p": size(1.36, 2),
+            "starve_n": size(16.0, 8), "starve_p": size(32.0, 16),
+            "switch_n": size(0.42), "switch_p": size(0.84),
+        },
+        "blend": {
+            "half_n": size(0.42), "half_p": size(0.84),
+            "latch_n": size(0.42), "latch_p": size(0.84),
+        },
+        "ring_vco": {
+            "bias_n": size(0.6), "bias_p": size(1.2),
+        },
+    },
+    "signed_off": {},
+}
+
+
+def sized(base, name):
+    design = copy.deepcopy(base)
+    for cell, roles in SETS[name].items():
+        for role, value in roles.items():
+            if role not in design.get(cell, {}):
+                raise DesignError(f"{name}: {DESIGN.name} has no role {cell}.{role} to override")
+            design[cell][role] = dict(value)
+    return design
+
+
+def with_stand_ins(text, node_cap):
+    """The rendered cells with resistors and capacitors for the layout, and the blends on vddb."""
+    lines = []
+    cell = None
+    moved = []
+    renamed = []
+    for line in text.splitlines():
+        fields = line.split()
+        keyword = fields[0].lower() if fields else ""
+
+        # give the ring its own pin for the blends
+        if keyword == ".subckt":
+            cell = fields[1]
+            if cell == "ring_vco":
+                fields.insert(3, "vddb")
+                line = " ".join(fields)
+
+        # add the resistors and capacitors at the end of each cell
+        elif keyword == ".ends":
+            if cell == "vco_stage":
+                for device, (net, rail) in STARVING.items():
+                    lines.append(f"R{device[1:]} {net} {rail} {SOURCE_RES}")
+                lines += [f"C{net.upper()} {net} vss {RAIL_CAP}" for net in RAILS]
+            elif cell == "ring_vco":
+                lines += [f"CP{j} p{j} vss {node_cap:g}f" for j in range(8)]
+            cell = None
+
+        # move each starving source onto its resistor
+        elif cell == "vco_stage" and fields and fields[0] in STARVING:
+            net, rail = STARVING[fields[0]]
+            if fields[3] != rail:
+                raise decks.DeckError(f"{fields[0]} has its source on {fields[3]}, not {rail}")
+            fields[3] = net
+            line = " ".join(fields)
+            renamed.append(fields[0])
+
+        # supply every blend from vddb
+        elif cell == "ring_vco" and fields and fields[-1] == "blend":
+            if fields[1] != "vdd":
+                raise decks.DeckError(f"blend {fields[0]} takes {fields[1]} as its supply, not vdd")
+            fields[1] = "vddb"
+            line = " ".join(fields)
+            moved.append(fields[0])
+
+        lines.append(line)
+
+    if sorted(renamed) != sorted(STARVING) or len(moved) != 8:
+        raise decks.DeckError(f"the copy moved starving sources {renamed} and blends {moved}; "
+                              "expected XNS, XPS and eight blends")
+    return "\n".join(lines) + "\n"
+
+
+def write_netlist(folder, name, design, kit, node_cap):
+    text = "".join(render(cell, design, kit) for cell in CELLS)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "cells.spice"
+    overrides = "no overrides" if not SETS[name] else "the overrides of size set " + name
+    path.write_text(f"* written by studies/sizing/run.py from designs/pd.json with {overrides}\n"
+                    + with_stand_ins(text, node_cap))
+    return path
+
+
+def read_points(run):
+    figures = run.figures
+    count = sum(1 for key in figures if key.startswith("vctrl_"))
+    points = []
+    for k in range(count):
+        try:
+            points.append({key: figures[f"{key}_{k}"] for key in ("vctrl", "ghz", "ring_ma", "blend_ma")})
+        except KeyError as error:
+            raise decks.DeckError(f"{run.deck} gave no figure {error.args[0]}; "
+                                  f"see {run.deck.parent / 'run.log'}") from None
+    return points
+
+
+def summary(run):
+    points = read_points(run)
+    log = run.deck.parent / "run.log"
+    ends = {}
+    for vctrl in (VCTRL_LO, VCTRL_HI):
+        found = [point["ghz"] for point in points if abs(point["vctrl"] - vctrl) < 1e-9]
+        if not found:
+            raise decks.DeckError(f"{run.deck} has no point at vctrl = {vctrl} V; see {log}")
+        ends[vctrl] = found[0]
+
+    # interpolate linearly in frequency between the points that straddle 1 GHz
+    for below, above in zip(points, points[1:]):
+        if below["ghz"] < 1.0 <= above["ghz"]:
+            x = (1.0 - below["ghz"]) / (above["ghz"] - below["ghz"])
+            at = {key: below[key] + x * (above[key] - below[key]) for key in ("vctrl", "ring_ma", "blend_ma")}
+            break
+    else:
+        raise decks.DeckError(f"no two points of {run.deck} straddle 1 GHz; see {log}")
+
+    return [ends[VCTRL_LO], ends[VCTRL_HI], at["vctrl"], at["ring_ma"], at["blend_ma"],
+            at["ring_ma"] + at["blend_ma"]]
+
+
+HEADINGS = ["Size set", "Corner", "fmin (GHz)", "fmax (GHz)", "vctrl at 1 GHz (V)",
+            "Ring current at 1 GHz without blends (mA)", "Blend current (mA)", "Total (mA)"]
+
+
+def table(rows):
+    lines = ["| " + " | ".join(HEADINGS) + " |", "|" + "---|" * len(HEADINGS)]
+    for name, corner, values in rows:
+        lines.append("| " + " | ".join([name, corner] + [f"{value:.3f}" for value in values]) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="ring_vco sizing study")
+    parser.add_argument("corners", nargs="*", default=CORNERS)
+    parser.add_argument("--node-cap", type=float, default=NODE_CAP,
+                        help=f"capacitance on each ring node in fF (default {NODE_CAP:g})")
+    options = parser.parse_args(argv)
+
+    corners = decks.corners(ROOT)
+    unknown = [name for name in options.corners if name not in corners]
+    if unknown:
+        raise decks.DeckError(f"unknown corners: {', '.join(unknown)}")
+
+    # write one netlist and one deck a corner for each size set
+    base, kit = load_design(DESIGN)
+    paths = []
+    jobs = []
+    for name in SETS:
+        print(f"writing the netlist of {name}")
+        netlist = write_netlist(BUILD / name, name, sized(base, name), kit, options.node_cap)
+        for corner in options.corners:
+            paths.append(decks.write_deck(BUILD / name / corner, DECK.read_text(),
+                                          decks.header(corners[corner], kit, [netlist]), name=DECK.name))
+            jobs.append((name, corner))
+
+    # run the decks four at a time
+    runs = decks.run(paths, workers=4)
+    rows = [(name, corner, summary(run)) for (name, corner), run in zip(jobs, runs)]
+
+    # record the table
+    text = table(rows)
+    print(text, end="")
+    command = shlex.join(["python3", "studies/sizing/run.py"] + argv)
+    RESULTS.write_text(f"Written by studies/sizing/run.py with `{command}`.\n\n" + text)
+    print(f"wrote {RESULTS.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (decks.DeckError, DesignError, KitError) as error:
+        sys.exit(f"sizing: {error}")

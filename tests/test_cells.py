@@ -1,0 +1,134 @@
+"""Cell netlists against their size tables"""
+
+import re
+from collections import Counter
+
+import pytest
+
+from conftest import CASES
+from delay_window.cells import CELLS, by_name
+from delay_window.design import load_design
+from delay_window.netlist import parse, render, subckt_ports
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+
+# role of every device of each cell, by name from its template
+ROLES = {
+    "vco_stage": {
+        "NS": "starve_n", "NF": "floor_n", "PS": "starve_p",
+        "NA": "stage_n", "NB": "stage_n", "PA": "stage_p", "PB": "stage_p",
+        "NLA": "latch_n", "NLB": "latch_n", "PLA": "latch_p", "PLB": "latch_p",
+        "NWA": "switch_n", "NWB": "switch_n", "PWA": "switch_p", "PWB": "switch_p",
+    },
+    "blend": {
+        "NA": "half_n", "NB": "half_n", "NC": "half_n", "ND": "half_n",
+        "PA": "half_p", "PB": "half_p", "PC": "half_p", "PD": "half_p",
+        "NLA": "latch_n", "NLB": "latch_n", "PLA": "latch_p", "PLB": "latch_p",
+    },
+    "ring_vco": {
+        "BN": "bias_n", "BF": "bias_floor_n", "BP": "bias_p", "EN": "enable_n", "EP": "enable_p",
+    },
+}
+
+
+@pytest.fixture(scope="module")
+def distinct():
+    design, kit = load_design(CASES / "sizes_distinct.json")
+    texts = {cell.NAME: render(cell, design, kit) for cell in CELLS}
+    return design, texts
+
+
+def test_registry_lists_children_first():
+    assert [cell.NAME for cell in CELLS] == ["vco_stage", "blend", "ring_vco"]
+    assert by_name("blend").NAME == "blend"
+    with pytest.raises(KeyError, match="nocell"):
+        by_name("nocell")
+
+
+def test_distinct_table_gives_every_role_its_own_size(distinct):
+    design, _ = distinct
+    sizes = [tuple(size.values()) for cell in CELLS for size in design[cell.NAME].values()]
+    assert len(set(sizes)) == len(sizes)
+
+
+@pytest.mark.parametrize("name", [cell.NAME for cell in CELLS])
+def test_netlist_holds_exactly_the_devices_of_the_table(distinct, name):
+    design, texts = distinct
+    roles = ROLES[name]
+    _, devices, _ = parse(texts[name])[name]
+    assert Counter(d.name for d in devices) == Counter(roles.keys())
+    for device in devices:
+        role = roles[device.name]
+        size = design[name][role]
+        assert device.model == (NFET if role.endswith("_n") else PFET), device.name
+        assert device.w == pytest.approx(size["w"]), device.name
+        assert device.l == pytest.approx(size["l"]), device.name
+        assert device.nf == size["nf"], device.name
+
+
+@pytest.mark.parametrize("name", [cell.NAME for cell in CELLS])
+def test_netlist_ports_follow_the_cell(distinct, name):
+    _, texts = distinct
+    assert subckt_ports(texts[name], name) == by_name(name).PORTS
+
+
+def test_fingers_are_written_as_parallel_devices(distinct):
+    _, texts = distinct
+    line = next(line for line in texts["vco_stage"].splitlines() if line.startswith("XNS "))
+    assert re.search(r" W=1\.7 L=0\.25 m=3$", line)
+
+
+def ring_instances(texts):
+    _, _, instances = parse(texts["ring_vco"])["ring_vco"]
+    ports = {name: subckt_ports(texts[name], name) for name in ("vco_stage", "blend")}
+    return {i.name: (i.cell, dict(zip(ports[i.cell], i.nets))) for i in instances}
+
+
+def test_ring_places_four_stages_and_eight_blends(distinct):
+    _, texts = distinct
+    instances = ring_instances(texts)
+    assert Counter(cell for cell, _ in instances.values()) == {"vco_stage": 4, "blend": 8}
+    assert {name for name, (cell, _) in instances.items() if cell == "vco_stage"} == {"S1", "S2", "S3", "S4"}
+
+
+def test_ring_feedback_is_crossed(distinct):
+    _, texts = distinct
+    stage = {int(name[1:]): ports for name, (cell, ports) in ring_instances(texts).items() if cell == "vco_stage"}
+
+    # check stage 1 takes stage 4's outputs swapped
+    assert (stage[1]["ip"], stage[1]["in"]) == ("p3", "p7")
+    assert (stage[4]["op"], stage[4]["on"]) == ("p7", "p3")
+
+    # check the other stages take the previous outputs straight
+    for k in (2, 3, 4):
+        assert (stage[k]["ip"], stage[k]["in"]) == (stage[k - 1]["op"], stage[k - 1]["on"])
+    outputs = sorted(stage[k][port] for k in stage for port in ("op", "on"))
+    assert outputs == [f"p{j}" for j in range(8)]
+
+    # check only stage 1 is switched by en
+    assert (stage[1]["en"], stage[1]["enb"]) == ("en", "enb")
+    for k in (2, 3, 4):
+        assert (stage[k]["en"], stage[k]["enb"]) == ("vdd", "vss")
+
+
+def test_joined_blends_take_one_node_twice(distinct):
+    _, texts = distinct
+    blends = [ports for name, (cell, ports) in ring_instances(texts).items() if name.startswith("J")]
+    assert len(blends) == 4
+    for j in range(8):
+        halves = [(ports["a"], ports["b"]) if ports["y"] == f"ck{j}" else (ports["an"], ports["bn"])
+                  for ports in blends if f"ck{j}" in (ports["y"], ports["yn"])]
+        assert halves == [(f"p{j}", f"p{j}")], f"ck{j}"
+
+
+def test_interpolating_blends_take_neighbouring_nodes(distinct):
+    _, texts = distinct
+    instances = ring_instances(texts)
+    names = sorted(name for name in instances if name.startswith("I"))
+    assert names == ["I0", "I1", "I2", "I3"]
+    for j in range(4):
+        ports = instances[f"I{j}"][1]
+        inputs = tuple(ports[port] for port in ("a", "b", "an", "bn"))
+        assert inputs == (f"p{j}", f"p{j + 1}", f"p{j + 4}", f"p{(j + 5) % 8}"), f"I{j}"
+        assert (ports["y"], ports["yn"]) == (f"b{j}", f"b{j + 4}")

@@ -1,0 +1,134 @@
+"""Row planning, placement and channel helpers"""
+
+import pytest
+
+from delay_window.layout.placer import Pair, Taps, check_placement, fingers, halves, regions_for, side
+from delay_window.layout.primitives import Canvas, Column, N_EDGE, P_EDGE, Side, stack
+from delay_window.layout.rows import CHANNEL_GAP, Channel, Row, plan
+from delay_window.layout.rules import TRACK
+from delay_window.netlist import Device
+
+
+def device(name, drain="d", gate="g", source="s", kind="n", w=1.0, nf=1):
+    return Device(name, drain, gate, source, "vss", kind, w, 0.15, nf)
+
+
+def stackup(p_fingers=(1.0,), n_fingers=(0.6,)):
+    """Two channels around one row; the first PMOS device has two fingers, so that depths
+    are taken per finger."""
+    entries = []
+    for index, (p_width, n_width) in enumerate(zip(p_fingers, n_fingers)):
+        nf = 2 if index == 0 else 1
+        entries.append(Pair(f"E{index}", [device(f"P{index}", kind="p", w=p_width * nf, nf=nf)],
+                            [device(f"N{index}", w=n_width)]))
+    return [
+        Channel("bottom", ["vss", "x"], wide={"vss": 0.8}),
+        Row("core", entries),
+        Channel("top", ["vdd", "y"], wide={"vdd": 0.5}),
+    ]
+
+
+# row planning
+
+def test_tracks_stack_in_the_listed_order_with_the_listed_widths():
+    _, levels, _, height = plan(stackup(), 0.42)
+    # heights worked by hand for this stackup
+    assert list(levels["bottom"]) == ["vss", "x"]
+    assert levels["bottom"] == pytest.approx({"vss": 0.4, "x": 1.12})
+    assert list(levels["top"]) == ["vdd", "y"]
+    assert levels["top"] == pytest.approx({"vdd": 5.25, "y": 5.82})
+    assert height == pytest.approx(5.96)
+
+
+def test_row_sits_a_channel_gap_above_the_channel_below():
+    origins, levels, extents, _ = plan(stackup(), 0.42)
+    low, high = extents["core"]
+    assert low == pytest.approx(levels["bottom"]["x"] + TRACK / 2 + CHANNEL_GAP)
+    assert origins["core"] == pytest.approx(low + N_EDGE + 0.6)
+    assert high == pytest.approx(origins["core"] + P_EDGE + 1.0)
+    assert levels["top"]["vdd"] - 0.25 == pytest.approx(high + CHANNEL_GAP)
+
+
+@pytest.mark.parametrize("p_fingers, n_fingers, rise", [
+    ((1.3, 1.0), (0.6, 0.6), 0.0), ((1.0, 1.3), (0.6, 0.6), 0.0),
+    ((1.0, 1.0), (0.9, 0.6), 0.3), ((1.0, 1.0), (0.6, 0.9), 0.3),
+], ids=["p first", "p last", "n first", "n last"])
+def test_wider_finger_raises_everything_above_by_the_difference(p_fingers, n_fingers, rise):
+    origins, levels, extents, height = plan(stackup((1.0, 1.0), (0.6, 0.6)), 0.42)
+    wider = plan(stackup(p_fingers, n_fingers), 0.42)
+    assert wider[1]["bottom"] == pytest.approx(levels["bottom"])
+    assert wider[0]["core"] == pytest.approx(origins["core"] + rise)
+    assert wider[2]["core"] == pytest.approx((extents["core"][0], extents["core"][1] + 0.3))
+    assert wider[1]["top"] == pytest.approx({net: y + 0.3 for net, y in levels["top"].items()})
+    assert wider[3] == pytest.approx(height + 0.3)
+
+
+@pytest.mark.parametrize("last", [False, True], ids=["taps first", "taps last"])
+@pytest.mark.parametrize("depth, origin_rise, height_rise", [(0.5, 0.0, 0.0), (0.8, 0.2, 0.2), (1.2, 0.6, 0.8)])
+def test_taps_deeper_than_the_fingers_set_the_row(depth, origin_rise, height_rise, last):
+    origins, _, _, height = plan(stackup(), depth)
+    tapped = stackup()
+    tapped[1].entries.insert(len(tapped[1].entries) if last else 0, Taps("T"))
+    tapped_origins, _, _, tapped_height = plan(tapped, depth)
+    assert tapped_origins["core"] - origins["core"] == pytest.approx(origin_rise)
+    assert tapped_height - height == pytest.approx(height_rise)
+
+
+# placer
+
+def test_common_centroid_strip_shares_every_region():
+    strip = [device("A1", "op", "ip", "s"), device("B1", "on", "in", "s"),
+             device("B2", "on", "in", "s"), device("A2", "op", "ip", "s")]
+    assert regions_for(strip) == ["op", "s", "on", "s", "op"]
+
+
+def test_two_finger_halves_put_sources_outside():
+    strip = [device("A1a", "op", "ip", "s"), device("A1b", "op", "ip", "s"),
+             device("B1a", "on", "in", "s"), device("B1b", "on", "in", "s")]
+    assert regions_for(strip) == ["s", "op", "s", "on", "s"]
+
+
+def test_strip_without_shared_region_fails():
+    with pytest.raises(ValueError, match=r"no chain of shared regions along \['A', 'B'\]"):
+        regions_for([device("A", "x", "g", "y"), device("B", "u", "g", "v")])
+
+
+def test_halves_and_fingers_split_a_device():
+    first, second = halves(device("NA", w=1.8, nf=2))
+    assert (first.name, second.name, first.w, first.nf) == ("NA_1", "NA_2", 0.9, 1)
+    assert [(f.name, f.w, f.nf) for f in fingers(device("NS", w=6.0, nf=3))] == \
+        [("NS_f0", 2.0, 1), ("NS_f1", 2.0, 1), ("NS_f2", 2.0, 1)]
+
+
+def test_strip_of_unequal_fingers_fails():
+    with pytest.raises(ValueError, match="fingers of unequal width on one strip"):
+        side([device("A", w=1.0), device("B", "d", "h", w=2.0, nf=2), device("C", w=1.05)])
+
+
+def test_placement_with_every_device_once_or_halved_passes():
+    devices = [device("NA", nf=2, w=2.0), device("NS")]
+    check_placement(devices, [Taps("T"), Pair("AB", [], list(halves(devices[0]))), Pair("S", [], [devices[1]])])
+
+
+def test_placement_leaving_a_device_out_fails():
+    with pytest.raises(ValueError, match="left out of the placement: NS"):
+        check_placement([device("NA"), device("NS")], [Pair("A", [], [device("NA")])])
+
+
+def test_empty_placement_fails():
+    with pytest.raises(ValueError, match="left out of the placement: NA"):
+        check_placement([device("NA")], [])
+
+
+@pytest.mark.parametrize("count", [2, 3])
+def test_device_placed_more_than_once_fails(count):
+    with pytest.raises(ValueError, match=f"NA is placed {count} times"):
+        check_placement([device("NA")], [Pair(f"A{i}", [], [device("NA")]) for i in range(count)])
+
+
+# channel helpers
+
+def test_three_gate_nets_do_not_fit_the_lanes():
+    strip = Side(1.0, ["a", "b", "c", "d"], ["f0", "f1", "f2"])
+    with pytest.raises(ValueError, match="at most two gate nets"):
+        stack(Canvas("t"), 0.0, "t", 0.15, [("g1", "g1"), ("g2", "g2"), ("g3", "g3")], strip, strip)
