@@ -1,11 +1,12 @@
 Design review
 =============
 
-This table follows the ten findings of the design review of the PD/VCO plan and the
-cases of the second review. Each row gives the failing case, its severity, the fix in the
-design, and the test or run that covers it in this repository. Only the ring VCO
-``ring_vco`` is built so far, so rows whose part is not built say so and point to the
-pending row that keeps them open.
+This table follows the ten findings of the design review of the PD/VCO plan, the cases of
+the second review and the findings of the review of the plan change that this release
+acts on. Each row gives the failing case, its severity, the fix in the design, and the
+test or run that covers it in this repository. Only the ring VCO ``ring_vco`` and its
+cells ``vco_stage`` and ``blend`` are built so far, so rows whose part is not built say so
+and point to the pending row that keeps them open.
 
 Findings of the first review
 ----------------------------
@@ -78,13 +79,15 @@ Findings of the first review
    * - 10
      - Unequal loads and mixed edge directions move the phases.
      - Likely to fail monotonic at the skewed cold corner.
-     - Every ring node carries the same devices: the next stage, the latch, two switches,
-       one tap buffer and two blend inputs, with the same drain junctions. All eight
-       phase tracks are drawn to one length over the devices.
-     - ``tests/test_netlist.py`` checks that every phase has the same gates and drains.
-       The phase spacing of the extracted ring is measured by ``delay-window phases pd``
-       and recorded in ``doc/ring_vco.rst``: up to 7.6% of T/8, against 0.1% in the
-       schematic runs of the plan. It is still open for the detector's budget.
+     - Every ring node carries the same devices: the next stage, its own latch, one NMOS
+       and one PMOS switch drain, the half inputs of two interpolating blends and one
+       joined blend, with the same drain junctions. The tiles sit in a row in the order
+       1 4 2 3 with alternate tiles mirrored, so every link spans two tile widths; each
+       node has one drop to the blend row over the tiles and two to the row under them.
+     - ``tests/test_netlist.py`` checks on the flattened netlist that every ring node
+       has the same gates and drains. The spacing of the extracted ring's phases and the
+       wiring of each node are recorded in ``doc/ring_vco.rst`` (sections Phase spacing
+       and Wiring). Open for the detector's budget.
 
 Cases of the second review
 --------------------------
@@ -130,3 +133,27 @@ that shows it where its part exists.
        ``restart`` (a 3 ns low pulse on en restarts the ring from the stuck state) and
        ``hold`` (en low stops the ring at vctrl_lo) run at every corner in
        ``signoff/pd.toml``.
+
+Findings of the review of the plan change
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 14 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The final loads of the ring nodes came only with the macro, so the ring and the
+       line would have been signed off and trimmed on lighter nodes.
+     - vco_high and line_tracking fail once the macro is assembled.
+     - ``ring_vco`` carries its final blends: the joined blends give ck0 to ck7 and the
+       interpolating blends b0 to b7, each a ``blend`` cell with its latch, and every
+       bench loads each of the sixteen outputs with 6.4 fF, the load of two AO22 inputs.
+     - vco_high and ring_supply of ``signoff run signoff/pd.toml`` on the extracted ring
+       at all eleven corners. vco_high is met. ring_supply is not: it stands on
+       ``signoff/pending`` with its three attempts in ``signoff/pd.toml``. line_tracking
+       follows with the delay line (``release1:cell:delay_line``).
