@@ -99,7 +99,8 @@ so that each drop of one row falls midway between two of the other's. The bias b
 the enable inverter sit at the left end, drawn on the tiles' rows and channels so that
 vctrl, vbp, en, enb and the rails run straight into tile 1.
 
-The cell is 74.7 um by 28.9 um; the LVS figure of the sign-off run gives its area below.
+The cell is 74.7 um by 29.7 um, 2216 um2 in the LVS figure of the sign-off run, against
+3544 um2 for the previous ring.
 
 Figures
 -------
@@ -112,24 +113,226 @@ ring_idd_ma is the mean vdd current of the ring over whole periods, interpolated
 1.0 GHz between the two steps around it. The ``restart`` bench starts in the stuck state
 described below and pulses en low for 3 ns; the ``hold`` bench holds en low at vctrl_lo.
 
-FIGURES_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fmin (GHz), at most 0.9
+     - fmax (GHz), at least 1.1
+     - kvco_spread, stretch, at most 1.5
+     - restart (GHz), at least 0.5
+     - hold (mV), at most 50
+     - ring_idd_ma (mA), at most 1.0
+   * - tt
+     - 0.406
+     - 1.292
+     - 1.69
+     - 1.183
+     - 0.4
+     - 1.944
+   * - tt_cold
+     - 0.423
+     - 1.292
+     - 1.83
+     - 1.178
+     - 0.1
+     - 1.924
+   * - tt_hot
+     - 0.369
+     - 1.287
+     - 2.36
+     - 1.187
+     - 9.3
+     - 2.001
+   * - ss_cold
+     - 0.370
+     - 1.128
+     - 7.40
+     - 1.014
+     - 0.1
+     - 1.911
+   * - ss_hot
+     - 0.323
+     - 1.131
+     - 7.40
+     - 1.033
+     - 8.6
+     - 1.963
+   * - ff_cold
+     - 0.484
+     - 1.445
+     - 1.09
+     - 1.344
+     - 0.1
+     - 1.975
+   * - ff_hot
+     - 0.422
+     - 1.434
+     - 1.11
+     - 1.341
+     - 7.1
+     - 2.078
+   * - sf_cold
+     - 0.423
+     - 1.236
+     - 2.62
+     - 1.166
+     - 0.1
+     - 1.919
+   * - sf_hot
+     - 0.376
+     - 1.270
+     - 1.86
+     - 1.202
+     - 7.6
+     - 1.993
+   * - fs_cold
+     - 0.415
+     - 1.319
+     - 1.61
+     - 1.145
+     - 0.1
+     - 1.926
+   * - fs_hot
+     - 0.356
+     - 1.284
+     - 2.35
+     - 1.143
+     - 13.4
+     - 2.000
+
+fmax is lowest at ss_cold, 1.128 GHz, 2.6% above the limit and short of the 1.15 GHz that
+was aimed at. fmin is highest at ff_cold, 0.484 GHz, and lowest at ss_hot, 0.323 GHz, where
+the 31 ns hold at vctrl_lo spans ten of its cycles. The stretch row kvco_linearity is
+missed at eight corners: at ss_cold and ss_hot the band from 0.9 GHz to 1.1 GHz reaches
+the flat top of the tuning curve. ring_supply is missed at every corner (section Ring
+supply). The benches are checked on an ideal ring against hand calculations in
+``tests/test_benches.py``.
 
 Wiring
 ------
 
-WIRING_TEXT
+The wiring of each ring node is the sum of the parasitic capacitors on it in the extracted
+netlist, to vss and to other nets. ``python3 studies/wiring/run.py`` extracts the ring as
+the sign-off does and prints it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Wiring (fF)
+   * - p0
+     - 24.32
+   * - p1
+     - 23.55
+   * - p2
+     - 24.48
+   * - p3
+     - 23.42
+   * - p4
+     - 24.52
+   * - p5
+     - 23.51
+   * - p6
+     - 24.19
+   * - p7
+     - 23.34
+
+The nodes of the links from stage 1 to 2 and from 3 to 4 (p0, p4, p2, p6) carry about
+1 fF more than the others, because their links run a little past the middle of the row to
+reach the interpolating blends there. The sum over all capacitors of the ring is 484.7 fF,
+the ``ring_vco.wiring_fF`` figure of the sign-off run, against 702 fF for the previous
+ring. Both miss what was asked of this layout: 10 fF or less on every ring node, the
+plan's limit, and 351 fF or less for the ring.
+
+The cells themselves carry most of it. Extracted alone, the tile puts 8.8 fF on op and
+9.3 fF on on (its drain straps, latch columns, switch drains and its own output track)
+and 1.8 to 2.0 fF on each input column, and each blend input carries 0.5 fF. A node
+therefore starts at about 13 fF before the ring's link and its three drops add about
+11 fF. The tile's outputs alone are near the 10 fF limit, so the limit needs a stage that
+is laid out more tightly than this tile.
 
 Ring supply
 -----------
 
-SUPPLY_TEXT
+The project's row ``ring_supply`` holds the ring at 1.0 mA at its 1 GHz point, the budget of
+the ring core with its blends and bias. The sign-off run gives 1.911 mA to 2.078 mA, so
+the row stays on ``signoff/pending`` and is marked out of reach in ``signoff/pd.toml`` with
+three attempts (``studies/ring_supply/``).
+
+The schematic study ``python3 studies/sizing/run.py`` (``studies/sizing/results.md``)
+splits the current. With 8 fF of wiring on every node, the eight blend cells alone draw
+0.46 mA to 0.64 mA at 1 GHz: each of the sixteen outputs charges its 6.4 fF load and its
+own drains every period, and the two half inverters of an interpolator fight while their
+inputs differ. The smallest ring that was tried there still drew 1.113 mA at ff_hot.
+On the layout the nodes carry about 23 fF of wiring, and the stage must be strong enough
+for vco_high on them, which takes the ring to about 1.9 mA.
 
 Phase spacing
 -------------
 
-PHASES_TEXT
+``delay-window phases pd --corners tt,ss_hot,ff_cold`` runs the extracted ring (from
+``signoff extract``) at vctrl = 1.0 V with 6.4 fF on every output, and measures the next
+rising edge of every ring node and every output after a reference edge late in the run.
+The spacing of phase j to phase j+1 is given in units of T/8; for the b outputs it is the
+spacing of b(j) to b(j+1). ``tests/test_phases.py`` checks the measurement against
+hand-built edges with a known skew.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f at vctrl = 1.0 V (GHz)
+     - ring nodes, worst spacing error (% of T/8)
+     - ck outputs, worst (% of T/8)
+     - b outputs, worst (% of T/8)
+   * - tt
+     - 1.184
+     - -2.29
+     - +2.16
+     - +1.88
+   * - ss_hot
+     - 1.033
+     - -2.20
+     - +2.10
+     - +1.76
+   * - ff_cold
+     - 1.343
+     - -2.02
+     - +2.06
+     - +1.95
+
+The spacing error is up to 2.3% of T/8 (about 2.8 ps at 1.03 GHz), against 7.6% on the
+previous ring, whose phase tracks were stretched to one length. It follows the wiring of
+the nodes: the largest steps are into and out of p3, and the nodes of the two link classes
+differ by about 1 fF (section Wiring). It must fit in the edge allowance of the
+detector's joint budget, which the window and spo rows will measure.
 
 Start-up
 --------
 
-STARTUP_TEXT
+A chip must hold en low until vdd has settled and then raise it. With en tied to vdd,
+the ring has a second, static, equilibrium: both outputs of stages 1 and 3 low and both
+outputs of stages 2 and 4 high. Each main inverter is then satisfied, and only the
+weak latches oppose the state. The start-up study ``python3 studies/startup/run.py tt
+ss_hot ff_cold`` on the schematic ring showed that:
+
+- a vdd ramp of 1 ns or 50 ns with en tied high started the ring at vctrl = 0.3 V,
+  0.9 V and 1.5 V at all three corners;
+- the static state is a true equilibrium at vctrl = 0.9 V and 1.5 V, where kicks that
+  moved p0 - p4 by 0.05 V to 0.13 V died out, and it was left within a few ns at
+  vctrl = 0.3 V;
+- a low pulse of 3 ns on en restarted the ring from the static state in every case.
+
+The sign-off bench ``restart`` repeats the last case on the extracted ring at every
+corner with vctrl = 1.0 V, and the row ``restart`` (at least 0.5 GHz) is met with
+1.014 GHz at worst (ss_cold). The bench prints ``restart_ghz`` only for a run whose
+outputs did not move before the pulse.
+
+en low stops the ring while vctrl is at vctrl_lo. The row ``hold`` checks this on the
+extracted ring at every corner: from 10 ns to 20 ns after the supply ramp the outputs
+move by 13 mV at most (fs_hot), with p0 held at 1.62 V to 1.75 V and p4 at 0.50 V to
+0.86 V over the eleven corners. In schematic runs of this work at vctrl = 1.5 V (decks
+not kept) en low did not stop the ring, so the loop must hold vctrl at vctrl_lo while en
+is low; letting en low also cut the starving bias is the plan's way to hold it at every
+vctrl.

@@ -74,8 +74,8 @@ The sizes are the ``vco_stage`` section of ``designs/pd.json``:
      - 1.6/1.0, 1
      -
    * - enable switch, each output
-     - 0.5/0.15, 1
      - 2.0/0.15, 1
+     - 4.0/0.15, 2
    * - dummy, two of each
      - 1.2/0.15, 1
      - 2.0/0.15, 1
@@ -96,7 +96,7 @@ bottom up:
    * - channel
      - vss rail, vctrl
    * - NMOS starving row
-     - substrate tap, the NMOS starving device, the floor leg
+     - substrate tap, the NMOS starving device, the floor leg, substrate tap
    * - channel
      - en, sn, vss, enb
    * - core row
@@ -105,20 +105,27 @@ bottom up:
    * - channel
      - vdd, sp, vbp
    * - PMOS starving row
-     - well tap, the PMOS starving device
+     - well tap, the PMOS starving device, well tap
    * - channel
      - vdd rail
 
 The starving devices face the strips they feed, so sn and sp are each one second-metal
-track of about 10 um between the rows, reached by first-metal columns a few um long. Each
+track between the rows, reached by first-metal columns a few um long; the sp track is
+12.4 um long and the sn track 10.7 um. Each
 output has its own second-metal track over the core row, op nearest the top and on three
 heights below it, so that the two outputs never run side by side. The inputs are
 first-metal columns at the left edge of the inverter strip, where the ring's links reach
-them. The tap columns of the starving rows join the rail on both sides of their row.
+them. The left tap of each starving row joins the rails on both sides of its row, which
+ties the inner vdd and vss tracks to the outer rails.
+
+The enable switches are sized so that en low holds op at vdd and on near vss against the
+stage at vctrl_lo at every corner (``hold``) and breaks the static state of a ring started
+with en high (``restart``): with 0.5/2.0 um switches the held node drifted by 85 mV at
+fs_hot, and with 1.0/2.0 um six corners did not restart.
 
 vss, vctrl, vbp and both vdd tracks run the full width of the tile, so tiles placed side by
-side, or mirrored, join them. Every port is labelled on metal. The tile is 15.9 um by
-18.6 um (295 um2 in the LVS figure of the sign-off run of ``doc/ring_vco.rst``).
+side, or mirrored, join them. Every port is labelled on metal. The tile is 16.8 um by
+19.4 um (324 um2 in the LVS figure of the sign-off run of ``doc/ring_vco.rst``).
 
 Sign-off
 --------

@@ -155,7 +155,8 @@ def test_zero_fingers_fail(tmp_path, design):
 def test_odd_fingers_on_a_split_role_fail(tmp_path, design, name):
     # change both devices of the shared-gate pair, so that only the split rule is broken
     for role in (f"{name}_n", f"{name}_p"):
-        design["vco_stage"][role] = {"w": 3 * design["vco_stage"][role]["w"] / 2, "l": 0.15, "nf": 3}
+        size = design["vco_stage"][role]
+        design["vco_stage"][role] = {"w": round(3 * size["w"] / size["nf"], 3), "l": 0.15, "nf": 3}
     with pytest.raises(DesignError, match=f"vco_stage.{name}_n: nf must be even"):
         load_design(write(tmp_path, design))
 
