@@ -149,7 +149,7 @@ while k < steps
 end
 
 * take Kvco between adjacent steps whose mean frequency lies in the band
-* Periods read to about 0.1% over 20 mV steps, so a linear curve reads up to 1.14.
+* Periods read to about 0.1% over 30 mV steps, so a linear curve reads up to about 1.1.
 let kvmax = 0
 let kvmin = 1e30
 let segments = 0

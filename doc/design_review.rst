@@ -128,7 +128,7 @@ that shows it where its part exists.
        and stages 2 and 4 high, and never start.
      - Held for the ring; fixed as the review suggested.
      - The state is a true equilibrium of the ring at vctrl of 0.9 V and 1.5 V
-       (``benches/startup_en_high.sp``). The port table of ``doc/ring_vco.rst`` states
+       (``studies/startup/startup_en_high.sp``). The port table of ``doc/ring_vco.rst`` states
        that en must stay low until vdd has settled. The project's own rows
        ``restart`` (a 3 ns low pulse on en restarts the ring from the stuck state) and
        ``hold`` (en low stops the ring at vctrl_lo) run at every corner in

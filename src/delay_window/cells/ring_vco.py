@@ -100,8 +100,8 @@ def draw(devices, design, kit, library, records):
         origin, flip = place[k]
         return origin - x if flip else origin + x
 
-    # en and enb of stage 1 come from the enable inverter; the other stages hold theirs
-    # at vdd and vss with a third-metal strap in the tile's channel
+    # en and enb run from the enable inverter into stage 1; the other stages' are tied off
+    # at the end
     stages = {s["k"]: s for s in context(design)["stages"]}
     levels = {**tile.built.levels["a"], "vdd": tile.built.levels["b"]["vdd"]}
     for net in ("en", "enb"):
@@ -198,7 +198,6 @@ def draw(devices, design, kit, library, records):
 
     # drops on fourth metal from every node to the blend inputs, from its link where the link
     # passes, else from the tile's own output track
-    drops = []
     for (name, port), (net, box) in pins.items():
         if port not in ("a", "b", "an", "bn") or (name.startswith("J") and port in ("b", "bn")):
             continue
@@ -223,8 +222,8 @@ def draw(devices, design, kit, library, records):
         # drops up leave from a node's highest track and drops down from its lowest, so that
         # the two rows' drops seldom meet; where they would, the drop lands on a short stub
         # beside the pin
-        under = [(t, level) for t, level in ((link, 3), (own, 2))]
-        under.sort(key=lambda pair: pair[0].y, reverse=y > pair_y(under))
+        upward = y > (link.y + own.y) / 2
+        under = sorted(((link, 3), (own, 2)), key=lambda pair: pair[0].y, reverse=upward)
         pin = x
         for shift, (source, level) in ((shift, pair) for shift in (0.0, PITCH / 2, -PITCH / 2, PITCH, -PITCH)
                                        for pair in under):
@@ -241,7 +240,6 @@ def draw(devices, design, kit, library, records):
         via_stack(canvas, x, y, 2, 4)
         pad = r.STACK[4][1] / 2
         canvas.box(r.MET4, x - r.MET4_WIDTH / 2, min(source.y, y) - pad, x + r.MET4_WIDTH / 2, max(source.y, y) + pad)
-        drops.append((net, x, source.y, y))
 
     for net, (track, _) in segments.items():
         for other, (second, _) in segments.items():
@@ -271,11 +269,9 @@ def draw(devices, design, kit, library, records):
                        x + pad / 2, max(levels[net], levels[rail]) + height / 2)
 
     record = CellRecord(NAME, canvas, outline=(0.0, -bheight, middle + 2 * width, top + bheight))
-    record.drops = drops
-    record.links = segments
+    # the ring nodes are labelled for the benches' probes
     for net, (track, _) in segments.items():
-        record.pin(net, "met3", track.left + 0.3, track.y - track.width / 2, track.left + 0.7, track.y + track.width / 2)
-        del record.pins[net]
+        record.label(net, "met3", track.left + 0.5, track.y)
     for (name, port), (net, box) in pins.items():
         if port in ("y", "yn"):
             x = (box[0] + box[2]) / 2
@@ -308,10 +304,6 @@ def free(candidates, low, high, taken, pitch=None):
             taken.append((x, low, high))
             return x
     return None
-
-
-def pair_y(under):
-    return sum(t.y for t, _ in under) / len(under)
 
 
 def blend_ports():

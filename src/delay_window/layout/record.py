@@ -42,6 +42,12 @@ class CellRecord:
         self.canvas.box(pin, x0, y0, x1, y1)
         self.canvas.label(label, net, (x0 + x1) / 2, (y0 + y1) / 2)
 
+    def label(self, net, layer, x, y):
+        """Name an inner net on metal already drawn, without a pin."""
+        if layer not in PIN_LAYERS:
+            raise ValueError(f"no label layer {layer}")
+        self.canvas.label(PIN_LAYERS[layer][2], net, x, y)
+
     def write(self, path):
         self.canvas.write(path)
 
