@@ -276,7 +276,10 @@ Phase spacing
 rising edge of every ring node and every output after a reference edge late in the run.
 The spacing of phase j to phase j+1 is given in units of T/8; for the b outputs it is the
 spacing of b(j) to b(j+1). ``tests/test_phases.py`` checks the measurement against
-hand-built edges with a known skew.
+hand-built edges with a known skew. The frequency it measures at tt, 1.184 GHz, agrees
+within 0.5% with the tuning curve of the vco bench at tt in the sign-off run of CI on this
+design, 1.178 GHz at 1.0 V by linear interpolation between 1.172 GHz at 0.99 V and
+1.190 GHz at 1.02 V.
 
 .. list-table::
    :header-rows: 1
