@@ -87,7 +87,8 @@ match, as do those of 2 to 3 and 4 to 1; all four have the length of two tile wi
 within the width of a stage's inverter strip. The crossed feedback needs no crossing of
 wires, because each link is one third-metal track at its own height over the tiles and
 reaches its stage's outputs and the next stage's inputs through first-metal columns.
-Complementary nodes never take neighbouring heights.
+Complementary nodes run at neighbouring heights for 2.6 um at most, where the links of
+stages 1 and 2 leave their tile's output tracks.
 
 The joined blends sit in a row over the tiles and the interpolating blends in a row under
 them, both upside down so that each row meets the tiles' rail of its own supply. Every
