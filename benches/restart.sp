@@ -51,7 +51,15 @@ echo "stuck_swing_v = $&swing"
 
 * frequency over whole periods after the pulse, only for a run that started stuck
 meas tran tfirst when v(ck0)=0.9 rise=1 from=17n
-meas tran tlast when v(ck0)=0.9 rise=6 from=17n
+* ngspice 45 can report a false first crossing just before from, as in the vco bench, so
+* the count then starts at the next rising edge
+let first = 1
+if tfirst lt 17n
+  let first = 2
+  meas tran tfirst when v(ck0)=0.9 rise=2 from=17n
+end
+let sixth = first + 5
+meas tran tlast when v(ck0)=0.9 rise=$&sixth from=17n
 * A ring that never restarts leaves tlast unmeasured, so restart stays 0 and no line is printed.
 let restart = 0
 if swing lt 0.1
