@@ -14,14 +14,15 @@ def stackup(devices):
     from ..layout.placer import Pair, Taps
     from ..layout.rows import Channel, Row
     d = {device.name: device for device in devices}
-    # one input an item, so that a via from above can land on each gate column; a and an
-    # sit at the left, b and bn at the right, the latch between
+    # one input an item, so that a via from above can land on each gate column; the halves
+    # of y (a, b) sit at the left and those of yn (an, bn) at the right, the latch between,
+    # so that no input stands beside its complement and each output track stays short
     row = [
         Taps("T"),
         Pair("A", [d["PA"]], [d["NA"]]),
-        Pair("C", [d["PC"]], [d["NC"]]),
-        Pair("L", [d["PLA"], d["PLB"]], [d["NLA"], d["NLB"]]),
         Pair("B", [d["PB"]], [d["NB"]]),
+        Pair("L", [d["PLA"], d["PLB"]], [d["NLA"], d["NLB"]]),
+        Pair("C", [d["PC"]], [d["NC"]]),
         Pair("D", [d["PD"]], [d["ND"]]),
     ]
     return [

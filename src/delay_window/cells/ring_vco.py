@@ -40,12 +40,17 @@ LINK_ROWS = {"p0": 1, "p4": 4, "p7": 0, "p3": 3, "p5": 1, "p1": 4, "p2": 0, "p6"
 # interpolating ones under them, so that every node has one drop up and two down; the right
 # half mirrors the left
 BLENDS = {"top": (("J4", "J1"), ("J2", "J3")), "bottom": (("I2", "I3"), ("I0", "I1"))}
-# mirrored blends: I2 takes its a and an from the right and I0 from the left, and each joined
-# blend follows the one under it, so that the drops of the two rows stand one pitch apart
+# mirrored blends: I2 and I1 take a and b from the right, I3 and I0 from the left, and each
+# joined blend follows the one under it, so that the drops of the two rows stand one pitch apart
 FLIPPED = {"I2", "J4", "I1", "J3"}
 # fourth-metal verticals: a 0.3 um line beside a 0.33 um via pad at this pitch keeps 0.3 um apart,
 # and the pins of a blend stand two pitches apart
 PITCH = 0.62
+# the farthest that a track runs on past its end to reach a blend pin; a blend's inputs
+# of one node and its complement stand about 4.6 um apart
+REACH = 5.0
+# a tie's vertical is as wide as a via pad (0.33 um), so it keeps 0.63 um from other verticals
+TIE_PITCH = 0.63
 
 
 def bias_stackup(devices, tile):
@@ -212,7 +217,7 @@ def draw(devices, design, kit, library, records):
                 left, right = min(track.left, x - 0.25), max(track.right, x + 0.25)
                 clear = all(other.y != track.y or other.right + 0.3 < left or other.left - 0.3 > right
                             for key, pair in segments.items() if key != net for other in pair)
-                if clear and right - left - (track.right - track.left) < 4.0:
+                if clear and right - left - (track.right - track.left) < REACH:
                     track.left, track.right = left, right
                     layer = r.MET2 if track is own else r.MET3
                     canvas.box(layer, left, track.y - track.width / 2, right, track.y + track.width / 2)
@@ -256,7 +261,10 @@ def draw(devices, design, kit, library, records):
             # the net's row in the channel is its own, so its track may run along to a free place
             candidates = [at(k, centre + sign * step * 0.05) for step in range(120) for sign in (1, -1)
                           if 0.6 < centre + sign * step * 0.05 < width - 0.6]
-            x = free(candidates, min(levels[net], levels[rail]), max(levels[net], levels[rail]), used)
+            # the vertical is as wide as a via pad, so it keeps a pad's width and a space from
+            # every other vertical
+            x = free(candidates, min(levels[net], levels[rail]), max(levels[net], levels[rail]), used,
+                     pitch=TIE_PITCH)
             if x is None:
                 raise ValueError(f"no room for the {net} tie of stage {k}")
             ends = sorted((x, at(k, centre)))
