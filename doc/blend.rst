@@ -41,12 +41,14 @@ output edges do not follow the rise and fall skew of one inverter at the skewed 
      - 0.42/0.15, 1
      - 0.84/0.15, 1
 
-The cell is one row, PMOS over NMOS, with a tap at the left and the items a, an, latch,
-b, bn, each inverter on its own gate so that a via from above can land on every input's
-gate column. a and an sit at the left and b and bn at the right, so a blend that takes a
-and an from one side and b and bn from the other can be placed between its two sources.
-The outputs run on second-metal tracks over the row; the inputs are first-metal gate
-columns on the upper gate lane. The cell is 8.3 um by 5.2 um.
+The cell is one row, PMOS over NMOS, with a tap at the left and the items a, b, latch,
+an, bn, each inverter on its own gate so that a via from above can land on every input's
+gate column. The halves of y sit at the left and those of yn at the right, so that no
+input stands beside its complement: in the ring a node and its complement swing against
+each other, and two drops side by side would couple them. Each output's track then spans
+only its own halves and the latch. The outputs run on second-metal tracks over the row;
+the inputs are first-metal gate columns on the upper gate lane. The cell is 8.3 um by
+5.2 um.
 
 The cell is signed off on its own in ``signoff/pd.toml`` (DRC, LVS and extraction). How
 ``ring_vco`` places and loads its eight blends is in ``doc/ring_vco.rst``.

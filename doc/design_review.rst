@@ -69,7 +69,7 @@ Findings of the first review
      - One transient per bench, a vctrl staircase in the vco bench, budgets timed at
        ss_hot on the extracted netlist.
      - The vco bench timed at ss_hot on the extracted ring (README, bench table). It
-       takes 234 s of CPU with wire and contact resistance, over the plan's 90 s budget,
+       takes 289 s of CPU with wire and contact resistance, over the plan's 90 s budget,
        and this is open in the reason of ``release1:cell:pd_vco``.
    * - 9
      - Lock pulses of 62.5 ps can be clipped.
@@ -83,11 +83,15 @@ Findings of the first review
        and one PMOS switch drain, the half inputs of two interpolating blends and one
        joined blend, with the same drain junctions. The tiles sit in a row in the order
        1 4 2 3 with alternate tiles mirrored, so every link spans two tile widths; each
-       node has one drop to the blend row over the tiles and two to the row under them.
+       node has one drop to the blend row over the tiles and two to the row under them,
+       and no drop runs beside the drop of its complement.
      - ``tests/test_netlist.py`` checks on the flattened netlist that every ring node
        has the same gates and drains. The spacing of the extracted ring's phases and the
        wiring of each node are recorded in ``doc/ring_vco.rst`` (sections Phase spacing
-       and Wiring). Open for the detector's budget.
+       and Wiring). The high time of the blend outputs departs from half a period by up
+       to 0.28 T/8 in the sizing study, so A must start and end on edges of one
+       direction (section High time of the blend outputs); the rule stands in the reason
+       of ``release1:cell:pd_logic``. Open for the detector's budget.
 
 Cases of the second review
 --------------------------
@@ -155,5 +159,5 @@ Findings of the review of the plan change
        bench loads each of the sixteen outputs with 6.4 fF, the load of two AO22 inputs.
      - vco_high and ring_supply of ``signoff run signoff/pd.toml`` on the extracted ring
        at all eleven corners. vco_high is met. ring_supply is not: it stands on
-       ``signoff/pending`` with its three attempts in ``signoff/pd.toml``. line_tracking
+       ``signoff/pending`` with its four attempts in ``signoff/pd.toml``. line_tracking
        follows with the delay line (``release1:cell:delay_line``).

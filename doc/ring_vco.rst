@@ -87,21 +87,22 @@ match, as do those of 2 to 3 and 4 to 1; all four have the length of two tile wi
 within the width of a stage's inverter strip. The crossed feedback needs no crossing of
 wires, because each link is one third-metal track at its own height over the tiles and
 reaches its stage's outputs and the next stage's inputs through first-metal columns.
-Complementary nodes run at neighbouring heights for 2.6 um at most, where the links of
-stages 1 and 2 leave their tile's output tracks.
+Complementary nodes run at neighbouring heights only where the links of stages 1 and 2
+leave their tile's output tracks.
 
 The joined blends sit in a row over the tiles and the interpolating blends in a row under
 them, both upside down so that each row meets the tiles' rail of its own supply. Every
 node therefore has one fourth-metal drop up, to its joined blend, and two down, to the two
 interpolating blends it feeds; a joined blend's second input is tied to its first at the
-blend. The two interpolating blends at the middle of the row take their inputs from
+blend. A blend's inputs stand in the order a b an bn, so no drop runs beside the drop of
+its complement. The two interpolating blends at the middle of the row take their inputs from
 either side of the middle, and the upper row stands one drop pitch apart at the middle,
 so that each drop of one row falls midway between two of the other's. The bias branch and
 the enable inverter sit at the left end, drawn on the tiles' rows and channels so that
 vctrl, vbp, en, enb and the rails run straight into tile 1.
 
-The cell is 74.7 um by 29.7 um, 2216 um2 in the LVS figure of the sign-off run, against
-3544 um2 for the previous ring.
+The cell is 71.3 um by 29.7 um, 2115 um2 in the area figure of the sign-off run, against
+3544 um2 for the ring before the stage tile.
 
 Figures
 -------
@@ -125,89 +126,89 @@ described below and pulses en low for 3 ns; the ``hold`` bench holds en low at v
      - hold (mV), at most 50
      - ring_idd_ma (mA), at most 1.0
    * - tt
-     - 0.406
-     - 1.292
-     - 1.69
-     - 1.183
+     - 0.446
+     - 1.396
+     - 1.22
+     - 1.280
      - 0.4
-     - 1.944
+     - 1.842
    * - tt_cold
-     - 0.423
-     - 1.292
-     - 1.83
-     - 1.178
+     - 0.464
+     - 1.397
+     - 1.13
+     - 1.277
      - 0.1
-     - 1.924
+     - 1.822
    * - tt_hot
-     - 0.369
-     - 1.287
-     - 2.36
-     - 1.187
-     - 9.3
-     - 2.001
+     - 0.407
+     - 1.387
+     - 1.21
+     - 1.281
+     - 9.2
+     - 1.903
    * - ss_cold
-     - 0.370
-     - 1.128
-     - 7.40
-     - 1.014
+     - 0.406
+     - 1.222
+     - 3.31
+     - 1.101
      - 0.1
-     - 1.911
+     - 1.788
    * - ss_hot
-     - 0.323
-     - 1.131
-     - 7.40
-     - 1.033
-     - 8.6
-     - 1.963
+     - 0.358
+     - 1.221
+     - 2.86
+     - 1.116
+     - 8.5
+     - 1.847
    * - ff_cold
-     - 0.484
-     - 1.445
-     - 1.09
-     - 1.344
+     - 0.529
+     - 1.562
+     - 1.01
+     - 1.455
      - 0.1
-     - 1.975
+     - 1.877
    * - ff_hot
-     - 0.422
-     - 1.434
+     - 0.463
+     - 1.544
      - 1.11
-     - 1.341
+     - 1.445
      - 7.1
-     - 2.078
+     - 1.981
    * - sf_cold
-     - 0.423
-     - 1.236
-     - 2.62
-     - 1.166
+     - 0.462
+     - 1.343
+     - 1.30
+     - 1.268
      - 0.1
-     - 1.919
+     - 1.805
    * - sf_hot
-     - 0.376
-     - 1.270
-     - 1.86
-     - 1.202
-     - 7.6
-     - 1.993
+     - 0.413
+     - 1.371
+     - 1.22
+     - 1.299
+     - 7.5
+     - 1.892
    * - fs_cold
-     - 0.415
-     - 1.319
-     - 1.61
-     - 1.145
+     - 0.458
+     - 1.424
+     - 1.22
+     - 1.239
      - 0.1
-     - 1.926
+     - 1.828
    * - fs_hot
-     - 0.356
-     - 1.284
-     - 2.35
-     - 1.143
-     - 13.4
-     - 2.000
+     - 0.395
+     - 1.381
+     - 1.40
+     - 1.233
+     - 13.2
+     - 1.903
 
-fmax is lowest at ss_cold, 1.128 GHz, 2.6% above the limit and short of the 1.15 GHz that
-was aimed at. fmin is highest at ff_cold, 0.484 GHz, and lowest at ss_hot, 0.323 GHz, where
-the 31 ns hold at vctrl_lo spans ten of its cycles. The stretch row kvco_linearity is
-missed at eight corners: at ss_cold and ss_hot the band from 0.9 GHz to 1.1 GHz reaches
-the flat top of the tuning curve. ring_supply is missed at every corner (section Ring
-supply). The benches are checked on an ideal ring against hand calculations in
+fmax is lowest at ss_hot, 1.221 GHz, 11% above the limit and 6% above the 1.15 GHz that
+was aimed at. fmin is highest at ff_cold, 0.529 GHz, and lowest at ss_hot, 0.358 GHz, where
+the 31 ns hold at vctrl_lo spans eleven of its cycles. The stretch row kvco_linearity is
+missed at ss_cold (3.31) and ss_hot (2.86), where the band from 0.9 GHz to 1.1 GHz reaches
+the top of the tuning curve. ring_supply is missed at every corner (section Ring supply).
+The benches are checked on an ideal ring against hand calculations in
 ``tests/test_benches.py``.
 
 Wiring
@@ -223,51 +224,86 @@ the sign-off does and prints it:
    * - Node
      - Wiring (fF)
    * - p0
-     - 24.32
+     - 22.49
    * - p1
-     - 23.55
+     - 21.99
    * - p2
-     - 24.48
+     - 22.43
    * - p3
-     - 23.42
+     - 21.91
    * - p4
-     - 24.52
+     - 23.60
    * - p5
-     - 23.51
+     - 22.31
    * - p6
-     - 24.19
+     - 23.56
    * - p7
-     - 23.34
+     - 22.14
 
-The nodes of the links from stage 1 to 2 and from 3 to 4 (p0, p4, p2, p6) carry about
-1 fF more than the others, because their links run a little past the middle of the row to
-reach the interpolating blends there. The sum over all capacitors of the ring is 484.7 fF,
-the ``ring_vco.wiring_fF`` figure of the sign-off run, against 702 fF for the previous
-ring. Both miss what was asked of this layout: 10 fF or less on every ring node, the
-plan's limit, and 351 fF or less for the ring.
+The sum over all capacitors of the ring is 471.4 fF, the ``ring_vco.wiring_fF`` figure of
+the sign-off run, against 484.7 fF with the latch in two strips and a blend's inputs in the
+order a an b bn, and 702 fF for the ring before the stage tile. Both figures miss what was
+asked of this layout: 10 fF or less on every ring node, the plan's limit, and 351 fF or
+less for the ring. The wiring limit is therefore not met, and the analysis below shows
+that this structure cannot meet it.
 
-The cells themselves carry most of it. Extracted alone, the tile puts 8.8 fF on op and
-9.3 fF on on (its drain straps, latch columns, switch drains and its own output track)
-and 1.8 to 2.0 fF on each input column, and each blend input carries 0.5 fF. A node
-therefore starts at about 13 fF before the ring's link and its three drops add about
-11 fF. The tile's outputs alone are near the 10 fF limit, so the limit needs a stage that
-is laid out more tightly than this tile.
+Each node's wiring adds up from four parts, read from extractions of this work:
+
+- its own stage's output. Extracted alone, the tile puts 8.0 fF on op and 8.6 fF on on:
+  the drain columns of the inverter, latch and switch strips, each running through the
+  core row beside source columns, and the output's own track. Scaled to 0.65 of these
+  widths the tile still puts 7.0 fF on op (``studies/scale/results.md``);
+- the next stage's input column, 1.8 fF to 2.0 fF;
+- the four blend half inputs it drives, 0.5 fF each inside the blend cell;
+- the link over one other tile and three fourth-metal drops of about 10 um to the blend
+  rows over and under the tiles, which past the starving rows add the other 10 fF to
+  11 fF.
+
+The first three parts alone come to about 12 fF at these sizes, and at 0.65 of them the
+tile's output and the blend inputs still make 9 fF before the next stage's input. A link cannot be shorter than one tile width in a row of four tiles with links equal
+by symmetry, and a drop cannot be shorter than the starving row and channel it crosses, so
+10 fF a node would need a tile with its starving devices beside the core rather than over
+and under it and blends on the node's own tracks, which is a different tile and ring plan.
+The largest single coupling is between a node and its complement (2.9 fF for p0 and p4),
+which the order of the blend inputs has already halved.
 
 Ring supply
 -----------
 
 The project's row ``ring_supply`` holds the ring at 1.0 mA at its 1 GHz point, the budget of
-the ring core with its blends and bias. The sign-off run gives 1.911 mA to 2.078 mA, so
+the ring core with its blends and bias. The sign-off run gives 1.788 mA to 1.981 mA, so
 the row stays on ``signoff/pending`` and is marked out of reach in ``signoff/pd.toml`` with
-three attempts (``studies/ring_supply/``).
+four attempts (``studies/ring_supply/``).
 
-The schematic study ``python3 studies/sizing/run.py`` (``studies/sizing/results.md``)
-splits the current. With 8 fF of wiring on every node, the eight blend cells alone draw
-0.46 mA to 0.64 mA at 1 GHz: each of the sixteen outputs charges its 6.4 fF load and its
-own drains every period, and the two half inverters of an interpolator fight while their
-inputs differ. The smallest ring that was tried there still drew 1.113 mA at ff_hot.
-On the layout the nodes carry about 23 fF of wiring, and the stage must be strong enough
-for vco_high on them, which takes the ring to about 1.9 mA.
+The schematic study ``studies/sizing/run.py`` splits the current between the ring core
+and the blends. With 8 fF of wiring on every node (``studies/sizing/results.md``), the
+eight blend cells alone draw 0.46 mA to 0.64 mA at 1 GHz: each of the sixteen outputs
+charges its 6.4 fF load and its own drains every period, and the two half inverters of an
+interpolator fight while their inputs differ. With the plan's 10 fF on every node
+(``studies/sizing/results_10fF.md``), half of the signed-off core with the signed-off
+blends draws 1.221 mA at ff_hot, 0.593 mA of it in the blends. The only set found under
+1.0 mA there has blends with 0.42 um PMOS halves, whose outputs are then high for up to
+0.85 T/8 less than half a period, and an fmin above vco_low's 0.9 GHz at ff_cold.
+
+On the extraction, scaling the core (``python3 studies/scale/run.py 0.65 0.8 1.0``,
+``studies/scale/results.md``) lowers the current at ff_hot by 7% for 0.8 of the widths and
+by 12% for 0.65, while fmax at ss_cold falls by 9% and 17%: most of a node's load is its
+wiring and the blend inputs, which do not scale with the core. The signed-off sizes keep
+fmax 6% above the 1.15 GHz aim, the room that the macro's own wiring and AO22 inputs will
+take.
+
+High time of the blend outputs
+------------------------------
+
+The sizing study also reads how long b0 and ck0 stay above vdd/2 in a period at the 1 GHz
+point. With the signed-off sizes and 10 fF on every node that time departs from half a
+period by -0.28 T/8 (sf_cold) to +0.15 T/8 (fs_hot), and ck0 follows b0 within 0.04 T/8,
+so the departure is common to both kinds of blend output: it comes from where the ring
+nodes cross the blends' threshold, not from the interpolation. A width of A taken from a rising edge of one blend output and a falling edge of
+another would move by as much, 35 ps at 1 GHz, so the detector should take the end of A
+from the complementary output of the same blend cell, whose edge crosses with the other
+in the latch: then A starts and ends on edges of one direction. This is recorded for the
+detector's gates (``release1:cell:pd_logic``).
 
 Phase spacing
 -------------
@@ -277,10 +313,10 @@ Phase spacing
 rising edge of every ring node and every output after a reference edge late in the run.
 The spacing of phase j to phase j+1 is given in units of T/8; for the b outputs it is the
 spacing of b(j) to b(j+1). ``tests/test_phases.py`` checks the measurement against
-hand-built edges with a known skew. The frequency it measures at tt, 1.184 GHz, agrees
-within 0.5% with the tuning curve of the vco bench at tt in the sign-off run of CI on this
-design, 1.178 GHz at 1.0 V by linear interpolation between 1.172 GHz at 0.99 V and
-1.190 GHz at 1.02 V.
+hand-built edges with a known skew. The frequency it measures at tt, 1.282 GHz, agrees
+within 0.5% with the tuning curve of the vco bench at tt in the sign-off run of section
+Figures, 1.276 GHz at 1.0 V by linear interpolation between 1.270 GHz at 0.99 V and
+1.289 GHz at 1.02 V.
 
 .. list-table::
    :header-rows: 1
@@ -291,26 +327,34 @@ design, 1.178 GHz at 1.0 V by linear interpolation between 1.172 GHz at 0.99 V a
      - ck outputs, worst (% of T/8)
      - b outputs, worst (% of T/8)
    * - tt
-     - 1.184
-     - -2.29
-     - +2.16
-     - +1.88
+     - 1.282
+     - +4.57
+     - -4.96
+     - +2.93
    * - ss_hot
-     - 1.033
-     - -2.20
-     - +2.10
-     - +1.76
+     - 1.117
+     - +4.82
+     - -6.08
+     - +2.68
    * - ff_cold
-     - 1.343
-     - -2.02
-     - +2.06
-     - +1.95
+     - 1.454
+     - +4.01
+     - -3.67
+     - +2.84
 
-The spacing error is up to 2.3% of T/8 (about 2.8 ps at 1.03 GHz), against 7.6% on the
-previous ring, whose phase tracks were stretched to one length. It follows the wiring of
-the nodes: the largest steps are into and out of p3, and the nodes of the two link classes
-differ by about 1 fF (section Wiring). It must fit in the edge allowance of the
-detector's joint budget, which the window and spo rows will measure.
+The spacing error of the ring nodes is up to 4.8% of T/8 (about 5.4 ps at 1.12 GHz), and
+that of the b outputs, from which the detector takes A, up to 2.9% (about 3.7 ps at
+1 GHz). The previous tile, with the latch in two strips and the blend inputs in the
+order a an b bn, gave 2.3% on the nodes and 1.9% on the b outputs, at an 8% lower
+frequency at 1.0 V and 5% more current at ff_hot. Each change moved the spacing: the same
+command on a copy with the latch in one strip but the blend inputs still a an b bn gave
+3.8% on the nodes and 2.8% on the b outputs at tt and ss_hot, at 1.210 GHz at tt. A drop now runs beside the drop of the next
+phase rather than of its complement, and an edge of one phase couples into the next. The
+steps alternate from stage to stage, so they follow the two kinds of link in the row.
+The spacing must fit in the edge allowance of the detector's joint budget, which the
+window and spo rows will measure: 2.9% of T/8 in T0 is 1.8 ps of T0/2, whose limit of
+66 ps leaves 3.5 ps over the nominal 62.5 ps. The spacing of b7 to b0, the pair around
+node 0, is within 0.2% at tt.
 
 Start-up
 --------

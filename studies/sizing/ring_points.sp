@@ -1,5 +1,5 @@
 * ring_vco frequency and supply current at fixed vctrl
-* studies/sizing/run.py writes this deck into build/studies/sizing/SET/CORNER/ with the
+* studies/sizing/run.py writes this deck into build/studies/sizing/NODECAP/SET/CORNER/ with the
 * corner's .lib, .temp and .param lines and the size set's netlist after this title,
 * and runs it there.
 
@@ -35,7 +35,7 @@ Cb7 b7 0 {cload}
 
 .control
 set num_threads=1
-save v(xdut.p0) v(xdut.p4) i(vdd) i(vddb)
+save v(xdut.p0) v(xdut.p4) v(b0) v(ck0) i(vdd) i(vddb)
 
 * list the points, with 0.3 V first for fmin and 1.5 V last for fmax
 compose level values 0.3 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05
@@ -53,6 +53,7 @@ let k = 0
 while k < points
   * clear the last point's figures, so that a failed measure prints none
   unlet trise1 trise2 trisen tfirst periods freq iring iblend ring_ma blend_ma
+  unlet tbr tbf tcr tcf b_high ck_high
   let vpoint = level[k]
   alter vctrl dc = $&vpoint
   if k = 0
@@ -92,6 +93,26 @@ while k < points
   echo "periods_$&k = $&periods"
   echo "ring_ma_$&k = $&ring_ma"
   echo "blend_ma_$&k = $&blend_ma"
+
+  * high time of an interpolating (b0) and a joined (ck0) blend output from a rising vdd/2
+  * crossing to the next falling one, in ns; the detector takes A from a rising edge of one
+  * blend output and a falling edge of another, so T0 moves with the high time
+  * A point where a measure fails prints no high time: a failed measure leaves its
+  * vector at -1.
+  let tbf = -1
+  let tcf = -1
+  meas tran tbr when v(b0)=0.9 rise=1 from=$&tfirst to=$&trisen
+  meas tran tbf when v(b0)=0.9 fall=1 from=$&tbr to=$&tstop
+  meas tran tcr when v(ck0)=0.9 rise=1 from=$&tfirst to=$&trisen
+  meas tran tcf when v(ck0)=0.9 fall=1 from=$&tcr to=$&tstop
+  if tbf > 0
+    let b_high = 1e9 * (tbf - tbr)
+    echo "b_high_$&k = $&b_high"
+  end
+  if tcf > 0
+    let ck_high = 1e9 * (tcf - tcr)
+    echo "ck_high_$&k = $&ck_high"
+  end
   let k = k + 1
 end
 .endc

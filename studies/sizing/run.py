@@ -28,6 +28,9 @@ SOURCE_RES = "60"
 STARVING = {"XNS": ("nsource", "vss"), "XPS": ("psource", "vdd")}
 RAILS = ("sn", "sp")
 
+# high times of b0 and ck0, in ns
+HIGH = ("b_high", "ck_high")
+
 # the deck's end points
 VCTRL_LO = 0.3
 VCTRL_HI = 1.5
@@ -64,6 +67,33 @@ SETS = {
         },
         "ring_vco": {
             "bias_n": size(0.6), "bias_p": size(1.2),
+        },
+    },
+    # half of the signed-off core with the signed-off blends, whose outputs stay near half
+    # high at 1 GHz
+    "half": {
+        "vco_stage": {
+            "stage_n": size(2.4, 2), "stage_p": size(4.0, 2),
+            "latch_n": size(0.84, 2), "latch_p": size(1.5, 2),
+            "starve_n": size(20.0, 10), "starve_p": size(30.0, 15),
+            "switch_n": size(1.0), "switch_p": size(2.0),
+        },
+    },
+    # the least current found: a weaker latch, the smallest switches and bias, and blends
+    # with 0.42 um PMOS halves and latch
+    "weak_blend": {
+        "vco_stage": {
+            "stage_n": size(2.4, 2), "stage_p": size(4.0, 2),
+            "latch_n": size(0.84, 2), "latch_p": size(0.84, 2),
+            "starve_n": size(20.0, 10), "starve_p": size(30.0, 15),
+            "switch_n": size(0.42), "switch_p": size(0.84),
+        },
+        "blend": {
+            "half_n": size(0.42), "half_p": size(0.42),
+            "latch_n": size(0.42), "latch_p": size(0.42),
+        },
+        "ring_vco": {
+            "bias_n": size(0.42), "bias_p": size(0.84),
         },
     },
     "signed_off": {},
@@ -148,10 +178,14 @@ def read_points(run):
     points = []
     for k in range(count):
         try:
-            points.append({key: figures[f"{key}_{k}"] for key in ("vctrl", "ghz", "ring_ma", "blend_ma")})
+            point = {key: figures[f"{key}_{k}"] for key in ("vctrl", "ghz", "ring_ma", "blend_ma")}
         except KeyError as error:
             raise decks.DeckError(f"{run.deck} gave no figure {error.args[0]}; "
                                   f"see {run.deck.parent / 'run.log'}") from None
+        # high times are needed only at the points around 1 GHz, where summary asks for them
+        for key in HIGH:
+            point[key] = figures.get(f"{key}_{k}")
+        points.append(point)
     return points
 
 
@@ -168,24 +202,35 @@ def summary(run):
     # interpolate linearly in frequency between the points that straddle 1 GHz
     for below, above in zip(points, points[1:]):
         if below["ghz"] < 1.0 <= above["ghz"]:
+            missing = [key for key in HIGH for point in (below, above) if point[key] is None]
+            if missing:
+                raise decks.DeckError(f"{run.deck} gave no {missing[0]} next to 1 GHz; see {log}")
             x = (1.0 - below["ghz"]) / (above["ghz"] - below["ghz"])
-            at = {key: below[key] + x * (above[key] - below[key]) for key in ("vctrl", "ring_ma", "blend_ma")}
+            at = {key: below[key] + x * (above[key] - below[key])
+                  for key in ("vctrl", "ring_ma", "blend_ma") + HIGH}
             break
     else:
+        # a ring already above 1 GHz at the lowest vctrl has no 1 GHz point to read; the
+        # table says so in place of its figures there
+        if all(point["ghz"] >= 1.0 for point in points):
+            return [ends[VCTRL_LO], ends[VCTRL_HI]] + [None] * 6
         raise decks.DeckError(f"no two points of {run.deck} straddle 1 GHz; see {log}")
 
+    # at 1 GHz the period is 1 ns: the high time's distance from 0.5 ns, in eighths of it
     return [ends[VCTRL_LO], ends[VCTRL_HI], at["vctrl"], at["ring_ma"], at["blend_ma"],
-            at["ring_ma"] + at["blend_ma"]]
+            at["ring_ma"] + at["blend_ma"]] + [(at[key] - 0.5) / 0.125 for key in HIGH]
 
 
 HEADINGS = ["Size set", "Corner", "fmin (GHz)", "fmax (GHz)", "vctrl at 1 GHz (V)",
-            "Ring current at 1 GHz without blends (mA)", "Blend current (mA)", "Total (mA)"]
+            "Ring current at 1 GHz without blends (mA)", "Blend current (mA)", "Total (mA)",
+            "b0 high time - T/2 (T/8)", "ck0 high time - T/2 (T/8)"]
 
 
 def table(rows):
     lines = ["| " + " | ".join(HEADINGS) + " |", "|" + "---|" * len(HEADINGS)]
     for name, corner, values in rows:
-        lines.append("| " + " | ".join([name, corner] + [f"{value:.3f}" for value in values]) + " |")
+        cells = ["above 1 GHz at every point" if value is None else f"{value:.3f}" for value in values]
+        lines.append("| " + " | ".join([name, corner] + cells) + " |")
     return "\n".join(lines) + "\n"
 
 
@@ -194,22 +239,29 @@ def main(argv):
     parser.add_argument("corners", nargs="*", default=CORNERS)
     parser.add_argument("--node-cap", type=float, default=NODE_CAP,
                         help=f"capacitance on each ring node in fF (default {NODE_CAP:g})")
+    parser.add_argument("--sets", default=",".join(SETS),
+                        help=f"size sets to run, from {', '.join(SETS)} (default all)")
     options = parser.parse_args(argv)
+    names = options.sets.split(",")
+    unknown = [name for name in names if name not in SETS]
+    if unknown:
+        raise decks.DeckError(f"unknown size sets: {', '.join(unknown)}")
 
     corners = decks.corners(ROOT)
     unknown = [name for name in options.corners if name not in corners]
     if unknown:
         raise decks.DeckError(f"unknown corners: {', '.join(unknown)}")
 
-    # write one netlist and one deck a corner for each size set
+    # write one netlist and one deck a corner for each size set, in a folder of the node cap
     base, kit = load_design(DESIGN)
+    build = BUILD / f"{options.node_cap:g}fF"
     paths = []
     jobs = []
-    for name in SETS:
+    for name in names:
         print(f"writing the netlist of {name}")
-        netlist = write_netlist(BUILD / name, name, sized(base, name), kit, options.node_cap)
+        netlist = write_netlist(build / name, name, sized(base, name), kit, options.node_cap)
         for corner in options.corners:
-            paths.append(decks.write_deck(BUILD / name / corner, DECK.read_text(),
+            paths.append(decks.write_deck(build / name / corner, DECK.read_text(),
                                           decks.header(corners[corner], kit, [netlist]), name=DECK.name))
             jobs.append((name, corner))
 
@@ -221,8 +273,9 @@ def main(argv):
     text = table(rows)
     print(text, end="")
     command = shlex.join(["python3", "studies/sizing/run.py"] + argv)
-    RESULTS.write_text(f"Written by studies/sizing/run.py with `{command}`.\n\n" + text)
-    print(f"wrote {RESULTS.relative_to(ROOT)}")
+    results = RESULTS if options.node_cap == NODE_CAP else HERE / f"results_{options.node_cap:g}fF.md"
+    results.write_text(f"Written by studies/sizing/run.py with `{command}`.\n\n" + text)
+    print(f"wrote {results.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":

@@ -61,15 +61,16 @@ extraction keeps wire and contact resistance as well as capacitance.
 
 | Bench | What it prints | CPU time, one run at ss_hot on the extracted ring |
 |---|---|---|
-| vco | fmin_ghz, fmax_ghz, kvco_spread and ring_idd_ma from one transient: vctrl_lo held for 31 ns after en rises, then a staircase in 30 mV steps from 0.72 V to 1.26 V and a longer last step at vctrl_hi | 234 s |
-| hold | hold_swing_v, the output swing with en low at vctrl_lo, printed only if the ring runs once en rises | 84 s |
-| restart | restart_ghz, the frequency after a 3 ns low pulse on en from the stuck state | 74 s |
+| vco | fmin_ghz, fmax_ghz, kvco_spread and ring_idd_ma from one transient: vctrl_lo held for 31 ns after en rises, then a staircase in 30 mV steps from 0.72 V to 1.26 V and a longer last step at vctrl_hi | 289 s |
+| hold | hold_swing_v, the output swing with en low at vctrl_lo, printed only if the ring runs once en rises | 91 s |
+| restart | restart_ghz, the frequency after a 3 ns low pulse on en from the stuck state | 91 s |
 
 The times are the user CPU time of ngspice on the ss_hot decks of the sign-off run of
 this release, run again one after another on an otherwise idle machine. The extraction
-keeps about 4,600 resistors for 443 devices, and the vco bench is over the plan's budget
-of 90 s for one run at ss_hot, which stays open in `signoff/pending`. The whole sign-off
-run took 92 CPU minutes, 12 minutes on eight cores.
+keeps 4,540 resistors for 443 devices, and the vco bench is over the plan's budget of
+90 s for one run at ss_hot, which stays open in `signoff/pending`; it takes longer than
+on the ring before the redrawn latch (234 s), because the faster ring makes more periods
+in the same transient. The spec check of that sign-off run took 859 s on eight cores.
 
 Studies that a document quotes stay outside CI, with their decks in `studies/` and their
 commands in `studies/README.md`.

@@ -10,7 +10,8 @@ writes its decks and logs under `build/`, which is never committed. The decks ar
 |---|---|---|---|
 | Start-up | `studies/startup/startup_en_high.sp` on the schematic ring with en tied high: a vdd ramp of 1 ns and of 50 ns, and a start from the static state with small and large kicks on p0 and a 3 ns low pulse on en, each at vctrl = 0.3 V, 0.9 V and 1.5 V | `python3 studies/startup/run.py tt ss_hot ff_cold` | `doc/ring_vco.rst`, section Start-up |
 | Phase spacing | `src/delay_window/templates/phases.spice.j2` on the extracted ring at vctrl = 1.0 V, with 6.4 fF on every ck and b output | `delay-window phases pd --corners tt,ss_hot,ff_cold` | `doc/ring_vco.rst`, section Phase spacing |
-| Sizing | `studies/sizing/ring_points.sp` on the schematic ring of three size sets (`first_guess`, `compact` and `signed_off`, as overrides of `designs/pd.json`) with 8 fF on every ring node, 4 fF on every sn and sp net and 60 ohm at the source of each starving device in place of the layout, and with the blends on their own supply vddb. It reads the frequency and the current of vdd and vddb at fixed vctrl from 0.3 V to 1.5 V, with 6.4 fF on every ck and b output | `python3 studies/sizing/run.py tt ss_hot ff_cold ff_hot` | `studies/sizing/results.md`, quoted in `doc/ring_vco.rst` and in the attempts of `studies/ring_supply/` |
+| Sizing | `studies/sizing/ring_points.sp` on the schematic ring of five size sets (`first_guess`, `compact`, `half`, `weak_blend` and `signed_off`, as overrides of `designs/pd.json`) with 8 fF (or `--node-cap`) on every ring node, 4 fF on every sn and sp net and 60 ohm at the source of each starving device in place of the layout, and with the blends on their own supply vddb. It reads the frequency, the current of vdd and vddb and the high times of b0 and ck0 at fixed vctrl from 0.3 V to 1.5 V, with 6.4 fF on every ck and b output | `python3 studies/sizing/run.py --sets first_guess,compact,signed_off tt ss_hot ff_cold ff_hot` and `python3 studies/sizing/run.py --node-cap 10 --sets half,weak_blend,signed_off tt ss_hot ff_cold ff_hot sf_cold fs_hot` | `studies/sizing/results.md` and `studies/sizing/results_10fF.md`, quoted in `doc/ring_vco.rst` and in the attempts of `studies/ring_supply/` |
+| Scale | `studies/scale/ring_at.sp` on the extracted ring with the tile's core widths (inverters, latch, starving devices, switches) scaled by each factor: each factor is laid out and extracted in its own folder as the sign-off does, then run at vctrl_hi at ss_cold and ss_hot and at six vctrl points at ff_hot, with 6.4 fF on every ck and b output | `python3 studies/scale/run.py 0.65 0.8 1.0` | `studies/scale/results.md`, quoted in `doc/ring_vco.rst` and in `studies/ring_supply/attempt_4.md` |
 | Wiring | `signoff extract signoff/pd.toml ring_vco`, then the sum of the parasitic capacitors on each ring node and over the whole ring (`delay_window.wiring`) | `python3 studies/wiring/run.py` | `doc/ring_vco.rst`, section Wiring |
 | AO22 load | `studies/load/ao22_input.sp`: the charge that one AO22 input (nfet 0.84 um and pfet 1.68 um, L = 0.15 um) draws over a full edge at tt, which sets the 6.4 fF on every ring output | `ngspice -b studies/load/ao22_input.sp` (see its first lines) | the `cload` comment of each bench in `benches/` |
 
