@@ -6,6 +6,21 @@ Ven en 0 pwl(0 {vdd} 10n {vdd} 10.05n 0 13n 0 13.05n {vdd})
 Vctrl vctrl 0 {vctrl_stuck}
 .param vctrl_stuck=1.0
 
+* Hold the ring in the stuck state until the pulse begins, through switches on the ring
+* nodes that open as en falls: stages 1 and 3 with both outputs low, stages 2 and 4 with
+* both high. The state satisfies every inverter, so the switches carry little current, and
+* the pulse starts from it at every corner, whether or not the state would last alone.
+Vhold hold 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
+.model hold_sw sw vt=0.9 vh=0.1 ron=100 roff=1e9
+Shold0 xdut.p0 0 hold 0 hold_sw
+Shold4 xdut.p4 0 hold 0 hold_sw
+Shold2 xdut.p2 0 hold 0 hold_sw
+Shold6 xdut.p6 0 hold 0 hold_sw
+Shold5 xdut.p5 vdd hold 0 hold_sw
+Shold1 xdut.p1 vdd hold 0 hold_sw
+Shold7 xdut.p7 vdd hold 0 hold_sw
+Shold3 xdut.p3 vdd hold 0 hold_sw
+
 * two AO22 inputs, 8.0 fF by hand from oxide and overlap and 6.4 fF simulated at tt (studies/load)
 .param cload=6.4f
 
@@ -41,7 +56,7 @@ set num_threads=1
 save v(ck0) v(ck4)
 tran 10p 25n 0 10p
 
-* swing before the pulse shows whether the ring was stuck
+* swing before the pulse shows whether the ring was held still
 meas tran top0 max v(ck0) from=5n to=10n
 meas tran bottom0 min v(ck0) from=5n to=10n
 meas tran top4 max v(ck4) from=5n to=10n
@@ -49,7 +64,7 @@ meas tran bottom4 min v(ck4) from=5n to=10n
 let swing = max(top0 - bottom0, top4 - bottom4)
 echo "stuck_swing_v = $&swing"
 
-* frequency over whole periods after the pulse, only for a run that started stuck
+* frequency over whole periods after the pulse, only for a run held still before it
 meas tran tfirst when v(ck0)=0.9 rise=1 from=17n
 * ngspice 45 can report a false first crossing just before from, as in the vco bench, so
 * the count then starts at the next rising edge

@@ -112,8 +112,9 @@ extracted with wire and contact resistance gave these figures. The ``vco`` bench
 vctrl_lo for 31 ns after en rises and then steps vctrl in one transient: 30 mV steps from
 0.72 V to 1.26 V, where 1 GHz falls at the corners, and a last step of 4 ns at vctrl_hi.
 ring_idd_ma is the mean vdd current of the ring over whole periods, interpolated to
-1.0 GHz between the two steps around it. The ``restart`` bench starts in the stuck state
-described below and pulses en low for 3 ns; the ``hold`` bench holds en low at vctrl_lo.
+1.0 GHz between the two steps around it. The ``restart`` bench holds the ring in the stuck
+state described below and pulses en low for 3 ns; the ``hold`` bench holds en low at
+vctrl_lo.
 
 .. list-table::
    :header-rows: 1
@@ -373,9 +374,13 @@ ss_hot ff_cold`` on the schematic ring showed that:
 - a low pulse of 3 ns on en restarted the ring from the static state in every case.
 
 The sign-off bench ``restart`` repeats the last case on the extracted ring at every
-corner with vctrl = 1.0 V, and the row ``restart`` (at least 0.5 GHz) is met with
-1.014 GHz at worst (ss_cold). The bench prints ``restart_ghz`` only for a run whose
-outputs did not move before the pulse.
+corner with vctrl = 1.0 V. Switches on the ring nodes hold the stuck state from the start
+until en falls, so the pulse starts from it at every corner: a CI run of the redrawn tile
+without them found the ring leaving the state by itself at ss_cold, where another run of
+the same netlist had stayed in it, so the state is marginal there and its outcome was left
+to numerical noise. The switches belong to the bench only. The row ``restart`` (at least
+0.5 GHz) is met with 1.101 GHz at worst (ss_cold; section Figures). The bench prints
+``restart_ghz`` only for a run whose outputs did not move before the pulse.
 
 en low stops the ring while vctrl is at vctrl_lo. The row ``hold`` checks this on the
 extracted ring at every corner: from 10 ns to 20 ns after the supply ramp the outputs

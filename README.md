@@ -63,7 +63,7 @@ extraction keeps wire and contact resistance as well as capacitance.
 |---|---|---|
 | vco | fmin_ghz, fmax_ghz, kvco_spread and ring_idd_ma from one transient: vctrl_lo held for 31 ns after en rises, then a staircase in 30 mV steps from 0.72 V to 1.26 V and a longer last step at vctrl_hi | 289 s |
 | hold | hold_swing_v, the output swing with en low at vctrl_lo, printed only if the ring runs once en rises | 91 s |
-| restart | restart_ghz, the frequency after a 3 ns low pulse on en from the stuck state | 91 s |
+| restart | restart_ghz, the frequency after a 3 ns low pulse on en from the stuck state, in which switches on the ring nodes hold the ring until en falls | 91 s |
 
 The times are the user CPU time of ngspice on the ss_hot decks of the sign-off run of
 this release, run again one after another on an otherwise idle machine. The extraction
