@@ -108,7 +108,9 @@ Figures
 -------
 
 The sign-off run ``signoff run signoff/pd.toml`` (signoff 1.6c, ngspice 45) on the ring
-extracted with wire and contact resistance gave these figures. The ``vco`` bench holds
+extracted with wire and contact resistance gave these figures; the sign-off run of
+``.ci/run`` on a clean clone of the commit that holds the restart bench's switches gave
+the same figures within 0.1%. The ``vco`` bench holds
 vctrl_lo for 31 ns after en rises and then steps vctrl in one transient: 30 mV steps from
 0.72 V to 1.26 V, where 1 GHz falls at the corners, and a last step of 4 ns at vctrl_hi.
 ring_idd_ma is the mean vdd current of the ring over whole periods, interpolated to
