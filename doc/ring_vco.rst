@@ -259,16 +259,17 @@ Each node's wiring adds up from four parts, read from extractions of this work:
 - the next stage's input column, 1.8 fF to 2.0 fF;
 - the four blend half inputs it drives, 0.5 fF each inside the blend cell;
 - the link over one other tile and three fourth-metal drops of about 10 um to the blend
-  rows over and under the tiles, which past the starving rows add the other 10 fF to
-  11 fF.
+  rows over and under the tiles, which past the starving rows add about 10 fF more.
 
 The first three parts alone come to about 12 fF at these sizes, and at 0.65 of them the
-tile's output and the blend inputs still make 9 fF before the next stage's input. A link cannot be shorter than one tile width in a row of four tiles with links equal
-by symmetry, and a drop cannot be shorter than the starving row and channel it crosses, so
+tile's output and the blend inputs still make 9 fF before the next stage's input. A link
+cannot be shorter than one tile width in a row of four tiles with links equal by
+symmetry, and a drop cannot be shorter than the starving row and channel it crosses, so
 10 fF a node would need a tile with its starving devices beside the core rather than over
 and under it and blends on the node's own tracks, which is a different tile and ring plan.
-The largest single coupling is between a node and its complement (2.9 fF for p0 and p4),
-which the order of the blend inputs has already halved.
+The largest single coupling is between a node and its complement (2.9 fF for p0 and p4).
+In extractions of this work at half of these widths, the new order of the blend inputs
+took it from 5.7 fF to 2.9 fF.
 
 Ring supply
 -----------
@@ -302,10 +303,11 @@ The sizing study also reads how long b0 and ck0 stay above vdd/2 in a period at 
 point. With the signed-off sizes and 10 fF on every node that time departs from half a
 period by -0.28 T/8 (sf_cold) to +0.15 T/8 (fs_hot), and ck0 follows b0 within 0.04 T/8,
 so the departure is common to both kinds of blend output: it comes from where the ring
-nodes cross the blends' threshold, not from the interpolation. A width of A taken from a rising edge of one blend output and a falling edge of
-another would move by as much, 35 ps at 1 GHz, so the detector should take the end of A
-from the complementary output of the same blend cell, whose edge crosses with the other
-in the latch: then A starts and ends on edges of one direction. This is recorded for the
+nodes cross the blends' threshold, not from the interpolation. A width of A taken from a
+rising edge of one blend output and a falling edge of another would move by as much,
+35 ps at 1 GHz, so the detector should take the end of A from the complementary output of
+the same blend cell, whose edge crosses with the other in the latch: then A starts and
+ends on edges of one direction. This is recorded for the
 detector's gates (``release1:cell:pd_logic``).
 
 Phase spacing
@@ -351,9 +353,10 @@ that of the b outputs, from which the detector takes A, up to 2.9% (about 3.7 ps
 order a an b bn, gave 2.3% on the nodes and 1.9% on the b outputs, at an 8% lower
 frequency at 1.0 V and 5% more current at ff_hot. Each change moved the spacing: the same
 command on a copy with the latch in one strip but the blend inputs still a an b bn gave
-3.8% on the nodes and 2.8% on the b outputs at tt and ss_hot, at 1.210 GHz at tt. A drop now runs beside the drop of the next
-phase rather than of its complement, and an edge of one phase couples into the next. The
-steps alternate from stage to stage, so they follow the two kinds of link in the row.
+3.8% on the nodes and 2.8% on the b outputs at tt and ss_hot, at 1.210 GHz at tt. A drop
+now runs beside the drop of the next phase rather than of its complement, and an edge of
+one phase couples into the next. The steps alternate from stage to stage, which points to
+the two kinds of link in the row.
 The spacing must fit in the edge allowance of the detector's joint budget, which the
 window and spo rows will measure: 2.9% of T/8 in T0 is 1.8 ps of T0/2, whose limit of
 66 ps leaves 3.5 ps over the nominal 62.5 ps. The spacing of b7 to b0, the pair around
