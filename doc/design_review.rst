@@ -69,7 +69,7 @@ Findings of the first review
      - One transient per bench, a vctrl staircase in the vco bench, budgets timed at
        ss_hot on the extracted netlist.
      - The vco bench timed at ss_hot on the extracted ring (README, bench table). It
-       takes 289 s of CPU with wire and contact resistance, over the plan's 90 s budget,
+       takes 280 s of CPU with wire and contact resistance, over the plan's 90 s budget,
        and this is open in the reason of ``release1:cell:pd_vco``.
    * - 9
      - Lock pulses of 62.5 ps can be clipped.

@@ -101,16 +101,14 @@ so that each drop of one row falls midway between two of the other's. The bias b
 the enable inverter sit at the left end, drawn on the tiles' rows and channels so that
 vctrl, vbp, en, enb and the rails run straight into tile 1.
 
-The cell is 71.3 um by 29.7 um, 2115 um2 in the area figure of the sign-off run, against
+The cell is 74.7 um by 29.7 um, 2216 um2 in the area figure of the sign-off run, against
 3544 um2 for the ring before the stage tile.
 
 Figures
 -------
 
 The sign-off run ``signoff run signoff/pd.toml`` (signoff 1.6c, ngspice 45) on the ring
-extracted with wire and contact resistance gave these figures; the sign-off run of
-``.ci/run`` on a clean clone of the commit that holds the restart bench's switches gave
-the same figures within 0.1%. The ``vco`` bench holds
+extracted with wire and contact resistance gave these figures. The ``vco`` bench holds
 vctrl_lo for 31 ns after en rises and then steps vctrl in one transient: 30 mV steps from
 0.72 V to 1.26 V, where 1 GHz falls at the corners, and a last step of 4 ns at vctrl_hi.
 ring_idd_ma is the mean vdd current of the ring over whole periods, interpolated to
@@ -129,88 +127,89 @@ vctrl_lo.
      - hold (mV), at most 50
      - ring_idd_ma (mA), at most 1.0
    * - tt
-     - 0.446
-     - 1.396
+     - 0.433
+     - 1.363
      - 1.22
-     - 1.280
+     - 1.248
      - 0.4
-     - 1.842
+     - 1.873
    * - tt_cold
-     - 0.464
-     - 1.397
-     - 1.13
-     - 1.277
+     - 0.451
+     - 1.363
+     - 1.47
+     - 1.244
      - 0.1
-     - 1.822
+     - 1.853
    * - tt_hot
-     - 0.407
-     - 1.387
-     - 1.21
-     - 1.281
-     - 9.2
-     - 1.903
-   * - ss_cold
-     - 0.406
-     - 1.222
-     - 3.31
-     - 1.101
-     - 0.1
-     - 1.788
-   * - ss_hot
-     - 0.358
-     - 1.221
-     - 2.86
-     - 1.116
-     - 8.5
-     - 1.847
-   * - ff_cold
-     - 0.529
-     - 1.562
-     - 1.01
-     - 1.455
-     - 0.1
-     - 1.877
-   * - ff_hot
-     - 0.463
-     - 1.544
-     - 1.11
-     - 1.445
-     - 7.1
-     - 1.981
-   * - sf_cold
-     - 0.462
-     - 1.343
-     - 1.30
-     - 1.268
-     - 0.1
-     - 1.805
-   * - sf_hot
-     - 0.413
-     - 1.371
-     - 1.22
-     - 1.299
-     - 7.5
-     - 1.892
-   * - fs_cold
-     - 0.458
-     - 1.424
-     - 1.22
-     - 1.239
-     - 0.1
-     - 1.828
-   * - fs_hot
      - 0.395
-     - 1.381
-     - 1.40
-     - 1.233
-     - 13.2
-     - 1.903
+     - 1.354
+     - 1.21
+     - 1.250
+     - 9.3
+     - 1.933
+   * - ss_cold
+     - 0.395
+     - 1.191
+     - 4.57
+     - 1.072
+     - 0.1
+     - 1.823
+   * - ss_hot
+     - 0.346
+     - 1.191
+     - 3.40
+     - 1.088
+     - 8.6
+     - 1.881
+   * - ff_cold
+     - 0.515
+     - 1.525
+     - 1.04
+     - 1.419
+     - 0.1
+     - 1.906
+   * - ff_hot
+     - 0.450
+     - 1.508
+     - 1.06
+     - 1.412
+     - 7.2
+     - 2.011
+   * - sf_cold
+     - 0.449
+     - 1.309
+     - 1.30
+     - 1.235
+     - 0.1
+     - 1.838
+   * - sf_hot
+     - 0.401
+     - 1.338
+     - 1.58
+     - 1.268
+     - 7.6
+     - 1.924
+   * - fs_cold
+     - 0.444
+     - 1.388
+     - 1.16
+     - 1.208
+     - 0.1
+     - 1.859
+   * - fs_hot
+     - 0.383
+     - 1.349
+     - 1.20
+     - 1.203
+     - 13.4
+     - 1.932
 
-fmax is lowest at ss_hot, 1.221 GHz, 11% above the limit and 6% above the 1.15 GHz that
-was aimed at. fmin is highest at ff_cold, 0.529 GHz, and lowest at ss_hot, 0.358 GHz, where
-the 31 ns hold at vctrl_lo spans eleven of its cycles. The stretch row kvco_linearity is
-missed at ss_cold (3.31) and ss_hot (2.86), where the band from 0.9 GHz to 1.1 GHz reaches
-the top of the tuning curve. ring_supply is missed at every corner (section Ring supply).
+fmax is lowest at ss_hot, 1.191 GHz, 8% above the limit and 3.6% above the 1.15 GHz that
+was aimed at (1.128 GHz at ss_cold before the blend inputs were reordered). fmin is highest
+at ff_cold, 0.515 GHz, and lowest at ss_hot, 0.346 GHz, where the 31 ns hold at vctrl_lo
+spans ten of its cycles. The stretch row kvco_linearity is missed at ss_cold (4.57),
+ss_hot (3.40) and sf_hot (1.58), where the band from 0.9 GHz to 1.1 GHz reaches the top of
+the tuning curve. ring_supply is missed at every corner (section Ring supply).
 The benches are checked on an ideal ring against hand calculations in
 ``tests/test_benches.py``.
 
@@ -227,47 +226,47 @@ the sign-off does and prints it:
    * - Node
      - Wiring (fF)
    * - p0
-     - 22.49
+     - 23.29
    * - p1
-     - 21.99
+     - 22.70
    * - p2
-     - 22.43
+     - 23.19
    * - p3
-     - 21.91
+     - 22.66
    * - p4
-     - 23.60
+     - 24.36
    * - p5
-     - 22.31
+     - 23.08
    * - p6
-     - 23.56
+     - 24.31
    * - p7
-     - 22.14
+     - 22.91
 
-The sum over all capacitors of the ring is 471.4 fF, the ``ring_vco.wiring_fF`` figure of
-the sign-off run, against 484.7 fF with the latch in two strips and a blend's inputs in the
-order a an b bn, and 702 fF for the ring before the stage tile. Both figures miss what was
-asked of this layout: 10 fF or less on every ring node, the plan's limit, and 351 fF or
-less for the ring. The wiring limit is therefore not met, and the analysis below shows
-that this structure cannot meet it.
+The sum over all capacitors of the ring is 481.0 fF, the ``ring_vco.wiring_fF`` figure of
+the sign-off run, against 484.7 fF with the blend inputs in the order a an b bn, and
+702 fF for the ring before the stage tile. Both figures miss what was asked of this
+layout: 10 fF or less on every ring node, the plan's limit, and 351 fF or less for the
+ring. The wiring limit is therefore not met, and the analysis below shows that this
+structure cannot meet it.
 
 Each node's wiring adds up from four parts, read from extractions of this work:
 
-- its own stage's output. Extracted alone, the tile puts 8.0 fF on op and 8.6 fF on on:
-  the drain columns of the inverter, latch and switch strips, each running through the
-  core row beside source columns, and the output's own track. Scaled to 0.65 of these
-  widths the tile still puts 7.0 fF on op (``studies/scale/results.md``);
+- its own stage's output. Extracted alone, the tile puts 8.8 fF on op and 9.3 fF
+  on on: the drain columns of the inverter, latch and switch strips, each running through
+  the core row beside source columns, and the output's own track. Scaled to 0.65 of these
+  widths the tile still puts 7.6 fF on op (``studies/scale/results.md``);
 - the next stage's input column, 1.8 fF to 2.0 fF;
 - the four blend half inputs it drives, 0.5 fF each inside the blend cell;
 - the link over one other tile and three fourth-metal drops of about 10 um to the blend
   rows over and under the tiles, which past the starving rows add about 10 fF more.
 
-The first three parts alone come to about 12 fF at these sizes, and at 0.65 of them the
-tile's output and the blend inputs still make 9 fF before the next stage's input. A link
-cannot be shorter than one tile width in a row of four tiles with links equal by
+The first three parts alone come to about 13 fF at these sizes, and at 0.65 of them the
+tile's output and the blend inputs still make about 10 fF before the next stage's input. A
+link cannot be shorter than one tile width in a row of four tiles with links equal by
 symmetry, and a drop cannot be shorter than the starving row and channel it crosses, so
 10 fF a node would need a tile with its starving devices beside the core rather than over
 and under it and blends on the node's own tracks, which is a different tile and ring plan.
-The largest single coupling is between a node and its complement (2.9 fF for p0 and p4).
+The largest single coupling is between a node and its complement (3.5 fF for p0 and p4).
 In extractions of this work at half of these widths, the new order of the blend inputs
 took it from 5.7 fF to 2.9 fF.
 
@@ -275,7 +274,7 @@ Ring supply
 -----------
 
 The project's row ``ring_supply`` holds the ring at 1.0 mA at its 1 GHz point, the budget of
-the ring core with its blends and bias. The sign-off run gives 1.788 mA to 1.981 mA, so
+the ring core with its blends and bias. The sign-off run gives 1.823 mA to 2.011 mA, so
 the row stays on ``signoff/pending`` and is marked out of reach in ``signoff/pd.toml`` with
 four attempts (``studies/ring_supply/``).
 
@@ -291,9 +290,10 @@ blends draws 1.221 mA at ff_hot, 0.593 mA of it in the blends. The only set foun
 
 On the extraction, scaling the core (``python3 studies/scale/run.py 0.65 0.8 1.0``,
 ``studies/scale/results.md``) lowers the current at ff_hot by 7% for 0.8 of the widths and
-by 12% for 0.65, while fmax at ss_cold falls by 9% and 17%: most of a node's load is its
+by 12% for 0.65, while fmax at ss_cold falls by 9% and 17%, below the 1.1 GHz row at both
+factors: most of a node's load is its
 wiring and the blend inputs, which do not scale with the core. The signed-off sizes keep
-fmax 6% above the 1.15 GHz aim, the room that the macro's own wiring and AO22 inputs will
+fmax 3.6% above the 1.15 GHz aim, the room that the macro's own wiring and AO22 inputs will
 take.
 
 High time of the blend outputs
@@ -318,10 +318,10 @@ Phase spacing
 rising edge of every ring node and every output after a reference edge late in the run.
 The spacing of phase j to phase j+1 is given in units of T/8; for the b outputs it is the
 spacing of b(j) to b(j+1). ``tests/test_phases.py`` checks the measurement against
-hand-built edges with a known skew. The frequency it measures at tt, 1.282 GHz, agrees
+hand-built edges with a known skew. The frequency it measures at tt, 1.249 GHz, agrees
 within 0.5% with the tuning curve of the vco bench at tt in the sign-off run of section
-Figures, 1.276 GHz at 1.0 V by linear interpolation between 1.270 GHz at 0.99 V and
-1.289 GHz at 1.02 V.
+Figures, 1.244 GHz at 1.0 V by linear interpolation between 1.238 GHz at 0.99 V and
+1.257 GHz at 1.02 V.
 
 .. list-table::
    :header-rows: 1
@@ -332,35 +332,32 @@ Figures, 1.276 GHz at 1.0 V by linear interpolation between 1.270 GHz at 0.99 V 
      - ck outputs, worst (% of T/8)
      - b outputs, worst (% of T/8)
    * - tt
-     - 1.282
-     - +4.57
-     - -4.96
-     - +2.93
+     - 1.249
+     - +3.04
+     - +3.84
+     - +1.94
    * - ss_hot
-     - 1.117
-     - +4.82
-     - -6.08
-     - +2.68
+     - 1.089
+     - +2.96
+     - -4.44
+     - +2.09
    * - ff_cold
-     - 1.454
-     - +4.01
-     - -3.67
-     - +2.84
+     - 1.418
+     - +2.79
+     - +3.25
+     - +2.11
 
-The spacing error of the ring nodes is up to 4.8% of T/8 (about 5.4 ps at 1.12 GHz), and
-that of the b outputs, from which the detector takes A, up to 2.9% (about 3.7 ps at
-1 GHz). The previous tile, with the latch in two strips and the blend inputs in the
-order a an b bn, gave 2.3% on the nodes and 1.9% on the b outputs, at an 8% lower
-frequency at 1.0 V and 5% more current at ff_hot. Each change moved the spacing: the same
-command on a copy with the latch in one strip but the blend inputs still a an b bn gave
-3.8% on the nodes and 2.8% on the b outputs at tt and ss_hot, at 1.210 GHz at tt. A drop
+The spacing error of the ring nodes is up to 3.0% of T/8 (about 3.4 ps at 1.09 GHz), and
+that of the b outputs, from which the detector takes A, up to 2.1% (about 2.6 ps at
+1 GHz). With the blend inputs in the order a an b bn the ring gave 2.3% on the nodes,
+2.2% on the ck outputs and 1.9% on the b outputs, at a 5% lower frequency at 1.0 V: a drop
 now runs beside the drop of the next phase rather than of its complement, and an edge of
-one phase couples into the next. The steps alternate from stage to stage, which points to
-the two kinds of link in the row.
-The spacing must fit in the edge allowance of the detector's joint budget, which the
-window and spo rows will measure: 2.9% of T/8 in T0 is 1.8 ps of T0/2, whose limit of
-66 ps leaves 3.5 ps over the nominal 62.5 ps. The spacing of b7 to b0, the pair around
-node 0, is within 0.2% at tt.
+one phase couples into the next. The same command on a copy with the latch in one strip
+as well gave 4.8%, 6.1% and 2.9%, which is one more reason why the latch stays in two
+strips (``doc/vco_stage.rst``). The spacing must fit in the edge allowance of the
+detector's joint budget, which the window and spo rows will measure: 2.1% of T/8 in T0 is
+1.3 ps of T0/2, whose limit of 66 ps leaves 3.5 ps over the nominal 62.5 ps. The spacing
+of b7 to b0, the pair around node 0, is within 0.3% at all three corners.
 
 Start-up
 --------
@@ -380,11 +377,11 @@ ss_hot ff_cold`` on the schematic ring showed that:
 
 The sign-off bench ``restart`` repeats the last case on the extracted ring at every
 corner with vctrl = 1.0 V. Switches on the ring nodes hold the stuck state from the start
-until en falls, so the pulse starts from it at every corner: a CI run of the redrawn tile
-without them found the ring leaving the state by itself at ss_cold, where another run of
-the same netlist had stayed in it, so the state is marginal there and its outcome was left
-to numerical noise. The switches belong to the bench only. The row ``restart`` (at least
-0.5 GHz) is met with 1.101 GHz at worst (ss_cold; section Figures). The bench prints
+until en falls, so the pulse starts from it at every corner: without them, a CI run of a
+ring with the latch in one strip found the ring leaving the state by itself at ss_cold,
+where another run of the same netlist had stayed in it, so the state is marginal there and
+its outcome was left to numerical noise. The switches belong to the bench only. The row ``restart`` (at least
+0.5 GHz) is met with 1.072 GHz at worst (ss_cold; section Figures). The bench prints
 ``restart_ghz`` only for a run whose outputs did not move before the pulse.
 
 en low stops the ring while vctrl is at vctrl_lo. The row ``hold`` checks this on the

@@ -100,8 +100,8 @@ bottom up:
    * - channel
      - en, sn, vss, enb
    * - core row
-     - dummy, the inverters in the order A B B A, the latch in the order LA LB LB LA,
-       dummy, the switches on op and on; PMOS over NMOS with shared gates
+     - dummy, the inverters in the order A B B A, the latch in two strips (LA LB and
+       LB LA), dummy, the switches on op and on; PMOS over NMOS with shared gates
    * - channel
      - vdd, sp, vbp
    * - PMOS starving row
@@ -124,8 +124,14 @@ with en high (``restart``): with 0.5/2.0 um switches the held node drifted by 85
 fs_hot, and with 1.0/2.0 um six corners did not restart.
 
 vss, vctrl, vbp and both vdd tracks run the full width of the tile, so tiles placed side by
-side, or mirrored, join them. Every port is labelled on metal. The tile is 15.9 um by
-19.4 um (308 um2 in the area figure of the sign-off run of ``doc/ring_vco.rst``).
+side, or mirrored, join them. Every port is labelled on metal. The tile is 16.8 um by
+19.4 um (324 um2 in the area figure of the sign-off run of ``doc/ring_vco.rst``).
+
+The latch stays in two strips. One strip LA LB LB LA would make the tile 0.9 um narrower
+and the ring faster, but it gives on both end regions of the strip and op only the shared
+middle one, so op and on would carry unequal drain junctions and wiring (8.0 fF and
+8.6 fF alone, in an extraction of this work). In two strips each output owns one end
+region of each.
 
 Sign-off
 --------

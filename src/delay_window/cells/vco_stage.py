@@ -30,11 +30,12 @@ def entries(devices, sizes):
     a, b, la, lb = ({kind: halves(d[kind + name]) for kind in "PN"} for name in ("A", "B", "LA", "LB"))
     core = [
         dummies(1),
-        # common centroid: A B B A for the inverters and LA LB LB LA for the latch; op owns
-        # the end regions of the inverter strip and the middle one of the latch strip, and on
-        # the others, so that each output has two end regions and one shared one
+        # common centroid: A B B A for the inverters, LA LB and LB LA for the latch, so that
+        # op and on each own one end region of each latch strip; one strip LA LB LB LA would
+        # give on both end regions and op only the shared middle one, and load them unequally
         Pair("AB", [a["P"][0], b["P"][0], b["P"][1], a["P"][1]], [a["N"][0], b["N"][0], b["N"][1], a["N"][1]]),
-        Pair("LL", [la["P"][0], lb["P"][0], lb["P"][1], la["P"][1]], [la["N"][0], lb["N"][0], lb["N"][1], la["N"][1]]),
+        Pair("L1", [la["P"][0], lb["P"][0]], [la["N"][0], lb["N"][0]]),
+        Pair("L2", [lb["P"][1], la["P"][1]], [lb["N"][1], la["N"][1]]),
         dummies(2),
         Pair("WA", [d["PWA"]], [d["NWA"]]),
         Pair("WB", [d["PWB"]], [d["NWB"]]),

@@ -61,16 +61,16 @@ extraction keeps wire and contact resistance as well as capacitance.
 
 | Bench | What it prints | CPU time, one run at ss_hot on the extracted ring |
 |---|---|---|
-| vco | fmin_ghz, fmax_ghz, kvco_spread and ring_idd_ma from one transient: vctrl_lo held for 31 ns after en rises, then a staircase in 30 mV steps from 0.72 V to 1.26 V and a longer last step at vctrl_hi | 289 s |
-| hold | hold_swing_v, the output swing with en low at vctrl_lo, printed only if the ring runs once en rises | 91 s |
-| restart | restart_ghz, the frequency after a 3 ns low pulse on en from the stuck state, in which switches on the ring nodes hold the ring until en falls | 91 s |
+| vco | fmin_ghz, fmax_ghz, kvco_spread and ring_idd_ma from one transient: vctrl_lo held for 31 ns after en rises, then a staircase in 30 mV steps from 0.72 V to 1.26 V and a longer last step at vctrl_hi | 280 s |
+| hold | hold_swing_v, the output swing with en low at vctrl_lo, printed only if the ring runs once en rises | 83 s |
+| restart | restart_ghz, the frequency after a 3 ns low pulse on en from the stuck state, in which switches on the ring nodes hold the ring until en falls | 88 s |
 
 The times are the user CPU time of ngspice on the ss_hot decks of the sign-off run of
 this release, run again one after another on an otherwise idle machine. The extraction
-keeps 4,540 resistors for 443 devices, and the vco bench is over the plan's budget of
-90 s for one run at ss_hot, which stays open in `signoff/pending`; it takes longer than
-on the ring before the redrawn latch (234 s), because the faster ring makes more periods
-in the same transient. The spec check of that sign-off run took 859 s on eight cores.
+keeps 4,584 resistors for 443 devices, and the vco bench is over the plan's budget of
+90 s for one run at ss_hot, which stays open in `signoff/pending`. On the ring before the
+blend inputs were reordered, which ran about 5% slower, it took 234 s. The spec check of
+that sign-off run took 751 s on eight cores.
 
 Studies that a document quotes stay outside CI, with their decks in `studies/` and their
 commands in `studies/README.md`.
