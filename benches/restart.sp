@@ -8,7 +8,7 @@ Vctrl vctrl 0 {vctrl_stuck}
 
 * Hold the ring in the stuck state until the pulse begins, through switches on the ring
 * nodes that open as en falls: stages 1 and 3 with both outputs low, stages 2 and 4 with
-* both high. The state satisfies every inverter, so the switches carry little current, and
+* both high. The state satisfies every inverter, so the switches fight only the latches, and
 * the pulse starts from it at every corner, whether or not the state would last alone.
 Vhold hold 0 pwl(0 {vdd} 10n {vdd} 10.05n 0)
 .model hold_sw sw vt=0.9 vh=0.1 ron=100 roff=1e9
