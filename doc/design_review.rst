@@ -1,9 +1,8 @@
 Design review
 =============
 
-This table follows the ten findings of the design review of the PD/VCO plan, the cases of
-the second review and the findings of the review of the plan change that this release
-acts on. Each row gives the failing case, its severity, the fix in the design, and the
+These tables follow the twenty findings of the three reviews of the PD/VCO plan: the
+design review, the second review and the review of the plan change. Each row gives the failing case, its severity, the fix in the design, and the
 test or run that covers it in this repository. Only the ring VCO ``ring_vco`` and its
 cells ``vco_stage`` and ``blend`` are built so far, so rows whose part is not built say so
 and point to the pending row that keeps them open.
@@ -93,50 +92,57 @@ Findings of the first review
        direction (section High time of the blend outputs); the rule stands in the reason
        of ``release1:cell:pd_logic``. Open for the detector's budget.
 
-Cases of the second review
---------------------------
+Findings of the second review
+-----------------------------
 
-These cases were found by reading the plan, and each was checked by the shortest run
-that shows it where its part exists.
+These findings were made by reading the plan. Each was checked by the shortest run that
+shows it, where its part exists.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 16 50
+   :widths: 4 22 14 30 30
 
-   * - Case
+   * - No.
      - Failing case
-     - State
-     - Fix and cover
-   * - 1
-     - data_d1 never leaves the macro, so a user cannot retime data against clk.
-     - Not built.
-     - The macro must bring data_d1 out through a path and driver matched to clk, with
-       equal dummy loads on the other taps, and data must be measured against clk at
-       the pins. The rule stands in the reason of ``release1:cell:pd_vco``.
-   * - 2
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - data_d1 never leaves the macro, so a user cannot retime data against clk: din's
+       edge lies a converter, five stages and a blend before data_d1.
+     - The recovered clock has no data aligned to it.
+     - A dout port carries data_d1 through a joined blend and a driver identical to those
+       of clk, and the phase error is measured at the pins.
+     - Not built. The rule stands in the reason of ``release1:cell:pd_vco``; the spo rows
+       at the pins and the pin_offset row come with the macro and the pdchar bench.
+   * - 12
      - A detector with a dead zone, or with silent outputs at sf and fs, passes every
        row.
-     - Not built.
-     - pdchar must give no monotonic_ui unless up and dn both cross vdd/2 at the lock
-       phase and up minus dn falls strictly through lock, at every corner. The rule
-       stands in the reason of ``pd:spec:monotonic``.
-   * - 3
+     - A broken detector passes sign-off.
+     - pdchar gives no monotonic_ui unless up and dn both cross vdd/2 at the lock phase and
+       up minus dn falls strictly through lock, and prints lock_pulse_ps.
+     - Not built. The rule stands in the reason of ``pd:spec:monotonic``; the lock_pulse
+       row comes with the pdchar bench.
+   * - 13
      - clk_int is one AO22 delay later than the data_d1 point it is compared with, so
        the phase error starts at minus one gate delay.
-     - Not built.
-     - clk_int must have the depth of data_d1 at the XOR inputs, for example a
-       joined-input blend alone, and the remaining offset joins the joint budget. The
-       rule stands in the reason of ``release1:cell:pd_logic``.
-   * - 4
+     - spo and monotonic fail by construction.
+     - clk_int is a joined blend of a ring node and dout_int a joined blend of the
+       data_d1 tap, so both leave the core at the depth of data_d1 at the XOR inputs.
+     - Not built. The rule stands in the reason of ``release1:cell:pd_logic``. The joined
+       blends ck0 to ck7 exist on ``ring_vco`` with the load of two AO22 inputs.
+   * - 14
      - With en tied high while vdd ramps, the ring can settle with stages 1 and 3 low
        and stages 2 and 4 high, and never start.
-     - Held for the ring; fixed as the review suggested.
+     - A chip may never start.
+     - en must stay low until vdd has settled, as the port table of ``doc/ring_vco.rst``
+       says, and a 3 ns low pulse restarts the ring. en low cuts the starving bias, so the
+       enable switches hold the ring at every vctrl up to vctrl_hi.
      - The state is a true equilibrium of the ring at vctrl of 0.9 V and 1.5 V
-       (``studies/startup/startup_en_high.sp``). The port table of ``doc/ring_vco.rst`` states
-       that en must stay low until vdd has settled. The project's own rows
-       ``restart`` (a 3 ns low pulse on en restarts the ring from the stuck state) and
-       ``hold`` (en low stops the ring at vctrl_lo) run at every corner in
-       ``signoff/pd.toml``.
+       (``studies/startup/startup_en_high.sp``). The vco deck starts the ring in that
+       state, held by switches of the bench until en first falls, and reads
+       ``restart`` after the pulse; it also reads ``hold`` with en low at vctrl_hi and at
+       vctrl_lo. Both rows are met at all eleven corners on the extracted ring.
 
 Findings of the review of the plan change
 -----------------------------------------
@@ -150,6 +156,52 @@ Findings of the review of the plan change
      - Severity
      - Fix
      - Covered by
+   * - 15
+     - The joint budget had no room for the offset at the pins: every part met its own
+       target while the monotonic reach came to 396.5 ps against 400 ps.
+     - monotonic fails at a skewed corner.
+     - The 90 ps are split into T0/2 of 66 ps or less, a line error of 12 ps or less and
+       a pin offset of 12 ps or less, each a row at every corner. The blends are
+       complementary pairs with a weak latch, and each A blend gets a dummy AO22 input.
+     - In part. The blends with their latch are built and signed off in ``ring_vco``. The
+       a_width, line_tracking and pin_offset rows come with the window bench, the delay
+       line and the pdchar bench (``release1:cell:delay_line``, ``pd:spec:monotonic``).
+       The phase spacing of the extracted ring, which counts against T0, is recorded in
+       ``doc/ring_vco.rst``.
+   * - 16
+     - The CI compute budget did not close once the hold and restart benches were added
+       with their own model loads.
+     - CI over its 60 minutes on a small machine.
+     - hold and restart are further parts of the one transient of the vco deck, which
+       loads the models once, and each bench's time at ss, 100 C goes into the README.
+     - ``benches/vco.sp`` reads restart, the tuning curve and hold in one run; its time at
+       ss_hot on the extracted ring is in the README's bench table, and ``.ci/run`` is
+       timed on a clean clone on eight cores and pinned to two (``doc/ring_vco.rst``,
+       section Bench time).
+   * - 17
+     - The line's current budget was below what its ten tiles draw.
+     - The rule that a part over budget is mended first would stall the line for
+       nothing.
+     - The line's budget is 0.85 mA and the logic's 0.45 mA, which keeps the macro at
+       2.0 mA.
+     - Not built. The line_supply and macro_supply rows come with the delay line and the
+       macro (``release1:cell:delay_line``, ``release1:cell:pd_vco``).
+   * - 18
+     - The lock-pulse sizing used the nominal pulse, so gates sized for 62.5 ps clip the
+       43 ps overlap of a short T0 and an off-lock sample.
+     - lock_pulse and monotonic fail on a healthy detector at a skewed corner.
+     - The up and dn gates and drivers pass a 45 ps overlap at every corner.
+     - Not built. The gates are open under ``release1:cell:pd_logic``; the lock_pulse row
+       comes with the pdchar bench.
+   * - 19
+     - clk took the wrong edge: a joined blend of node 0 rises on the falling edge of
+       node 0.
+     - The pin offset fails by half a period.
+     - clk_int is the joined blend of node 4, ck4, which rises with node 0, and the
+       drivers keep polarity.
+     - In part. ``ring_vco`` gives ck4 as the joined blend of node 4
+       (``tests/test_netlist.py`` checks the blends' inputs); the drivers and the
+       pin_offset row come with the macro and the pdchar bench.
    * - 20
      - The final loads of the ring nodes came only with the macro, so the ring and the
        line would have been signed off and trimmed on lighter nodes.

@@ -47,15 +47,24 @@ each output with 6.4 fF (``studies/load/ao22_input.sp``).
 Circuit
 -------
 
-The NMOS starving devices of the tiles are driven by vctrl. Their PMOS starving devices
-are driven by vbp, which the bias branch derives from vctrl through an NMOS into a
-diode-connected PMOS. A long-channel NMOS with its gate at vdd sits beside the bias-branch
-NMOS, and each tile has its own floor leg, so both starving devices conduct at
-vctrl = 0.3 V, where the ring still runs at every corner.
+The NMOS starving devices of the tiles are driven by vn, which a pass gate (``TN`` and
+``TP``) joins to vctrl while en is high. Their PMOS starving devices are driven by vbp,
+which the bias branch derives from vn through an NMOS into a diode-connected PMOS. A
+long-channel NMOS with its gate at en sits beside the bias-branch NMOS, and each tile has
+its own floor leg, so both starving devices conduct at vctrl = 0.3 V, where the ring
+still runs at every corner.
 
-The enable inverter drives enb from en. Stage 1 takes en and enb, so en low pulls p0 to
-vdd and p4 to vss and cuts stage 1's floor leg. Stages 2 to 4 have en tied to vdd and enb
-to vss, which keeps their switches off and their floor legs on.
+The enable inverter drives enb from en. en low cuts the starving bias: the pass gate
+opens, ``CN`` pulls vn to vss, ``CP`` pulls vbp to vdd and the bias branch's floor is off.
+Stage 1 takes en and enb, so en low also pulls p0 to vdd and p4 to vss and cuts stage 1's
+floor leg. Stages 2 to 4 have en tied to vdd and enb to vss, which keeps their switches
+off and their floor legs on; with no PMOS current they can only pull their nodes low, and
+the ring comes to rest with p0 to p3 high and p4 to p7 low, a state of the running ring.
+The switches therefore only set the state and fight no biased stage, at any vctrl. The
+pass gate is wide (8 um each side) because it charges the starving gates of four tiles
+through it: narrower, at 1 um and 2 um, vn followed a step of vctrl with a time constant of
+about 2 ns and carried 16 mV of ripple from the tiles' sources at tt (schematic runs of
+this work, decks not kept); at 8 um the time constant is about 0.3 ns and the ripple 4 mV.
 
 The joined blends take both outputs of one stage: the blend of stage 1 gives ck0 and
 ck4. The interpolating blend I(j) takes p(j) and p(j+1) on a and b and their complements
@@ -75,6 +84,12 @@ The ring's own sizes are the ``ring_vco`` section of ``designs/pd.json``:
    * - enable inverter
      - 0.42/0.15, 1
      - 0.84/0.15, 1
+   * - pass gate from vctrl to vn
+     - 8.0/0.15, 4
+     - 8.0/0.15, 4
+   * - cut: vn to vss (NMOS), vbp to vdd (PMOS)
+     - 2.0/0.15, 1
+     - 4.0/0.15, 2
 
 Layout
 ------
@@ -98,8 +113,10 @@ blend. A blend's inputs stand in the order a b an bn, so no drop runs beside the
 its complement. The two interpolating blends at the middle of the row take their inputs from
 either side of the middle, and the upper row stands one drop pitch apart at the middle,
 so that each drop of one row falls midway between two of the other's. The bias branch and
-the enable inverter sit at the left end, drawn on the tiles' rows and channels so that
-vctrl, vbp, en, enb and the rails run straight into tile 1.
+the enable inverter sit at the left end with the pass gate and the cut devices, drawn on
+the tiles' rows and channels so that vn, vbp, en, enb and the rails run straight into
+tile 1. The port vctrl has a track of its own in the bias block, at the height of the
+tiles' sn track, and reaches the tiles only through the pass gate.
 
 The cell is 74.7 um by 29.7 um, 2216 um2 in the area figure of the sign-off run, against
 3544 um2 for the ring before the stage tile.

@@ -7,89 +7,104 @@ from delay_window import decks
 CORNER = ".param vdd=1.8 vctrl_lo=0.3 vctrl_hi=1.5 rate=1e9"
 
 
-def run(root, tmp_path, bench, f0=0.4e9, kv=1e9, kq=0.0, gated=1, stuck=1, i0=0.0, ci=0.0):
+def run(root, tmp_path, f0=0.4e9, kv=1e9, kq=0.0, leak_lo=10, leak_hi=10, stuck=1, i0=0.0, ci=0.0):
     header = "\n".join([
         CORNER,
-        f".param f0={f0} kv={kv} kq={kq} gated={gated} stuck={stuck} i0={i0} ci={ci}",
+        f".param f0={f0} kv={kv} kq={kq} leak_lo={leak_lo} leak_hi={leak_hi} stuck={stuck} i0={i0} ci={ci}",
         f'.include "{root / "tests" / "cases" / "fake_ring.spice"}"',
     ])
-    deck = decks.write_deck(tmp_path, (root / "benches" / bench).read_text(), header, name=bench)
+    deck = decks.write_deck(tmp_path, (root / "benches" / "vco.sp").read_text(), header, name="vco.sp")
     [done] = decks.run([deck])
     return done.figures
 
 
 def test_vco_bench_reads_a_linear_ring(root, tmp_path):
-    figures = run(root, tmp_path, "vco.sp")
+    figures = run(root, tmp_path)
     assert figures["fmin_ghz"] == pytest.approx(0.4, rel=0.005)
     assert figures["fmax_ghz"] == pytest.approx(1.6, rel=0.005)
-    # finite differences over 30 mV steps limit the resolution of the spread
-    assert 1.0 <= figures["kvco_spread"] <= 1.2
+    # periods read to about 0.05% over the 25 mV of a period, which limits the resolution
+    assert 1.0 <= figures["kvco_spread"] <= 1.1
 
 
 def test_vco_bench_reads_a_bent_ring(root, tmp_path):
-    # f = 0.4 + 1.0 x - 0.3 x^2 GHz with x = vctrl - 0.3: the twelve 30 mV steps whose middle
-    # lies in the band (vctrl 0.90 to 1.26) have slopes from 0.631 down to 0.433 GHz/V,
-    # a spread of 1.46 by hand
-    figures = run(root, tmp_path, "vco.sp", kv=1.0e9, kq=-0.3e9)
-    assert figures["kvco_spread"] == pytest.approx(1.46, abs=0.1)
+    # f = 0.4 + 1.0 x - 0.4 x^2 GHz with x = vctrl - 0.3. Integrating the formula over the
+    # ramp and taking its whole periods as the deck does gives four or five slopes in the
+    # band, from 0.43 to 0.45 GHz/V on the first periods above 0.9 GHz (vctrl near 1.0 V,
+    # where 1 - 0.8 x is 0.44) down to 0.20 to 0.21 GHz/V from the last period (near 1.09 V
+    # and 0.94 GHz) to vctrl_hi (1.02 GHz). The spread is 2.07 to 2.18, as the ring's
+    # phase at the ramp's start places the periods. Each period of the ideal ring reads to
+    # about 0.04% at the 25 ps step limit, which is up to 6% on the 12 MHz between two
+    # periods of this flat curve, so the test allows 1.9 to 2.5: a linear reading (1.0) or
+    # one off by a factor of 2 falls outside.
+    figures = run(root, tmp_path, kv=1.0e9, kq=-0.4e9)
+    assert 1.9 <= figures["kvco_spread"] <= 2.5
 
 
 def test_vco_bench_prints_nothing_for_a_stalled_ring(root, tmp_path):
-    figures = run(root, tmp_path, "vco.sp", f0=0.0, kv=0.0)
-    assert "fmin_ghz" not in figures and "fmax_ghz" not in figures
+    figures = run(root, tmp_path, f0=0.0, kv=0.0)
+    for name in ("fmin_ghz", "fmax_ghz", "kvco_spread", "ring_idd_ma", "restart_ghz", "hold_swing_v"):
+        assert name not in figures
 
 
 def test_vco_bench_reads_the_supply_current_at_1ghz(root, tmp_path):
-    # The ring draws 0.2 mA + 0.3 mA/GHz x f. The steps at 0.87 V (0.97 GHz, 0.491 mA)
-    # and 0.93 V (1.03 GHz, 0.509 mA) lie either side of the 0.90 V step at 1.00 GHz, and
-    # on that line the current at 1 GHz is 0.500 mA. A wrong sign reads -0.5 mA and a
-    # wrong scale 0.0005 or 500, and either outer step alone is 1.8% off.
-    figures = run(root, tmp_path, "vco.sp", i0=0.2e-3, ci=0.3e-12)
+    # The ring draws 0.2 mA + 0.3 mA/GHz x f, and reaches 1 GHz at 0.90 V on the ramp,
+    # where the current is 0.500 mA. The two periods either side of it lie 25 mV apart, 1.5%
+    # of the current, so either alone can be up to 1.5% off; the wide step below tells the
+    # interpolation from the nearer point more sharply. A wrong sign reads -0.5 mA and a
+    # wrong scale 0.0005 or 500.
+    figures = run(root, tmp_path, i0=0.2e-3, ci=0.3e-12)
     assert figures["ring_idd_ma"] == pytest.approx(0.5, rel=0.002)
 
 
 def test_vco_bench_interpolates_the_current_across_a_wide_step(root, tmp_path):
-    # f = 0.4 + 3 x GHz: the hold at 0.3 V (0.40 GHz, 0.2 + 0.4 = 0.6 mA) and the first
-    # step at 0.72 V (1.66 GHz, 1.86 mA) straddle 1 GHz, so the current there is
-    # 0.6 + 0.6 x 1.26 / 1.26 = 1.2 mA, while the nearer step reads 1.86 mA.
-    figures = run(root, tmp_path, "vco.sp", kv=3e9, i0=0.2e-3, ci=1e-12)
+    # f = 0.4 + 3 x GHz: vctrl_lo at 0.3 V (0.40 GHz, 0.2 + 0.4 = 0.6 mA) and the first
+    # period of the ramp, from 0.68 V (1.54 GHz and up, 1.74 mA and up) straddle 1 GHz.
+    # The current is linear in frequency, so the interpolation gives 1.2 mA, while the
+    # nearer point reads 1.74 mA or more.
+    figures = run(root, tmp_path, kv=3e9, i0=0.2e-3, ci=1e-12)
     assert figures["ring_idd_ma"] == pytest.approx(1.2, rel=0.005)
 
 
 def test_vco_bench_prints_no_current_for_a_ring_below_1ghz(root, tmp_path):
-    # f = 0.4 + 0.3 x GHz tops out at 0.76 GHz at 1.5 V
-    figures = run(root, tmp_path, "vco.sp", kv=0.3e9, i0=0.2e-3, ci=0.3e-12)
-    assert figures["fmax_ghz"] == pytest.approx(0.76, rel=0.005)
+    # f = 0.4 + 0.45 x GHz tops out at 0.94 GHz at 1.5 V
+    figures = run(root, tmp_path, kv=0.45e9, i0=0.2e-3, ci=0.3e-12)
+    assert figures["fmax_ghz"] == pytest.approx(0.94, rel=0.005)
     assert "ring_idd_ma" not in figures
 
 
-def test_hold_bench_sees_a_held_ring(root, tmp_path):
-    figures = run(root, tmp_path, "hold.sp")
+def test_vco_bench_sees_a_held_ring(root, tmp_path):
+    figures = run(root, tmp_path)
     assert figures["hold_swing_v"] < 0.05
 
 
-def test_hold_bench_sees_a_ring_that_ignores_en(root, tmp_path):
-    figures = run(root, tmp_path, "hold.sp", gated=0)
+def test_vco_bench_sees_a_ring_that_ignores_en(root, tmp_path):
+    figures = run(root, tmp_path, leak_lo=-1)
     assert figures["hold_swing_v"] > 0.05
 
 
-def test_restart_bench_reads_the_ring_after_the_pulse(root, tmp_path):
+def test_vco_bench_sees_a_ring_that_runs_with_en_low_at_vctrl_hi_only(root, tmp_path):
+    figures = run(root, tmp_path, leak_lo=1.0)
+    assert figures["hold_lo_swing_v"] < 0.05
+    assert figures["hold_hi_swing_v"] > 0.05
+    assert figures["hold_swing_v"] == figures["hold_hi_swing_v"]
+
+
+def test_vco_bench_sees_a_ring_that_runs_with_en_low_at_vctrl_lo_only(root, tmp_path):
+    figures = run(root, tmp_path, leak_lo=-1, leak_hi=1.0)
+    assert figures["hold_hi_swing_v"] < 0.05
+    assert figures["hold_lo_swing_v"] > 0.05
+    assert figures["hold_swing_v"] == figures["hold_lo_swing_v"]
+
+
+def test_vco_bench_reads_the_ring_after_the_pulse(root, tmp_path):
     # at vctrl = 1.0 V the ideal ring runs at 0.4 + 0.7 = 1.1 GHz
-    figures = run(root, tmp_path, "restart.sp")
+    figures = run(root, tmp_path)
     assert figures["restart_ghz"] == pytest.approx(1.1, rel=0.01)
 
 
-def test_restart_bench_prints_nothing_for_a_dead_ring(root, tmp_path):
-    figures = run(root, tmp_path, "restart.sp", f0=0.0, kv=0.0)
-    assert "restart_ghz" not in figures
-
-
-def test_restart_bench_prints_nothing_for_a_ring_that_was_never_stuck(root, tmp_path):
-    figures = run(root, tmp_path, "restart.sp", stuck=0)
+def test_vco_bench_prints_no_restart_for_a_ring_that_was_never_stuck(root, tmp_path):
+    figures = run(root, tmp_path, stuck=0)
     assert figures["stuck_swing_v"] > 0.1
     assert "restart_ghz" not in figures
-
-
-def test_hold_bench_prints_nothing_for_a_dead_ring(root, tmp_path):
-    figures = run(root, tmp_path, "hold.sp", f0=0.0, kv=0.0)
-    assert "hold_swing_v" not in figures
+    # the rest of the run still reads the ring
+    assert figures["fmax_ghz"] == pytest.approx(1.6, rel=0.005)

@@ -28,6 +28,7 @@ ROLES = {
     },
     "ring_vco": {
         "BN": "bias_n", "BF": "bias_floor_n", "BP": "bias_p", "EN": "enable_n", "EP": "enable_p",
+        "TN": "pass_n", "TP": "pass_p", "CN": "cut_n", "CP": "cut_p",
     },
 }
 
@@ -132,3 +133,21 @@ def test_interpolating_blends_take_neighbouring_nodes(distinct):
         inputs = tuple(ports[port] for port in ("a", "b", "an", "bn"))
         assert inputs == (f"p{j}", f"p{j + 1}", f"p{j + 4}", f"p{(j + 5) % 8}"), f"I{j}"
         assert (ports["y"], ports["yn"]) == (f"b{j}", f"b{j + 4}")
+
+
+def test_en_low_cuts_the_starving_bias(distinct):
+    _, texts = distinct
+    _, body, _ = parse(texts["ring_vco"])["ring_vco"]
+    devices = {d.name: d for d in body}
+    pins = lambda name: (devices[name].drain, devices[name].gate, devices[name].source)
+    # the pass gate joins vctrl to vn while en is high, and vn falls to vss while en is low
+    assert sorted([pins("TN"), pins("TP")]) == sorted([("vn", "en", "vctrl"), ("vn", "enb", "vctrl")])
+    assert pins("CN") == ("vn", "enb", "vss")
+    # vbp rises to vdd while en is low, and the bias branch's floor is cut with it
+    assert pins("CP") == ("vbp", "en", "vdd")
+    assert pins("BF") == ("vbp", "en", "vss")
+    assert pins("BN") == ("vbp", "vn", "vss")
+    # every stage takes its NMOS starving gate from vn
+    for name, (cell, stage) in ring_instances(texts).items():
+        if cell == "vco_stage":
+            assert (stage["vctrl"], stage["vbp"]) == ("vn", "vbp"), name

@@ -89,3 +89,59 @@ def test_a_ring_below_1ghz_at_every_point_fails():
         lines += [f"vctrl_{k} = {v}", f"ghz_{k} = {f}", f"ring_ma_{k} = 1", f"blend_ma_{k} = 0.5"]
     with pytest.raises(decks.DeckError, match="straddle 1 GHz"):
         sizing.summary(run_of(lines))
+
+
+crossings = study("crossings")
+
+
+def write_values(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    return path
+
+
+def test_crossings_read_the_values_of_their_corner(tmp_path):
+    path = write_values(tmp_path, "row,where,value,unit,netlist\nvco_high,ff_100c_1v62,1.32,GHz,layout\n"
+                                  "hold,ff_100c_1v62,0.002,V,layout\n")
+    assert crossings.read_values(path, "ff_100c_1v62") == {"vco_high": 1.32, "hold": 0.002}
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "not found"),
+    ("vco_high,tt,1.32,GHz,layout\n", "header"),
+    ("row,where,value,unit,netlist\nvco_high,tt,fast,GHz,layout\n", "no number"),
+    ("row,where,value,unit,netlist\nvco_high,tt\n", "cut short"),
+    ("row,where,value,unit,netlist\nvco_high,ss_hot,1.32,GHz,layout\n", "is for ss_hot"),
+])
+def test_crossings_refuse_a_missing_or_garbled_values_file(tmp_path, text, message):
+    path = tmp_path / "values.csv" if text is None else write_values(tmp_path, text)
+    with pytest.raises(crossings.StudyError, match=message):
+        crossings.read_values(path, "tt")
+
+
+@pytest.mark.parametrize("row, value, state", [
+    ("vco_high", 1.0999, "missed"), ("vco_high", 1.1001, "met"),
+    ("vco_low", 0.9001, "missed"), ("vco_low", 0.8999, "met"),
+    ("hold", 0.0501, "missed"), ("hold", 0.0499, "met"),
+    ("ring_supply", 1.0001, "missed"), ("restart", 0.4999, "missed"),
+    ("vco_high", None, "none"),
+])
+def test_crossings_judge_each_row_just_either_side_of_its_limit(row, value, state):
+    assert crossings.verdict(row, value) == state
+
+
+def test_crossings_scale_every_resistor_and_capacitor():
+    text = ".subckt ring_vco a b\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\nRw0 a b 100\nCw0 a b 2e-15\n.ends\n"
+    lines = crossings.scaled(text, 1.5, 0.5).splitlines()
+    assert lines[2] == "Rw0 a b 150" and lines[3] == "Cw0 a b 1e-15"
+    assert lines[1].startswith("X0 a b c d")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Rw0 a b\nCw0 a b 1f\n", "not a plain R or C"),
+    ("Rw0 a b ten\nCw0 a b 1e-15\n", "holds no number"),
+    ("Rw0 a b 10\n", "no resistor or no capacitor"),
+])
+def test_crossings_refuse_a_garbled_extraction(text, message):
+    with pytest.raises(crossings.StudyError, match=message):
+        crossings.scaled(text, 1.5, 0.5)

@@ -1,20 +1,20 @@
 * ideal ring_vco for bench tests
 * The phase integrates f0 + kv * (vctrl - 0.3) + kq * (vctrl - 0.3)^2 cycles a second
-* while en is high, or always where gated is 0. It starts at zero, because the
+* while en is high, and also while en is low where vctrl lies between leak_lo and leak_hi. It starts at zero, because the
 * integrator's operating point would otherwise be the current times the leak resistor.
-* Where stuck is 1, the ring stays still until en has been low once.
+* Where stuck is 1, the ring stays still until en has been low once with vdd up.
 * While en is high the ring draws i0 + ci * f from vdd, with f in Hz from the same
 * expression, whether or not it runs.
 .subckt ring_vco vdd vss vctrl en ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 b0 b1 b2 b3 b4 b5 b6 b7
-Barm 0 arm I = (v(en) < 0.9) * 1e10
+Barm 0 arm I = (v(en) < 0.9) * (v(vdd, vss) > 1.5) * 1e10
 Carm arm 0 1
 Rarm arm 0 1e15
-Bphase 0 phase I = (time > 0) * ((v(arm) > 0.5) + (1 - {stuck})) * ((v(en) > 0.9) + (1 - {gated}) * (v(en) <= 0.9))
+Bphase 0 phase I = (time > 0) * max(v(arm) > 0.5, 1 - {stuck}) * ((v(en) > 0.9) + (v(vctrl) > {leak_lo}) * (v(vctrl) < {leak_hi}) * (v(en) <= 0.9))
 + * max({f0} + {kv} * (v(vctrl) - 0.3) + {kq} * (v(vctrl) - 0.3) ^ 2, 0)
 Cphase phase 0 1
 Rphase phase 0 1e15
-Bck0 ck0 vss V = 0.9 + 0.9 * tanh(20 * sin(2 * pi * v(phase)))
-Bck4 ck4 vss V = 0.9 - 0.9 * tanh(20 * sin(2 * pi * v(phase)))
+Bck0 ck0 vss V = 0.9 + 0.9 * tanh(4 * sin(2 * pi * v(phase)))
+Bck4 ck4 vss V = 0.9 - 0.9 * tanh(4 * sin(2 * pi * v(phase)))
 Rck1 ck1 vss 1k
 Rck2 ck2 vss 1k
 Rck3 ck3 vss 1k

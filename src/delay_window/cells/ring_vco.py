@@ -5,8 +5,10 @@ PORTS = ["vdd", "vss", "vctrl", "en"] + [f"ck{j}" for j in range(8)] + [f"b{j}" 
 ROLES = {
     "bias_n": "n", "bias_floor_n": "n", "bias_p": "p",
     "enable_n": "n", "enable_p": "p",
+    "pass_n": "n", "pass_p": "p", "cut_n": "n", "cut_p": "p",
 }
-SAME_LENGTH = [("bias_n", "bias_p")]
+# devices drawn one over the other in the bias block share a gate length
+SAME_LENGTH = [("bias_n", "bias_p"), ("pass_n", "pass_p"), ("cut_n", "cut_p")]
 SAME_FINGERS = [("enable_n", "enable_p")]
 
 # ring node p(j) is output op or on of a stage; p(j+1) lags p(j) by one stage delay
@@ -62,18 +64,43 @@ def bias_stackup(devices, tile):
         Taps("TB"),
         Pair("bias", [d["BP"]], [d["BN"]]),
         Pair("bias_floor", [], [d["BF"]]),
+        Pair("cut", [d["CP"]], [d["CN"]]),
+        Pair("pass", [d["TP"]], [d["TN"]]),
         Pair("enable", [d["EP"]], [d["EN"]]),
     ]
-    channels = {part.name: part for part in tile if isinstance(part, Channel)}
+    channels = {part.name: renamed_channel(part) for part in tile if isinstance(part, Channel)}
     return [
         channels["bottom"],
         Row("starve_n", []),
         channels["a"],
-        Row("core", core, up={"vbp", "vdd"}, down={"vss", "en", "enb"}, to={"vctrl": "bottom"}),
+        Row("core", core, up={"vbp", "vdd"}, down={"vss", "en", "enb", "vctrl"}, to={"vn": "bottom"}),
         channels["b"],
         Row("starve_p", []),
         channels["top"],
     ]
+
+
+# The tile's vctrl track carries vn in the ring, and the bias block takes the port vctrl on
+# the height of the tile's sn track, which the bias block does not use; the bias block's
+# tracks keep the tile's heights, so that the tracks of vn and the rails join by abutment.
+RENAMED = {"bottom": {"vctrl": "vn"}, "a": {"sn": "vctrl"}}
+
+
+def renamed_channel(channel):
+    """A tile's channel with its nets named as in the bias block."""
+    from dataclasses import replace
+    names = RENAMED.get(channel.name, {})
+    name = lambda net: names.get(net, net)
+    return replace(channel, nets=[name(n) for n in channel.nets],
+                   wide={name(n): w for n, w in channel.wide.items()}, full={name(n) for n in channel.full})
+
+
+def renamed_frame(frame):
+    """The tile's frame with the heights of its tracks under the bias block's names."""
+    origins, levels, extents, height = frame
+    levels = {channel: {RENAMED.get(channel, {}).get(net, net): y for net, y in nets.items()}
+              for channel, nets in levels.items()}
+    return origins, levels, extents, height
 
 
 def draw(devices, design, kit, library, records):
@@ -92,7 +119,7 @@ def draw(devices, design, kit, library, records):
     # bias block at the left end, on the tile's frame
     parts = bias_stackup(devices, tile.built.stackup)
     check_placement(devices, [e for part in parts if hasattr(part, "entries") for e in part.entries])
-    bias = build(canvas, parts, kit.min_w, frame=tile.built.frame)
+    bias = build(canvas, parts, kit.min_w, frame=renamed_frame(tile.built.frame))
     x0 = bias.width
     width = tile.outline[2]
     place = {}
@@ -284,7 +311,7 @@ def draw(devices, design, kit, library, records):
         if port in ("y", "yn"):
             x = (box[0] + box[2]) / 2
             record.pin(net, "met2", x - 0.2, box[1], x + 0.2, box[3])
-    for channel, net in (("top", "vdd"), ("bottom", "vss"), ("bottom", "vctrl"), ("a", "en")):
+    for channel, net in (("top", "vdd"), ("bottom", "vss"), ("a", "vctrl"), ("a", "en")):
         track = bias.tracks[channel][net]
         record.pin(net, "met2", track.left + 0.2, track.y - track.width / 2, track.left + 0.6,
                    track.y + track.width / 2)

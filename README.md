@@ -61,16 +61,15 @@ extraction keeps wire and contact resistance as well as capacitance.
 
 | Bench | What it prints | CPU time, one run at ss_hot on the extracted ring |
 |---|---|---|
-| vco | fmin_ghz, fmax_ghz, kvco_spread and ring_idd_ma from one transient: vctrl_lo held for 31 ns after en rises, then a staircase in 30 mV steps from 0.72 V to 1.26 V and a longer last step at vctrl_hi | 280 s |
-| hold | hold_swing_v, the output swing with en low at vctrl_lo, printed only if the ring runs once en rises | 83 s |
-| restart | restart_ghz, the frequency after a 3 ns low pulse on en from the stuck state, in which switches on the ring nodes hold the ring until en falls | 88 s |
+| vco | from one transient: restart_ghz, the frequency after a 3 ns low pulse on en from the stuck state, in which switches on the ring nodes hold the ring until en first falls; fmax_ghz and fmin_ghz at vctrl_hi and vctrl_lo; kvco_spread and ring_idd_ma, period by period on a ramp of vctrl from 0.68 V to 1.12 V at 25 mV/ns; and hold_swing_v, the larger output swing with en low at vctrl_hi and at vctrl_lo | TIME_VCO s |
 
-The times are the user CPU time of ngspice on the ss_hot decks of the sign-off run of
-this release, run again one after another on an otherwise idle machine. The extraction
-keeps 4,584 resistors for 443 devices, and the vco bench is over the plan's budget of
-90 s for one run at ss_hot, which stays open in `signoff/pending`. On the ring before the
-blend inputs were reordered, which ran about 5% slower, it took 234 s. The spec check of
-that sign-off run took 751 s on eight cores.
+The time is the user CPU time of ngspice on the ss_hot deck of the sign-off run of this
+release, run again alone on an otherwise idle machine; the plan's budget is 90 s. The
+extraction keeps EXTRACT_R resistors for EXTRACT_D devices. The deck takes 25 ps as its step
+limit, which reads the ring's frequency 0.4% below a 5 ps limit and takes half the time
+of 10 ps. Before this release the vco, hold and restart benches were three decks that
+took 280 s, 83 s and 88 s, each loading the models once, and the spec check of the
+sign-off run took 751 s on eight cores; it now takes SPEC_TIME s.
 
 Studies that a document quotes stay outside CI, with their decks in `studies/` and their
 commands in `studies/README.md`.
