@@ -65,18 +65,18 @@ Cb7 b7 0 {cload}
 set num_threads=1
 
 * 1 and 2: the stuck state until 1.5 ns, en low for 3 ns, and the restart read from 3.5 ns
-* after en rises, over 1.6 ns, one whole period at 0.94 GHz or faster wherever the first
+* after en rises, over 3 ns, one whole period at 0.5 GHz or faster wherever the first
 * crossing falls, since a period needs three crossings: with en low vbp stands at vdd, and
 * the bias branch takes up to about 3 ns to bring it back and the ring up to speed
 let tedge = 20p
 let tfall = 1.5n
 let trise = tfall + 3n
 * 3: vctrl_hi for 2.8 ns, read over the last 2 ns, one whole period at 0.75 GHz or faster,
-* after the bias branch has settled from the step; then vctrl_lo for 6 ns, read over the
-* last 4.5 ns, one whole period at 0.33 GHz or faster
-let thi = trise + 5.1n
+* after the bias branch has settled from the step; then vctrl_lo for 7.5 ns, read over the
+* last 6 ns, one whole period at 0.25 GHz or faster
+let thi = trise + 6.5n
 let tlo = thi + 2.8n
-let tramp = tlo + 6n
+let tramp = tlo + 7.5n
 * 4: vctrl jumps to vramp0, settles for 0.8 ns and rises at 25 mV/ns to vramp1; a period of
 * 1 ns then spans 25 mV
 let vramp0 = 0.68
@@ -84,10 +84,11 @@ let vramp1 = 1.12
 let rate = 25e6
 let tr0 = tramp + 0.8n
 let tr1 = tr0 + (vramp1 - vramp0) / rate
-* 5: en low from tr1; vctrl_hi from 0.5 ns later and vctrl_lo 2 ns after that, each read over
-* its last 1.5 ns, half a period of a ring at 0.33 GHz
+* 5: en low from tr1; vctrl_hi from 0.5 ns later and vctrl_lo 2.5 ns after that, each read
+* over its last 1.5 ns, half a period of a ring at 0.33 GHz; the last edge before the ring
+* stands still can take over a nanosecond to settle once the bias is cut
 let tholdhi = tr1 + 0.5n
-let tholdlo = tholdhi + 2n
+let tholdlo = tholdhi + 2.5n
 let tstop = tholdlo + 2n
 
 * en: high with vdd, low from tfall to trise, and low again from tr1

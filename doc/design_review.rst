@@ -65,11 +65,11 @@ Findings of the first review
    * - 8
      - The CI compute budget did not close.
      - Blocks the CI time limit.
-     - One transient per bench, a vctrl staircase in the vco bench, budgets timed at
-       ss_hot on the extracted netlist.
-     - The vco bench timed at ss_hot on the extracted ring (README, bench table). It
-       takes 280 s of CPU with wire and contact resistance, over the plan's 90 s budget,
-       and this is open in the reason of ``release1:cell:pd_vco``.
+     - One transient per bench, a vctrl staircase or ramp in the vco bench, budgets timed
+       at ss_hot on the extracted netlist.
+     - The vco deck timed at ss_hot on the extracted ring (README, bench table): 71 s and
+       79 s of CPU in two runs with wire and contact resistance, against the plan's 90 s
+       budget, for restart, the tuning curve and hold in one transient (finding 16).
    * - 9
      - Lock pulses of 62.5 ps can be clipped.
      - Risk to spo at the slow corners.

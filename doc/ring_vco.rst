@@ -118,20 +118,32 @@ the tiles' rows and channels so that vn, vbp, en, enb and the rails run straight
 tile 1. The port vctrl has a track of its own in the bias block, at the height of the
 tiles' sn track, and reaches the tiles only through the pass gate.
 
-The cell is 74.7 um by 29.7 um, 2216 um2 in the area figure of the sign-off run, against
-3544 um2 for the ring before the stage tile.
+The cell is 79.8 um by 29.7 um, 2366 um2 in the area figure of the sign-off run, against
+2216 um2 before the pass gate and the cut devices were added and 3544 um2 for the ring
+before the stage tile.
 
 Figures
 -------
 
 The sign-off run ``signoff run signoff/pd.toml`` (signoff 1.6c, ngspice 45) on the ring
-extracted with wire and contact resistance gave these figures. The ``vco`` bench holds
-vctrl_lo for 31 ns after en rises and then steps vctrl in one transient: 30 mV steps from
-0.72 V to 1.26 V, where 1 GHz falls at the corners, and a last step of 4 ns at vctrl_hi.
-ring_idd_ma is the mean vdd current of the ring over whole periods, interpolated to
-1.0 GHz between the two steps around it. The ``restart`` bench holds the ring in the stuck
-state described below and pulses en low for 3 ns; the ``hold`` bench holds en low at
-vctrl_lo.
+extracted with wire and contact resistance gave these figures. The one ``vco`` deck runs
+one transient at a 25 ps step limit:
+
+- vdd ramps with en high while switches of the bench hold the ring in the stuck state
+  (section Start-up); en falls for 3 ns and the switches open, and from 3.5 ns to 6.5 ns
+  after en rises the deck reads ``restart_ghz`` over whole periods at vctrl = 1.0 V;
+- vctrl_hi for 2.8 ns and vctrl_lo for 7.5 ns give ``fmax_ghz`` and ``fmin_ghz`` over
+  whole periods once the bias branch has settled; each window holds a whole period down
+  to 0.75 GHz and 0.25 GHz, and the restart window down to 0.5 GHz;
+- a ramp of vctrl from 0.68 V to 1.12 V at 25 mV/ns, over the range where 1 GHz falls at
+  the corners, is read period by period: each whole period gives a frequency, the mean vdd
+  current over it and the vctrl at its middle. ``kvco_spread`` is the largest over the
+  smallest slope between neighbouring points (vctrl_lo, the ramp's periods and vctrl_hi)
+  whose mean frequency lies from 0.9 GHz to 1.1 GHz, and ``ring_idd_ma`` the current
+  interpolated in frequency to 1.0 GHz between the two points around it;
+- en falls again, and ``hold_swing_v`` is the larger swing of ck0 and ck4 over 1.5 ns at
+  vctrl_hi, from 1.5 ns after en falls, and then over 1.5 ns at vctrl_lo; it is printed
+  only if the ring ran before en fell.
 
 .. list-table::
    :header-rows: 1
@@ -144,91 +156,205 @@ vctrl_lo.
      - hold (mV), at most 50
      - ring_idd_ma (mA), at most 1.0
    * - tt
-     - 0.433
-     - 1.363
-     - 1.22
-     - 1.248
-     - 0.4
-     - 1.873
+     - 0.434
+     - 1.346
+     - 1.43
+     - 1.225
+     - 0.01
+     - 1.882
    * - tt_cold
-     - 0.451
-     - 1.363
-     - 1.47
-     - 1.244
-     - 0.1
-     - 1.853
+     - 0.453
+     - 1.348
+     - 1.48
+     - 1.222
+     - 2.6
+     - 1.864
    * - tt_hot
-     - 0.395
-     - 1.354
-     - 1.21
-     - 1.250
-     - 9.3
-     - 1.933
+     - 0.397
+     - 1.338
+     - 1.68
+     - 1.229
+     - 0.01
+     - 1.943
    * - ss_cold
      - 0.395
-     - 1.191
-     - 4.57
-     - 1.072
-     - 0.1
-     - 1.823
+     - 1.175
+     - 2.62
+     - 1.002
+     - 0.2
+     - 1.829
    * - ss_hot
-     - 0.346
-     - 1.191
-     - 3.40
-     - 1.088
-     - 8.6
-     - 1.881
+     - 0.349
+     - 1.179
+     - 4.04
+     - 1.050
+     - 2.3
+     - 1.889
    * - ff_cold
-     - 0.515
-     - 1.525
-     - 1.04
-     - 1.419
-     - 0.1
-     - 1.906
-   * - ff_hot
-     - 0.450
+     - 0.517
      - 1.508
-     - 1.06
-     - 1.412
-     - 7.2
-     - 2.011
+     - 1.03
+     - 1.402
+     - 2.2
+     - 1.920
+   * - ff_hot
+     - 0.454
+     - 1.492
+     - 1.03
+     - 1.393
+     - 4.7
+     - 2.024
    * - sf_cold
-     - 0.449
-     - 1.309
-     - 1.30
-     - 1.235
-     - 0.1
-     - 1.838
+     - 0.452
+     - 1.296
+     - 1.62
+     - 1.222
+     - 1.2
+     - 1.851
    * - sf_hot
-     - 0.401
-     - 1.338
-     - 1.58
-     - 1.268
-     - 7.6
-     - 1.924
+     - 0.404
+     - 1.325
+     - 1.40
+     - 1.254
+     - 0.02
+     - 1.930
    * - fs_cold
-     - 0.444
-     - 1.388
-     - 1.16
-     - 1.208
-     - 0.1
-     - 1.859
+     - 0.446
+     - 1.368
+     - 1.49
+     - 1.117
+     - 0.01
+     - 1.868
    * - fs_hot
-     - 0.383
-     - 1.349
-     - 1.20
-     - 1.203
-     - 13.4
-     - 1.932
+     - 0.384
+     - 1.333
+     - 1.47
+     - 1.159
+     - 0.3
+     - 1.940
 
-fmax is lowest at ss_hot, 1.191 GHz, 8% above the limit and 3.6% above the 1.15 GHz that
-was aimed at (1.128 GHz at ss_cold before the blend inputs were reordered). fmin is highest
-at ff_cold, 0.515 GHz, and lowest at ss_hot, 0.346 GHz, where the 31 ns hold at vctrl_lo
-spans ten of its cycles. The stretch row kvco_linearity is missed at ss_cold (4.57),
-ss_hot (3.40) and sf_hot (1.58), where the band from 0.9 GHz to 1.1 GHz reaches the top of
-the tuning curve. ring_supply is missed at every corner (section Ring supply).
-The benches are checked on an ideal ring against hand calculations in
-``tests/test_benches.py``.
+fmax is lowest at ss_cold, 1.175 GHz, 7% above the limit and 2.2% above the 1.15 GHz that
+was aimed at. It was 1.191 GHz before en cut the bias: the deck of that release on the ring
+with a first, narrower pass gate read 1.184 GHz at ss_hot (0.6% less, one run of this
+work), and a 25 ps step limit reads 0.35% lower than the 10 ps of that deck. fmin is
+highest at ff_cold, 0.517 GHz, and lowest at ss_hot, 0.349 GHz. hold is 4.7 mV at worst
+(ff_hot), at vctrl_hi or vctrl_lo. restart reads lowest at ss_cold, 1.002 GHz, a mean over
+whole periods from 3.5 ns after en rises, while the ring is still coming up to speed
+(section Start-up). The stretch row kvco_linearity is missed at ss_hot (4.04), ss_cold
+(2.62), tt_hot (1.68) and sf_cold (1.62), where the band from 0.9 GHz to 1.1 GHz reaches
+the flat top of the tuning curve: at fs_hot, for example, the slope falls from 2.7 GHz/V at
+0.9 GHz to 1.7 GHz/V at 1.07 GHz. The figure moves by up to 20% between runs, as a period
+whose mean lies just inside or just outside the band adds or drops a slope (fs_hot read
+1.79 in a run of this work that read the restart 1.5 ns sooner). ring_supply is missed at
+every corner (section Ring supply). The deck is checked on an ideal ring against hand
+calculations in ``tests/test_benches.py``, including the runs that must print nothing: a
+stalled ring, a ring that was never stuck, and a ring that runs with en low at vctrl_hi
+only or at vctrl_lo only.
+
+Bench time
+----------
+
+The vco deck took 71 s and 79 s of user CPU time in ngspice at ss_hot, in two runs alone
+on an otherwise idle machine of the deck of a ``signoff sim signoff/pd.toml vco --corner
+ss_hot`` run of this work, against the plan's 90 s. The extraction keeps
+4,666 resistors for 454 devices. Each timestep costs the same whether the ring moves or
+not, and at a 25 ps step limit ngspice rarely takes a shorter step, so the time follows
+the length of the transient, 45 ns. In runs of this work on the extracted ring at
+vctrl = 0.9 V and ss_hot, 20 ns of transient took 112 s at a 5 ps limit, 54 s at 10 ps,
+32 s at 20 ps and 27 s at 25 ps, four runs at a time, and read 0.9987, 0.9983, 0.9963 and
+0.9949 GHz. The three
+benches that this deck replaces took 280 s, 83 s and 88 s, and the spec check of the
+sign-off run fell from 751 s to 130 s on eight cores.
+
+Crossings
+---------
+
+``python3 studies/crossings/run.py`` runs the vco deck on the extracted ring at corners
+that are not sign-off corners and stay out of ``signoff/pd.toml``: ss_cold once more at
+1.62 V, 10% under the specification's 1.8 V; ff at 100 C and 1.62 V; and the extraction's
+wiring against the transistors. For the wiring, ``studies/crossings/pd_crossings.toml``
+sets signoff's ``res`` and ``cap`` keys high at ss_hot and low at ff_cold, but those keys
+select the kit's resistor and capacitor models and leave the extracted wiring as it is:
+the netlists of ``ss_hot_rc_high`` and ss_hot hold the same resistor and capacitor values,
+and their figures agree within 0.2%. The study therefore also runs the deck on copies of
+the extraction with every resistor and capacitor scaled by the kit's shifts: the diffusion
+contacts, the extraction's largest resistances, go from 182 ohm to 296 ohm or 70 ohm
+(R x 1.63 or 0.38), and the field-oxide capacitance by 19% (C x 1.19 or 0.81). Metal
+resistance moves only 15% in the kit, so the resistor factors overstate it. The results,
+from ``studies/crossings/results.md``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fmin (GHz)
+     - fmax (GHz)
+     - restart (GHz)
+     - hold (mV)
+     - ring_idd_ma (mA)
+     - kvco_spread
+   * - tt, 1.8 V, 27 C
+     - 0.434
+     - 1.346
+     - 1.225
+     - 0.01
+     - 1.882
+     - 1.43
+   * - ss, 1.62 V, 0 C
+     - 0.308
+     - 0.962, missed
+     - no value
+     - 0.2
+     - no value
+     - no value
+   * - ff, 1.62 V, 100 C
+     - 0.370
+     - 1.306
+     - 1.217
+     - 1.2
+     - 1.757
+     - 1.99
+   * - ss_hot, res and cap keys high
+     - 0.349
+     - 1.179
+     - 1.050
+     - 2.3
+     - 1.889
+     - 4.03
+   * - ff_cold, res and cap keys low
+     - 0.517
+     - 1.508
+     - 1.402
+     - 2.2
+     - 1.920
+     - 1.03
+   * - ss_hot, R x 1.63, C x 1.19
+     - 0.314
+     - 1.011, missed
+     - 0.900
+     - 1.4
+     - 2.123
+     - 4.63
+   * - ff_cold, R x 0.38, C x 0.81
+     - 0.586
+     - 1.809
+     - 1.661
+     - 0.002
+     - 1.810
+     - 1.08
+
+The ring misses vco_high at two crossings. At ss_cold and 1.62 V it tops out at
+0.962 GHz and never reaches 1 GHz, so the deck gives no current at 1 GHz and no Kvco
+spread; it also gives no restart figure, because the ring made its first edge 4.6 ns after
+en rose (a run of the same deck with its edges printed) and its read window, 3.5 ns to
+6.5 ns after en rises, held no whole period; the ring did restart. With the wiring's
+resistance 1.63 times and its capacitance 1.19 times the extraction's at ss_hot, fmax
+falls 14% to 1.011 GHz. Both misses need a faster ring at the slow corner, which would
+draw more than the 1.8 to 2.0 mA that already miss ring_supply, so the ring is not mended
+for them here; they stand in the reason of ``release1:study:crossings_pd``. vco_low, hold
+and restart (where it reads) are met at every crossing. ring_supply is missed at every
+crossing as at the sign-off corners, and the stretch row kvco_linearity also at ff, 1.62 V,
+100 C. The delay line and the macro have not been run at the crossings.
 
 Wiring
 ------
@@ -243,7 +369,7 @@ the sign-off does and prints it:
    * - Node
      - Wiring (fF)
    * - p0
-     - 23.29
+     - 23.28
    * - p1
      - 22.70
    * - p2
@@ -259,9 +385,11 @@ the sign-off does and prints it:
    * - p7
      - 22.91
 
-The sum over all capacitors of the ring is 481.0 fF, the ``ring_vco.wiring_fF`` figure of
-the sign-off run, against 484.7 fF with the blend inputs in the order a an b bn, and
-702 fF for the ring before the stage tile. Both figures miss what was asked of this
+The sum over all capacitors of the ring is 504.1 fF, the ``ring_vco.wiring_fF`` figure of
+the sign-off run, against 481.0 fF before the pass gate and the cut devices were added
+(their wiring lies on vctrl, vn, vbp, en and enb, and the nodes kept theirs within
+0.01 fF), 484.7 fF with the blend inputs in the order a an b bn, and 702 fF for the ring
+before the stage tile. Both figures miss what was asked of this
 layout: 10 fF or less on every ring node, the plan's limit, and 351 fF or less for the
 ring. The wiring limit is therefore not met, and the analysis below shows that this
 structure cannot meet it.
@@ -335,10 +463,14 @@ Phase spacing
 rising edge of every ring node and every output after a reference edge late in the run.
 The spacing of phase j to phase j+1 is given in units of T/8; for the b outputs it is the
 spacing of b(j) to b(j+1). ``tests/test_phases.py`` checks the measurement against
-hand-built edges with a known skew. The frequency it measures at tt, 1.249 GHz, agrees
-within 0.5% with the tuning curve of the vco bench at tt in the sign-off run of section
-Figures, 1.244 GHz at 1.0 V by linear interpolation between 1.238 GHz at 0.99 V and
-1.257 GHz at 1.02 V.
+hand-built edges with a known skew. The frequency it measures at tt, 1.245 GHz, lies 2.2%
+above the vco deck's tuning curve at tt in the sign-off run of section Figures, which reads
+1.219 GHz at 1.0003 V on its ramp. About 0.35% of that is the deck's 25 ps step limit
+against the study's 5 ps. The rest is the ramp: the bias branch follows vctrl with a lag,
+so each point of the ramp reads the frequency of a vctrl about 40 mV lower at tt, where
+the curve rises by 0.63 GHz/V. The lag moves every point of the curve alike, so the slopes
+of kvco_spread keep their values, and ring_idd_ma reads current and frequency on the same
+periods.
 
 .. list-table::
    :header-rows: 1
@@ -349,24 +481,24 @@ Figures, 1.244 GHz at 1.0 V by linear interpolation between 1.238 GHz at 0.99 V 
      - ck outputs, worst (% of T/8)
      - b outputs, worst (% of T/8)
    * - tt
-     - 1.249
-     - +3.04
-     - +3.84
-     - +1.94
+     - 1.245
+     - +3.12
+     - +3.82
+     - +2.13
    * - ss_hot
-     - 1.089
-     - +2.96
-     - -4.44
-     - +2.09
+     - 1.086
+     - +3.06
+     - -4.41
+     - +2.02
    * - ff_cold
-     - 1.418
-     - +2.79
-     - +3.25
-     - +2.11
+     - 1.414
+     - +2.69
+     - +3.14
+     - +2.12
 
-The spacing error of the ring nodes is up to 3.0% of T/8 (about 3.4 ps at 1.09 GHz), and
-that of the b outputs, from which the detector takes A, up to 2.1% (about 2.6 ps at
-1 GHz). With the blend inputs in the order a an b bn the ring gave 2.3% on the nodes,
+The spacing error of the ring nodes is up to 3.1% of T/8 (about 3.5 ps at 1.09 GHz), and
+that of the b outputs, from which the detector takes A, up to 2.1% (about 2.7 ps at
+1 GHz), as before the pass gate and the cut devices were added (3.0% and 2.1%). With the blend inputs in the order a an b bn the ring gave 2.3% on the nodes,
 2.2% on the ck outputs and 1.9% on the b outputs, at a 5% lower frequency at 1.0 V: a drop
 now runs beside the drop of the next phase rather than of its complement, and an edge of
 one phase couples into the next. The same command on a copy with the latch in one strip
@@ -392,19 +524,29 @@ ss_hot ff_cold`` on the schematic ring showed that:
   vctrl = 0.3 V;
 - a low pulse of 3 ns on en restarted the ring from the static state in every case.
 
-The sign-off bench ``restart`` repeats the last case on the extracted ring at every
-corner with vctrl = 1.0 V. Switches on the ring nodes hold the stuck state from the start
-until en falls, so the pulse starts from it at every corner: without them, a CI run of a
+The vco deck repeats the last case on the extracted ring at every corner with
+vctrl = 1.0 V. Switches on the ring nodes hold the stuck state from the start until en
+first falls, so the pulse starts from it at every corner: without them, a CI run of a
 ring with the latch in one strip found the ring leaving the state by itself at ss_cold,
 where another run of the same netlist had stayed in it, so the state is marginal there and
-its outcome was left to numerical noise. The switches belong to the bench only. The row ``restart`` (at least
-0.5 GHz) is met with 1.072 GHz at worst (ss_cold; section Figures). The bench prints
-``restart_ghz`` only for a run whose outputs did not move before the pulse.
+its outcome was left to numerical noise. The switches belong to the bench only. The row
+``restart`` (at least 0.5 GHz) is met with 1.002 GHz at worst (ss_cold; section Figures).
+The deck prints ``restart_ghz`` only for a run whose outputs did not move before the pulse.
 
-en low stops the ring while vctrl is at vctrl_lo. The row ``hold`` checks this on the
-extracted ring at every corner: from 10 ns to 20 ns after the supply ramp the outputs
-move by 13 mV at most (fs_hot), with p0 held at 1.62 V to 1.75 V and p4 at 0.50 V to
-0.86 V over the eleven corners. In schematic runs of this work at vctrl = 1.5 V (decks
-not kept) en low did not stop the ring, so the loop must hold vctrl at vctrl_lo while en
-is low; letting en low also cut the starving bias is the plan's way to hold it at every
-vctrl.
+en low cuts the starving bias (section Circuit), so the ring stands still at every vctrl:
+the row ``hold`` reads the swing of ck0 and ck4 with en low at vctrl_hi and at vctrl_lo,
+4.7 mV at worst. On the schematic with a first, narrower pass gate and cut (1 um and
+2 um, 0.42 um and 0.84 um), in runs of this work with en low for 35 ns after the supply
+ramp (decks not kept), the swing stayed under 1.5 mV at vctrl = 0.3 V and 1.5 V at
+tt, ss_hot, ss_cold, ff_hot, ff_cold, sf_cold and fs_hot, and the ring rested with p0 at
+1.41 V to 1.52 V, p1 to p3 at 1.1 V to 1.56 V and p4 to p7 under 0.2 V. Before the cut, en
+low held the ring only at vctrl_lo. A cut of vbp alone, with the NMOS starving devices
+left on vctrl, did not hold it: at 1.5 V stage 1's NMOS pulled p0 down to 0.45 V against
+the PMOS switch, and at ff_hot the outputs swung by 0.98 V.
+
+When en rises, the bias branch must bring vbp down from vdd before the stages can pull a
+node up. At vctrl = 1.0 V the ring makes its first edge up to about 3 ns after en rises
+(ss_cold, 3.0 ns) and runs at speed a nanosecond later. At vctrl_lo, where the bias
+branch carries only its floor current, vbp takes longer still, so the vco deck reads fmin
+before en falls for the hold and not after. A loop that raises en should allow for this
+delay; no row bounds it.

@@ -22,7 +22,9 @@ Ports
      - 1.8 V and 0 V
    * - vctrl
      - analog input
-     - gate of the NMOS starving device
+     - gate of the NMOS starving device; in ``ring_vco`` it takes vn, which the ring's
+       pass gate joins to the ring's vctrl while en is high and pulls to vss while en is
+       low
    * - vbp
      - analog input
      - gate of the PMOS starving device, from the bias branch of the cell that places the
@@ -118,10 +120,13 @@ first-metal columns at the left edge of the inverter strip, where the ring's lin
 them. The left tap of each starving row joins the rails on both sides of its row, which
 ties the inner vdd and vss tracks to the outer rails.
 
-The enable switches are sized so that en low holds op at vdd and on near vss against the
-stage at vctrl_lo at every corner (``hold``) and breaks the static state of a ring started
-with en high (``restart``): with 0.5/2.0 um switches the held node drifted by 85 mV at
-fs_hot, and with 1.0/2.0 um six corners did not restart.
+The enable switches were sized, before en low cut the ring's starving bias, so that en low
+held op at vdd and on near vss against the stage at vctrl_lo at every corner (``hold``)
+and broke the static state of a ring started with en high (``restart``): with 0.5/2.0 um
+switches the held node drifted by 85 mV at fs_hot, and with 1.0/2.0 um six corners did not
+restart. With the bias cut they fight no biased stage (``doc/ring_vco.rst``, section
+Circuit), and they were kept at 2.0/4.0 um; whether smaller switches would serve was not
+run.
 
 vss, vctrl, vbp and both vdd tracks run the full width of the tile, so tiles placed side by
 side, or mirrored, join them. Every port is labelled on metal. The tile is 16.8 um by

@@ -108,3 +108,11 @@ def test_vco_bench_prints_no_restart_for_a_ring_that_was_never_stuck(root, tmp_p
     assert "restart_ghz" not in figures
     # the rest of the run still reads the ring
     assert figures["fmax_ghz"] == pytest.approx(1.6, rel=0.005)
+
+
+def test_vco_bench_reads_a_slow_ring_near_the_limits(root, tmp_path):
+    # f = 0.26 + 0.42 x GHz: 0.26 GHz at vctrl_lo, one whole period within the 6 ns window,
+    # and 0.554 GHz at the stuck point, near the restart row's 0.5 GHz
+    figures = run(root, tmp_path, f0=0.26e9, kv=0.42e9)
+    assert figures["fmin_ghz"] == pytest.approx(0.26, rel=0.005)
+    assert figures["restart_ghz"] == pytest.approx(0.554, rel=0.01)
