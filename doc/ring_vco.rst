@@ -58,9 +58,11 @@ The enable inverter drives enb from en. en low cuts the starving bias: the pass 
 opens, ``CN`` pulls vn to vss, ``CP`` pulls vbp to vdd and the bias branch's floor is off.
 Stage 1 takes en and enb, so en low also pulls p0 to vdd and p4 to vss and cuts stage 1's
 floor leg. Stages 2 to 4 have en tied to vdd and enb to vss, which keeps their switches
-off and their floor legs on; with no PMOS current they can only pull their nodes low, and
-the ring comes to rest with p0 to p3 high and p4 to p7 low, a state of the running ring.
-The switches therefore only set the state and fight no biased stage, at any vctrl. The
+off and their floor legs on. With no PMOS current they can only pull nodes low, through
+their floor legs, and a node that no stage pulls low keeps its charge. With en low from the
+supply ramp, the ring rested with p0 to p3 high and p4 to p7 low, a state of the running
+ring (schematic runs of this work, section Start-up). The switches therefore only set the
+state and fight no biased stage, at any vctrl. The
 pass gate is wide (8 um each side) because it charges the starving gates of four tiles
 through it: narrower, at 1 um and 2 um, vn followed a step of vctrl with a time constant of
 about 2 ns and carried 16 mV of ripple from the tiles' sources at tt (schematic runs of
@@ -543,6 +545,21 @@ tt, ss_hot, ss_cold, ff_hot, ff_cold, sf_cold and fs_hot, and the ring rested wi
 low held the ring only at vctrl_lo. A cut of vbp alone, with the NMOS starving devices
 left on vctrl, did not hold it: at 1.5 V stage 1's NMOS pulled p0 down to 0.45 V against
 the PMOS switch, and at ff_hot the outputs swung by 0.98 V.
+
+With en low the ring still draws current from vdd. On the schematic at vctrl = 1.5 V,
+with en low from the supply ramp (runs of this work, decks not kept), the mean vdd
+current was 0.44 mA at ss_cold, 0.56 mA at tt, 0.64 mA at fs_hot and 0.75 mA at ff_hot.
+About half flows through stage 1 itself: the switch on p0 feeds the stage's unbiased
+rail sp through the latch PMOS whose gate is p4, and the inverter PMOS whose gate is p7,
+which is low in the held state, passes it on to p4 and the other switch; the NMOS side
+bridges p0 and p4 the same way through sn. This is the conflict of a ring held at one
+stage. With the blends left without supply the ring drew 0.28 mA at tt, 0.38 mA at ff_hot
+and 0.24 mA at ss_cold. The rest is the blends: p1 to p3 keep about 1.1 V of charge, no
+stage driving them, and the blends' inverters on them conduct from vdd to vss. No row
+bounds this current. Switching the other stages' switches as well, in the polarity of
+the held state (NMOS on op and PMOS on on in stages 2 and 4), would drive every node to a
+rail and leave only stage 1's part; that needs the tile's spare switch gates as ports and
+is not built.
 
 When en rises, the bias branch must bring vbp down from vdd before the stages can pull a
 node up. At vctrl = 1.0 V the ring makes its first edge up to about 3 ns after en rises
