@@ -549,17 +549,17 @@ the PMOS switch, and at ff_hot the outputs swung by 0.98 V.
 With en low the ring still draws current from vdd. On the schematic at vctrl = 1.5 V,
 with en low from the supply ramp (runs of this work, decks not kept), the mean vdd
 current was 0.44 mA at ss_cold, 0.56 mA at tt, 0.64 mA at fs_hot and 0.75 mA at ff_hot.
-About half flows through stage 1 itself: the switch on p0 feeds the stage's unbiased
-rail sp through the latch PMOS whose gate is p4, and the inverter PMOS whose gate is p7,
-which is low in the held state, passes it on to p4 and the other switch; the NMOS side
-bridges p0 and p4 the same way through sn. This is the conflict of a ring held at one
-stage. With the blends left without supply the ring drew 0.28 mA at tt, 0.38 mA at ff_hot
-and 0.24 mA at ss_cold. The rest is the blends: p1 to p3 keep about 1.1 V of charge, no
-stage driving them, and the blends' inverters on them conduct from vdd to vss. No row
-bounds this current. Switching the other stages' switches as well, in the polarity of
-the held state (NMOS on op and PMOS on on in stages 2 and 4), would drive every node to a
-rail and leave only stage 1's part; that needs the tile's spare switch gates as ports and
-is not built.
+It flows through stage 1 itself, the one stage whose input asks for the other state: the
+switch on p0 feeds the stage's unbiased rail sp through the latch PMOS whose gate is p4,
+and the inverter PMOS whose gate is p7, low in the held state, passes it on to p4 and the
+other switch; on the NMOS side, the inverter NMOS whose gate is p3 and the latch NMOS
+whose gate is p0 bridge p0 and p4 the same way through sn. The switches set the current:
+with switches of 0.42 um and 0.84 um in place of 2.0 um and 4.0 um the ring drew
+0.26 mA at ss_cold, 0.35 mA at tt and 0.57 mA at ff_hot, and still stood still at every
+corner run (tt, ss_hot, ss_cold, ff_hot, ff_cold, sf_cold, fs_hot, at 0.3 V and 1.5 V).
+Switching the other stages' spare switches as well, so that every node sits at a rail,
+drew more (0.60 mA at tt), because p3 at vdd turns stage 1's NMOS bridge on harder. No
+row bounds this current.
 
 When en rises, the bias branch must bring vbp down from vdd before the stages can pull a
 node up. At vctrl = 1.0 V the ring makes its first edge up to about 3 ns after en rises
