@@ -84,11 +84,11 @@ let vramp1 = 1.12
 let rate = 25e6
 let tr0 = tramp + 0.8n
 let tr1 = tr0 + (vramp1 - vramp0) / rate
-* 5: en low from tr1; vctrl_hi from 0.5 ns later and vctrl_lo 2.5 ns after that, each read
-* over its last 1.5 ns, half a period of a ring at 0.33 GHz; the last edge before the ring
-* stands still can take over a nanosecond to settle once the bias is cut
+* 5: en low from tr1; vctrl_hi from 0.5 ns later and vctrl_lo 4 ns after that, each read
+* over its last 1.5 ns, half a period of a ring at 0.33 GHz; at the slow corners the ring
+* takes about 2 ns after en falls to come to rest once the bias is cut
 let tholdhi = tr1 + 0.5n
-let tholdlo = tholdhi + 2.5n
+let tholdlo = tholdhi + 4n
 let tstop = tholdlo + 2n
 
 * en: high with vdd, low from tfall to trise, and low again from tr1

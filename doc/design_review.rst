@@ -67,8 +67,8 @@ Findings of the first review
      - Blocks the CI time limit.
      - One transient per bench, a vctrl staircase or ramp in the vco bench, budgets timed
        at ss_hot on the extracted netlist.
-     - The vco deck timed at ss_hot on the extracted ring (README, bench table): 71 s and
-       79 s of CPU in two runs with wire and contact resistance, against the plan's 90 s
+     - The vco deck timed at ss_hot on the extracted ring (README, bench table): 70 s and
+       84 s of CPU in two runs with wire and contact resistance, against the plan's 90 s
        budget, for restart, the tuning curve and hold in one transient (finding 16).
    * - 9
      - Lock pulses of 62.5 ps can be clipped.

@@ -60,8 +60,8 @@ Stage 1 takes en and enb, so en low also pulls p0 to vdd and p4 to vss and cuts 
 floor leg. Stages 2 to 4 have en tied to vdd and enb to vss, which keeps their switches
 off and their floor legs on. With no PMOS current they can only pull nodes low, through
 their floor legs, and a node that no stage pulls low keeps its charge. With en low from the
-supply ramp, the ring rested with p0 to p3 high and p4 to p7 low, a state of the running
-ring (schematic runs of this work, section Start-up). The switches therefore only set the
+supply ramp, the ring rested with p0 to p3 high, p1 to p3 at 1.1 V to 1.33 V, and p4 to
+p7 low, a state of the running ring (schematic runs of this work, section Start-up). The switches therefore only set the
 state and fight no biased stage, at any vctrl. The
 pass gate is wide (8 um each side) because it charges the starving gates of four tiles
 through it: narrower, at 1 um and 2 um, vn followed a step of vctrl with a time constant of
@@ -120,9 +120,9 @@ the tiles' rows and channels so that vn, vbp, en, enb and the rails run straight
 tile 1. The port vctrl has a track of its own in the bias block, at the height of the
 tiles' sn track, and reaches the tiles only through the pass gate.
 
-The cell is 79.8 um by 29.7 um, 2366 um2 in the area figure of the sign-off run, against
-2216 um2 before the pass gate and the cut devices were added and 3544 um2 for the ring
-before the stage tile.
+The cell is 76.4 um by 28.9 um, 2204 um2 in the area figure of the sign-off run, against
+2216 um2 before the pass gate, the cut devices and the smaller enable switches, and
+3544 um2 for the ring before the stage tile.
 
 Figures
 -------
@@ -158,110 +158,113 @@ one transient at a 25 ps step limit:
      - hold (mV), at most 50
      - ring_idd_ma (mA), at most 1.0
    * - tt
-     - 0.434
-     - 1.346
-     - 1.43
-     - 1.225
-     - 0.01
-     - 1.882
-   * - tt_cold
-     - 0.453
-     - 1.348
-     - 1.48
-     - 1.222
-     - 2.6
-     - 1.864
-   * - tt_hot
-     - 0.397
-     - 1.338
-     - 1.68
-     - 1.229
-     - 0.01
-     - 1.943
-   * - ss_cold
-     - 0.395
-     - 1.175
-     - 2.62
-     - 1.002
+     - 0.462
+     - 1.415
+     - 1.14
+     - 1.286
      - 0.2
-     - 1.829
+     - 1.824
+   * - tt_cold
+     - 0.479
+     - 1.418
+     - 1.08
+     - 1.283
+     - 0.04
+     - 1.805
+   * - tt_hot
+     - 0.420
+     - 1.406
+     - 1.27
+     - 1.290
+     - 1.1
+     - 1.884
+   * - ss_cold
+     - 0.420
+     - 1.243
+     - 2.77
+     - 1.057
+     - 0.03
+     - 1.759
    * - ss_hot
-     - 0.349
-     - 1.179
-     - 4.04
-     - 1.050
-     - 2.3
-     - 1.889
+     - 0.371
+     - 1.237
+     - 2.93
+     - 1.102
+     - 0.1
+     - 1.823
    * - ff_cold
-     - 0.517
-     - 1.508
-     - 1.03
-     - 1.402
-     - 2.2
-     - 1.920
+     - 0.545
+     - 1.580
+     - 1.02
+     - 1.469
+     - 1.8
+     - 1.860
    * - ff_hot
-     - 0.454
-     - 1.492
-     - 1.03
-     - 1.393
-     - 4.7
-     - 2.024
+     - 0.479
+     - 1.559
+     - 1.02
+     - 1.460
+     - 2.0
+     - 1.966
    * - sf_cold
-     - 0.452
-     - 1.296
-     - 1.62
-     - 1.222
-     - 1.2
-     - 1.851
-   * - sf_hot
-     - 0.404
-     - 1.325
-     - 1.40
-     - 1.254
-     - 0.02
-     - 1.930
-   * - fs_cold
-     - 0.446
-     - 1.368
-     - 1.49
-     - 1.117
+     - 0.475
+     - 1.362
+     - 1.17
+     - 1.283
      - 0.01
-     - 1.868
+     - 1.787
+   * - sf_hot
+     - 0.426
+     - 1.390
+     - 1.11
+     - 1.314
+     - 0.4
+     - 1.876
+   * - fs_cold
+     - 0.474
+     - 1.442
+     - 1.19
+     - 1.193
+     - 0.1
+     - 1.805
    * - fs_hot
-     - 0.384
-     - 1.333
-     - 1.47
-     - 1.159
-     - 0.3
-     - 1.940
+     - 0.408
+     - 1.396
+     - 1.24
+     - 1.224
+     - 0.5
+     - 1.881
 
-fmax is lowest at ss_cold, 1.175 GHz, 7% above the limit and 2.2% above the 1.15 GHz that
-was aimed at. It was 1.191 GHz before en cut the bias: the deck of that release on the ring
-with a first, narrower pass gate read 1.184 GHz at ss_hot (0.6% less, one run of this
-work), and a 25 ps step limit reads 0.35% lower than the 10 ps of that deck. fmin is
-highest at ff_cold, 0.517 GHz, and lowest at ss_hot, 0.349 GHz. hold is 4.7 mV at worst
-(ff_hot), at vctrl_hi or vctrl_lo. restart reads lowest at ss_cold, 1.002 GHz, a mean over
-whole periods from 3.5 ns after en rises, while the ring is still coming up to speed
-(section Start-up). The stretch row kvco_linearity is missed at ss_hot (4.04), ss_cold
-(2.62), tt_hot (1.68) and sf_cold (1.62), where the band from 0.9 GHz to 1.1 GHz reaches
-the flat top of the tuning curve: at fs_hot, for example, the slope falls from 2.7 GHz/V at
-0.9 GHz to 1.7 GHz/V at 1.07 GHz. The figure moves by up to 20% between runs, as a period
-whose mean lies just inside or just outside the band adds or drops a slope (fs_hot read
-1.79 in a run of this work that read the restart 1.5 ns sooner). ring_supply is missed at
-every corner (section Ring supply). The deck is checked on an ideal ring against hand
-calculations in ``tests/test_benches.py``, including the runs that must print nothing: a
-stalled ring, a ring that was never stuck, and a ring that runs with en low at vctrl_hi
-only or at vctrl_lo only.
+fmax is lowest at ss_hot, 1.237 GHz, 12% above the limit and 7.5% above the 1.15 GHz that
+was aimed at. It was 1.191 GHz before en cut the bias. The bias cut cost about 1%: the deck
+of that release on the ring with a first, narrower pass gate read 1.184 GHz at ss_hot (one
+run of this work), and a 25 ps step limit reads 0.35% lower than the 10 ps of that deck.
+The smaller enable switches then gained 5% (``doc/vco_stage.rst``). fmin is highest at
+ff_cold, 0.545 GHz, and lowest at ss_hot, 0.371 GHz. hold is 2.0 mV at worst (ff_hot), at
+vctrl_hi or vctrl_lo. restart reads lowest at ss_cold, 1.057 GHz, a mean over whole
+periods from 3.5 ns after en rises, while the ring is still coming up to speed (section
+Start-up). The stretch row kvco_linearity is missed at ss_hot (2.93) and ss_cold (2.77),
+where the band from 0.9 GHz to 1.1 GHz reaches the flat top of the tuning curve, and met
+elsewhere (1.27 at most). The figure moves by up to 20% between runs of this work, as a
+period whose mean lies just inside or just outside the band adds or drops a slope: on the
+ring before the smaller switches, fs_hot read 1.79 and 1.47 in two decks that differed
+only in the length of the restart window. ring_supply is missed at every corner (section
+Ring supply). The deck is checked on an ideal ring against hand calculations in
+``tests/test_benches.py``, including the runs that must print nothing: a stalled ring, a
+ring that was never stuck, and a ring that runs with en low at vctrl_hi only or at
+vctrl_lo only.
 
 Bench time
 ----------
 
-The vco deck took 71 s and 79 s of user CPU time in ngspice at ss_hot, in two runs alone
+The vco deck took 70 s and 84 s of user CPU time in ngspice at ss_hot, in two runs alone
 on an otherwise idle machine of the deck of a ``signoff sim signoff/pd.toml vco --corner
-ss_hot`` run of this work, against the plan's 90 s. The extraction keeps
-4,666 resistors for 454 devices. Each timestep costs the same whether the ring moves or
+ss_hot`` run of this work, against the plan's 90 s; the machine is a virtual one, and two
+runs of one deck differed by as much before (71 s and 79 s on the ring with the earlier
+enable switches). The extraction keeps
+4,513 resistors for 446 devices. Each timestep costs the same whether the ring moves or
 not, and at a 25 ps step limit ngspice rarely takes a shorter step, so the time follows
-the length of the transient, 45 ns. In runs of this work on the extracted ring at
+the length of the transient, 46 ns. In runs of this work on the extracted ring at
 vctrl = 0.9 V and ss_hot, 20 ns of transient took 112 s at a 5 ps limit, 54 s at 10 ps,
 32 s at 20 ps and 27 s at 25 ps, four runs at a time, and read 0.9987, 0.9983, 0.9963 and
 0.9949 GHz. The three
@@ -296,67 +299,67 @@ from ``studies/crossings/results.md``:
      - ring_idd_ma (mA)
      - kvco_spread
    * - tt, 1.8 V, 27 C
-     - 0.434
-     - 1.346
-     - 1.225
-     - 0.01
-     - 1.882
-     - 1.43
+     - 0.462
+     - 1.415
+     - 1.286
+     - 0.18
+     - 1.824
+     - 1.15
    * - ss, 1.62 V, 0 C
-     - 0.308
-     - 0.962, missed
+     - 0.329
+     - 1.013, missed
      - no value
-     - 0.2
-     - no value
+     - 0.10
+     - 1.650
      - no value
    * - ff, 1.62 V, 100 C
-     - 0.370
-     - 1.306
-     - 1.217
-     - 1.2
-     - 1.757
-     - 1.99
+     - 0.391
+     - 1.367
+     - 1.275
+     - 0.43
+     - 1.705
+     - 1.59
    * - ss_hot, res and cap keys high
-     - 0.349
-     - 1.179
-     - 1.050
-     - 2.3
-     - 1.889
-     - 4.03
+     - 0.371
+     - 1.237
+     - 1.102
+     - 0.10
+     - 1.822
+     - 2.95
    * - ff_cold, res and cap keys low
-     - 0.517
-     - 1.508
-     - 1.402
-     - 2.2
-     - 1.920
-     - 1.03
+     - 0.545
+     - 1.580
+     - 1.469
+     - 1.8
+     - 1.861
+     - 1.02
    * - ss_hot, R x 1.63, C x 1.19
-     - 0.314
-     - 1.011, missed
-     - 0.900
-     - 1.4
-     - 2.123
-     - 4.63
+     - 0.335
+     - 1.068, missed
+     - 0.945
+     - 0.60
+     - 1.960
+     - 7.59
    * - ff_cold, R x 0.38, C x 0.81
-     - 0.586
-     - 1.809
-     - 1.661
-     - 0.002
-     - 1.810
-     - 1.08
+     - 0.619
+     - 1.895
+     - 1.742
+     - 0.21
+     - 1.756
+     - 1.10
 
 The ring misses vco_high at two crossings. At ss_cold and 1.62 V it tops out at
-0.962 GHz and never reaches 1 GHz, so the deck gives no current at 1 GHz and no Kvco
-spread; it also gives no restart figure, because the ring made its first edge 4.6 ns after
-en rose (a run of the same deck with its edges printed) and its read window, 3.5 ns to
-6.5 ns after en rises, held no whole period; the ring did restart. With the wiring's
+1.013 GHz; it also gives no restart figure, because the ring made its first edge 4.7 ns
+after en rose (a run of the same deck with its edges printed) and its read window, 3.5 ns
+to 6.5 ns after en rises, held no whole period; the ring did restart. With the wiring's
 resistance 1.63 times and its capacitance 1.19 times the extraction's at ss_hot, fmax
-falls 14% to 1.011 GHz. Both misses need a faster ring at the slow corner, which would
-draw more than the 1.8 to 2.0 mA that already miss ring_supply, so the ring is not mended
-for them here; they stand in the reason of ``release1:study:crossings_pd``. vco_low, hold
-and restart (where it reads) are met at every crossing. ring_supply is missed at every
-crossing as at the sign-off corners, and the stretch row kvco_linearity also at ff, 1.62 V,
-100 C. The delay line and the macro have not been run at the crossings.
+falls 13.6% to 1.068 GHz. Both misses need a faster ring at the slow corners, which would
+draw more than the 1.76 mA to 1.97 mA that already miss ring_supply, so the ring is not
+mended for them here; they stand in the reason of ``release1:study:crossings_pd``. vco_low
+and hold are met at every crossing, and restart wherever it reads. ring_supply is missed
+at every crossing, as at the sign-off corners, and the stretch row kvco_linearity at
+ss_hot, at ss_hot with the scaled wiring and at ff, 1.62 V, 100 C. The delay line and the
+macro have not been run at the crossings.
 
 Wiring
 ------
@@ -371,49 +374,50 @@ the sign-off does and prints it:
    * - Node
      - Wiring (fF)
    * - p0
-     - 23.28
+     - 22.07
    * - p1
-     - 22.70
+     - 21.10
    * - p2
-     - 23.19
+     - 22.24
    * - p3
-     - 22.66
+     - 20.76
    * - p4
-     - 24.36
+     - 22.78
    * - p5
-     - 23.08
+     - 21.86
    * - p6
-     - 24.31
+     - 22.68
    * - p7
-     - 22.91
+     - 21.86
 
-The sum over all capacitors of the ring is 504.1 fF, the ``ring_vco.wiring_fF`` figure of
-the sign-off run, against 481.0 fF before the pass gate and the cut devices were added
-(their wiring lies on vctrl, vn, vbp, en and enb, and the nodes kept theirs within
-0.01 fF), 484.7 fF with the blend inputs in the order a an b bn, and 702 fF for the ring
-before the stage tile. Both figures miss what was asked of this
+The sum over all capacitors of the ring is 485.5 fF, the ``ring_vco.wiring_fF`` figure of
+the sign-off run, against 504.1 fF with the pass gate and cut devices and the earlier
+enable switches, 481.0 fF before the pass gate and the cut devices were added, 484.7 fF
+with the blend inputs in the order a an b bn, and 702 fF for the ring before the stage
+tile. The smaller switches took 0.9 fF to 1.9 fF off each node. Both figures miss what was asked of this
 layout: 10 fF or less on every ring node, the plan's limit, and 351 fF or less for the
 ring. The wiring limit is therefore not met, and the analysis below shows that this
 structure cannot meet it.
 
 Each node's wiring adds up from four parts, read from extractions of this work:
 
-- its own stage's output. Extracted alone, the tile puts 8.8 fF on op and 9.3 fF
-  on on: the drain columns of the inverter, latch and switch strips, each running through
-  the core row beside source columns, and the output's own track. Scaled to 0.65 of these
-  widths the tile still puts 7.6 fF on op (``studies/scale/results.md``);
+- its own stage's output. Extracted alone, the tile puts 8.0 fF on op and 7.8 fF on on
+  (8.8 fF and 9.3 fF with the earlier enable switches): the drain columns of the
+  inverter, latch and switch strips, each running through the core row beside source
+  columns, and the output's own track. Scaled to 0.65 of the earlier widths the tile
+  still put 7.6 fF on op (``studies/scale/results.md``);
 - the next stage's input column, 1.8 fF to 2.0 fF;
 - the four blend half inputs it drives, 0.5 fF each inside the blend cell;
 - the link over one other tile and three fourth-metal drops of about 10 um to the blend
   rows over and under the tiles, which past the starving rows add about 10 fF more.
 
-The first three parts alone come to about 13 fF at these sizes, and at 0.65 of them the
+The first three parts alone come to about 12 fF at these sizes, and at 0.65 of the earlier widths the
 tile's output and the blend inputs still make about 10 fF before the next stage's input. A
 link cannot be shorter than one tile width in a row of four tiles with links equal by
 symmetry, and a drop cannot be shorter than the starving row and channel it crosses, so
 10 fF a node would need a tile with its starving devices beside the core rather than over
 and under it and blends on the node's own tracks, which is a different tile and ring plan.
-The largest single coupling is between a node and its complement (3.5 fF for p0 and p4).
+The largest single coupling is between a node and its complement (3.4 fF for p0 and p4).
 In extractions of this work at half of these widths, the new order of the blend inputs
 took it from 5.7 fF to 2.9 fF.
 
@@ -421,9 +425,10 @@ Ring supply
 -----------
 
 The project's row ``ring_supply`` holds the ring at 1.0 mA at its 1 GHz point, the budget of
-the ring core with its blends and bias. The sign-off run gives 1.823 mA to 2.011 mA, so
-the row stays on ``signoff/pending`` and is marked out of reach in ``signoff/pd.toml`` with
-four attempts (``studies/ring_supply/``).
+the ring core with its blends and bias. The sign-off run gives 1.759 mA to 1.966 mA (3%
+less than with the earlier enable switches), so the row stays on ``signoff/pending`` and
+is marked out of reach in ``signoff/pd.toml`` with four attempts
+(``studies/ring_supply/``).
 
 The schematic study ``studies/sizing/run.py`` splits the current between the ring core
 and the blends. With 8 fF of wiring on every node (``studies/sizing/results.md``), the
@@ -439,9 +444,11 @@ On the extraction, scaling the core (``python3 studies/scale/run.py 0.65 0.8 1.0
 ``studies/scale/results.md``) lowers the current at ff_hot by 7% for 0.8 of the widths and
 by 12% for 0.65, while fmax at ss_cold falls by 9% and 17%, below the 1.1 GHz row at both
 factors: most of a node's load is its
-wiring and the blend inputs, which do not scale with the core. The signed-off sizes keep
-fmax 3.6% above the 1.15 GHz aim, the room that the macro's own wiring and AO22 inputs will
-take.
+wiring and the blend inputs, which do not scale with the core. The scale study ran on the
+ring with the earlier enable switches. The smaller switches have since raised fmax by 5%,
+to 7.5% above the 1.15 GHz aim, the room that the macro's own wiring and AO22 inputs will
+take. By the study's ratios, 0.8 of the widths would now read about 1.13 GHz at ss_cold
+and draw about 7% less, 1.83 mA at ff_hot, still far over the row; it was not run.
 
 High time of the blend outputs
 ------------------------------
@@ -465,13 +472,14 @@ Phase spacing
 rising edge of every ring node and every output after a reference edge late in the run.
 The spacing of phase j to phase j+1 is given in units of T/8; for the b outputs it is the
 spacing of b(j) to b(j+1). ``tests/test_phases.py`` checks the measurement against
-hand-built edges with a known skew. The frequency it measures at tt, 1.245 GHz, lies 2.2%
+hand-built edges with a known skew. The frequency it measures at tt, 1.310 GHz, lies 2.3%
 above the vco deck's tuning curve at tt in the sign-off run of section Figures, which reads
-1.219 GHz at 1.0003 V on its ramp. About 0.35% of that is the deck's 25 ps step limit
-against the study's 5 ps. The rest is the ramp: the bias branch follows vctrl with a lag,
-so each point of the ramp reads the frequency of a vctrl about 40 mV lower at tt, where
-the curve rises by 0.63 GHz/V. The lag moves every point of the curve alike, so the slopes
-of kvco_spread keep their values, and ring_idd_ma reads current and frequency on the same
+1.280 GHz at 1.0 V by linear interpolation between 1.269 GHz at 0.985 V and 1.284 GHz at
+1.005 V on its ramp. About 0.35% of that is the deck's 25 ps step limit against the
+study's 5 ps. The rest is the ramp: the bias branch follows vctrl with a lag, so each point
+of the ramp reads the frequency of a vctrl about 35 mV lower at tt, where the curve rises
+by 0.76 GHz/V. The lag moves every point of the curve alike, so the slopes of
+kvco_spread keep their values, and ring_idd_ma reads current and frequency on the same
 periods.
 
 .. list-table::
@@ -483,32 +491,32 @@ periods.
      - ck outputs, worst (% of T/8)
      - b outputs, worst (% of T/8)
    * - tt
-     - 1.245
-     - +3.12
-     - +3.82
-     - +2.13
+     - 1.310
+     - +2.58
+     - +3.84
+     - +1.74
    * - ss_hot
-     - 1.086
-     - +3.06
-     - -4.41
-     - +2.02
+     - 1.144
+     - +2.40
+     - +4.13
+     - +1.57
    * - ff_cold
-     - 1.414
-     - +2.69
-     - +3.14
-     - +2.12
+     - 1.483
+     - +2.18
+     - +3.13
+     - +1.94
 
-The spacing error of the ring nodes is up to 3.1% of T/8 (about 3.5 ps at 1.09 GHz), and
-that of the b outputs, from which the detector takes A, up to 2.1% (about 2.7 ps at
-1 GHz), as before the pass gate and the cut devices were added (3.0% and 2.1%). With the blend inputs in the order a an b bn the ring gave 2.3% on the nodes,
+The spacing error of the ring nodes is up to 2.6% of T/8 (about 2.8 ps at 1.14 GHz), and
+that of the b outputs, from which the detector takes A, up to 1.9% (about 2.4 ps at
+1 GHz), against 3.1% and 2.1% with the earlier enable switches. With the blend inputs in the order a an b bn the ring gave 2.3% on the nodes,
 2.2% on the ck outputs and 1.9% on the b outputs, at a 5% lower frequency at 1.0 V: a drop
 now runs beside the drop of the next phase rather than of its complement, and an edge of
 one phase couples into the next. The same command on a copy with the latch in one strip
 as well gave 4.8%, 6.1% and 2.9%, which is one more reason why the latch stays in two
 strips (``doc/vco_stage.rst``). The spacing must fit in the edge allowance of the
-detector's joint budget, which the window and spo rows will measure: 2.1% of T/8 in T0 is
-1.3 ps of T0/2, whose limit of 66 ps leaves 3.5 ps over the nominal 62.5 ps. The spacing
-of b7 to b0, the pair around node 0, is within 0.3% at all three corners.
+detector's joint budget, which the window and spo rows will measure: 1.9% of T/8 in T0 is
+1.2 ps of T0/2, whose limit of 66 ps leaves 3.5 ps over the nominal 62.5 ps. The spacing
+of b7 to b0, the pair around node 0, is within 0.6% at all three corners.
 
 Start-up
 --------
@@ -532,38 +540,37 @@ first falls, so the pulse starts from it at every corner: without them, a CI run
 ring with the latch in one strip found the ring leaving the state by itself at ss_cold,
 where another run of the same netlist had stayed in it, so the state is marginal there and
 its outcome was left to numerical noise. The switches belong to the bench only. The row
-``restart`` (at least 0.5 GHz) is met with 1.002 GHz at worst (ss_cold; section Figures).
+``restart`` (at least 0.5 GHz) is met with 1.057 GHz at worst (ss_cold; section Figures).
 The deck prints ``restart_ghz`` only for a run whose outputs did not move before the pulse.
 
 en low cuts the starving bias (section Circuit), so the ring stands still at every vctrl:
 the row ``hold`` reads the swing of ck0 and ck4 with en low at vctrl_hi and at vctrl_lo,
-4.7 mV at worst. On the schematic with a first, narrower pass gate and cut (1 um and
-2 um, 0.42 um and 0.84 um), in runs of this work with en low for 35 ns after the supply
-ramp (decks not kept), the swing stayed under 1.5 mV at vctrl = 0.3 V and 1.5 V at
-tt, ss_hot, ss_cold, ff_hot, ff_cold, sf_cold and fs_hot, and the ring rested with p0 at
-1.41 V to 1.52 V, p1 to p3 at 1.1 V to 1.56 V and p4 to p7 under 0.2 V. Before the cut, en
-low held the ring only at vctrl_lo. A cut of vbp alone, with the NMOS starving devices
+2.0 mV at worst (ff_hot). On the schematic at the signed-off sizes, in runs of this work
+with en low for 35 ns after the supply ramp (decks not kept), the swing stayed under
+3.4 mV at vctrl = 0.3 V and 1.5 V at tt, ss_cold, ff_hot, ff_cold, sf_cold and fs_hot, and
+at 1.5 V at ss_hot. The ring rested with p0 at 1.18 V to 1.36 V, p1 to p3 at 1.10 V to
+1.33 V, held by their own charge, and p4 to p7 near vss. Before the cut, en low held the
+ring only at vctrl_lo. A cut of vbp alone, with the NMOS starving devices
 left on vctrl, did not hold it: at 1.5 V stage 1's NMOS pulled p0 down to 0.45 V against
 the PMOS switch, and at ff_hot the outputs swung by 0.98 V.
 
 With en low the ring still draws current from vdd. On the schematic at vctrl = 1.5 V,
 with en low from the supply ramp (runs of this work, decks not kept), the mean vdd
-current was 0.44 mA at ss_cold, 0.56 mA at tt, 0.64 mA at fs_hot and 0.75 mA at ff_hot.
-It flows through stage 1 itself, the one stage whose input asks for the other state: the
-switch on p0 feeds the stage's unbiased rail sp through the latch PMOS whose gate is p4,
-and the inverter PMOS whose gate is p7, low in the held state, passes it on to p4 and the
-other switch; on the NMOS side, the inverter NMOS whose gate is p3 and the latch NMOS
-whose gate is p0 bridge p0 and p4 the same way through sn. The switches set the current:
-with switches of 0.42 um and 0.84 um in place of 2.0 um and 4.0 um the ring drew
-0.26 mA at ss_cold, 0.35 mA at tt and 0.57 mA at ff_hot, and still stood still at every
-corner run (tt, ss_hot, ss_cold, ff_hot, ff_cold, sf_cold, fs_hot, at 0.3 V and 1.5 V).
-Switching the other stages' spare switches as well, so that every node sits at a rail,
-drew more (0.60 mA at tt), because p3 at vdd turns stage 1's NMOS bridge on harder. No
-row bounds this current.
+current was 0.26 mA at ss_cold, 0.35 mA at tt, 0.32 mA at sf_cold, 0.40 mA at fs_hot,
+0.46 mA at ff_cold and 0.57 mA at ff_hot. It flows through stage 1 itself, the one stage
+whose input asks for the other state: the switch on p0 feeds the stage's unbiased rail sp
+through the latch PMOS whose gate is p4, and the inverter PMOS whose gate is p7, low in
+the held state, passes it on to p4 and the other switch; on the NMOS side, the inverter
+NMOS whose gate is p3 and the latch NMOS whose gate is p0 bridge p0 and p4 the same way
+through sn. The switches set the current: with the earlier switches of 2.0 um and 4.0 um
+the ring drew 0.44 mA at ss_cold, 0.56 mA at tt and 0.75 mA at ff_hot. Switching the other
+stages' spare switches as well, so that every node sits at a rail, drew more (0.60 mA at tt
+with the earlier switches), because p3 at vdd turns stage 1's NMOS bridge on harder. No row
+bounds this current.
 
 When en rises, the bias branch must bring vbp down from vdd before the stages can pull a
 node up. At vctrl = 1.0 V the ring makes its first edge up to about 3 ns after en rises
-(ss_cold, 3.0 ns) and runs at speed a nanosecond later. At vctrl_lo, where the bias
+(ss_cold, 3.1 ns) and runs at speed a nanosecond later. At vctrl_lo, where the bias
 branch carries only its floor current, vbp takes longer still, so the vco deck reads fmin
 before en falls for the hold and not after. A loop that raises en should allow for this
 delay; no row bounds it.

@@ -76,8 +76,8 @@ The sizes are the ``vco_stage`` section of ``designs/pd.json``:
      - 1.6/1.0, 1
      -
    * - enable switch, each output
-     - 2.0/0.15, 1
-     - 4.0/0.15, 2
+     - 0.42/0.15, 1
+     - 0.84/0.15, 1
    * - dummy, two of each
      - 1.2/0.15, 1
      - 2.0/0.15, 1
@@ -120,17 +120,22 @@ first-metal columns at the left edge of the inverter strip, where the ring's lin
 them. The left tap of each starving row joins the rails on both sides of its row, which
 ties the inner vdd and vss tracks to the outer rails.
 
-The enable switches were sized, before en low cut the ring's starving bias, so that en low
-held op at vdd and on near vss against the stage at vctrl_lo at every corner (``hold``)
-and broke the static state of a ring started with en high (``restart``): with 0.5/2.0 um
-switches the held node drifted by 85 mV at fs_hot, and with 1.0/2.0 um six corners did not
-restart. With the bias cut they fight no biased stage (``doc/ring_vco.rst``, section
-Circuit), and they were kept at 2.0/4.0 um; whether smaller switches would serve was not
-run.
+The enable switches were first sized, before en low cut the ring's starving bias, so that
+en low held op at vdd and on near vss against the stage at vctrl_lo at every corner
+(``hold``) and broke the static state of a ring started with en high (``restart``): with
+0.5/2.0 um switches the held node drifted by 85 mV at fs_hot, and with 1.0/2.0 um six
+corners did not restart, so they were 2.0/4.0 um. With the bias cut they fight no biased
+stage (``doc/ring_vco.rst``, section Circuit), and they are now the kit's smallest,
+0.42/0.84 um. Every ring node carries one of each, so the smaller drains made the ring 5%
+faster and its current at 1 GHz 3% lower at every corner in the sign-off run, and the
+tile 0.85 um narrower and 0.8 um lower, since the switches had set the depth of the NMOS
+strip. The current that the ring draws with en low fell by 24% to 41% with them
+(``doc/ring_vco.rst``, section Start-up). At the slow corners the ring now comes to rest
+about 2 ns after en falls, against under 1.5 ns before.
 
 vss, vctrl, vbp and both vdd tracks run the full width of the tile, so tiles placed side by
-side, or mirrored, join them. Every port is labelled on metal. The tile is 16.8 um by
-19.4 um (324 um2 in the area figure of the sign-off run of ``doc/ring_vco.rst``).
+side, or mirrored, join them. Every port is labelled on metal. The tile is 15.9 um by
+18.55 um (295 um2 in the area figure of the sign-off run of ``doc/ring_vco.rst``).
 
 The latch stays in two strips. One strip LA LB LB LA would make the tile 0.9 um narrower
 and the ring faster, but it gives on both end regions of the strip and op only the shared

@@ -61,11 +61,11 @@ extraction keeps wire and contact resistance as well as capacitance.
 
 | Bench | What it prints | CPU time, one run at ss_hot on the extracted ring |
 |---|---|---|
-| vco | from one transient: restart_ghz, the frequency after a 3 ns low pulse on en from the stuck state, in which switches on the ring nodes hold the ring until en first falls; fmax_ghz and fmin_ghz at vctrl_hi and vctrl_lo; kvco_spread and ring_idd_ma, period by period on a ramp of vctrl from 0.68 V to 1.12 V at 25 mV/ns; and hold_swing_v, the larger output swing with en low at vctrl_hi and at vctrl_lo | 71 s and 79 s |
+| vco | from one transient: restart_ghz, the frequency after a 3 ns low pulse on en from the stuck state, in which switches on the ring nodes hold the ring until en first falls; fmax_ghz and fmin_ghz at vctrl_hi and vctrl_lo; kvco_spread and ring_idd_ma, period by period on a ramp of vctrl from 0.68 V to 1.12 V at 25 mV/ns; and hold_swing_v, the larger output swing with en low at vctrl_hi and at vctrl_lo | 70 s and 84 s |
 
 The time is the user CPU time of ngspice on the ss_hot deck of a `signoff sim` run of
 this release, run again twice alone on an otherwise idle machine; the plan's budget is
-90 s. The extraction keeps 4,666 resistors for 454 devices. The deck takes 25 ps as its step
+90 s. The extraction keeps 4,513 resistors for 446 devices. The deck takes 25 ps as its step
 limit, which reads the ring's frequency 0.4% below a 5 ps limit and takes half the time
 of 10 ps. Before this release the vco, hold and restart benches were three decks that
 took 280 s, 83 s and 88 s, each loading the models once, and the spec check of the

@@ -9,10 +9,10 @@ A missed row is marked; no value means that the deck printed none.
 
 | Corner | fmin (GHz) | fmax (GHz) | restart (GHz) | hold (V) | ring current at 1 GHz (mA) | Kvco spread |
 |---|---|---|---|---|---|---|
-| tt | 0.4343 | 1.346 | 1.225 | 7e-06 | 1.882 (missed) | 1.433 |
-| ss_cold_1v62 | 0.3084 | 0.9621 (missed) | no value (none) | 0.0002348 | no value (none) | no value (none) |
-| ff_100c_1v62 | 0.3703 | 1.306 | 1.217 | 0.001178 | 1.757 (missed) | 1.986 (missed) |
-| ss_hot_rc_high | 0.3492 | 1.179 | 1.05 | 0.002277 | 1.889 (missed) | 4.033 (missed) |
-| ff_cold_rc_low | 0.5171 | 1.508 | 1.402 | 0.002178 | 1.92 (missed) | 1.029 |
-| ss_hot_wiring_high | 0.3138 | 1.011 (missed) | 0.9 | 0.001429 | 2.123 (missed) | 4.626 (missed) |
-| ff_cold_wiring_low | 0.5862 | 1.809 | 1.661 | 2e-06 | 1.81 (missed) | 1.08 |
+| tt | 0.4618 | 1.415 | 1.286 | 0.0001815 | 1.824 (missed) | 1.153 |
+| ss_cold_1v62 | 0.3286 | 1.013 (missed) | no value (none) | 0.0001003 | 1.65 (missed) | no value (none) |
+| ff_100c_1v62 | 0.3913 | 1.367 | 1.275 | 0.0004307 | 1.705 (missed) | 1.593 (missed) |
+| ss_hot_rc_high | 0.3709 | 1.237 | 1.102 | 0.0001032 | 1.822 (missed) | 2.951 (missed) |
+| ff_cold_rc_low | 0.5447 | 1.58 | 1.469 | 0.001766 | 1.861 (missed) | 1.02 |
+| ss_hot_wiring_high | 0.3353 | 1.068 (missed) | 0.9454 | 0.0006016 | 1.96 (missed) | 7.592 (missed) |
+| ff_cold_wiring_low | 0.6188 | 1.895 | 1.742 | 0.0002054 | 1.756 (missed) | 1.103 |
