@@ -285,8 +285,10 @@ and their figures agree within 0.2%. The study therefore also runs the deck on c
 the extraction with every resistor and capacitor scaled by the kit's shifts: the diffusion
 contacts, the extraction's largest resistances, go from 182 ohm to 296 ohm or 70 ohm
 (R x 1.63 or 0.38), and the field-oxide capacitance by 19% (C x 1.19 or 0.81). Metal
-resistance moves only 15% in the kit, so the resistor factors overstate it. The results,
-from ``studies/crossings/results.md``:
+resistance moves only 15% in the kit, so the resistor factors overstate it. With both
+factors at 1, that path of the study read the sign-off figures at ss_hot within 0.05%
+(fmax 1.2371 GHz against 1.2367 GHz; one run of this work). The results, from
+``studies/crossings/results.md``:
 
 .. list-table::
    :header-rows: 1
