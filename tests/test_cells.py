@@ -151,3 +151,18 @@ def test_en_low_cuts_the_starving_bias(distinct):
     for name, (cell, stage) in ring_instances(texts).items():
         if cell == "vco_stage":
             assert (stage["vctrl"], stage["vbp"]) == ("vn", "vbp"), name
+
+
+def test_bias_block_renames_the_tiles_tracks_at_their_heights():
+    from delay_window.cells import ring_vco
+    from delay_window.layout.rows import Channel
+    bottom = ring_vco.renamed_channel(Channel("bottom", ["vss", "vctrl"], wide={"vss": 0.8}, full={"vss", "vctrl"}))
+    assert (bottom.nets, bottom.wide, bottom.full) == (["vss", "vn"], {"vss": 0.8}, {"vss", "vn"})
+    a = ring_vco.renamed_channel(Channel("a", ["en", "sn", "vss", "enb"], wide={"sn": 0.5}, full={"vss"}))
+    assert (a.nets, a.wide, a.full) == (["en", "vctrl", "vss", "enb"], {"vctrl": 0.5}, {"vss"})
+    # a channel the bias block takes as it is keeps its nets
+    top = Channel("top", ["vdd"], wide={"vdd": 0.8}, full={"vdd"})
+    assert ring_vco.renamed_channel(top) == top
+    frame = ({"core": 1.0}, {"bottom": {"vss": 0.4, "vctrl": 1.2}, "a": {"en": 3.0, "sn": 3.5}}, {}, 20.0)
+    _, levels, _, height = ring_vco.renamed_frame(frame)
+    assert levels == {"bottom": {"vss": 0.4, "vn": 1.2}, "a": {"en": 3.0, "vctrl": 3.5}} and height == 20.0
