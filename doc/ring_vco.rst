@@ -269,7 +269,9 @@ vctrl = 0.9 V and ss_hot, 20 ns of transient took 112 s at a 5 ps limit, 54 s at
 32 s at 20 ps and 27 s at 25 ps, four runs at a time, and read 0.9987, 0.9983, 0.9963 and
 0.9949 GHz. The three
 benches that this deck replaces took 280 s, 83 s and 88 s, and the spec check of the
-sign-off run fell from 751 s to 130 s on eight cores.
+sign-off run fell from 751 s to 130 s on eight cores. ``.ci/run`` on a clean clone with an
+empty HOME, at commit db08e06, took 217 s on eight cores and 562 s pinned to two cores
+with taskset, against 844 s and 3010 s before this release.
 
 Crossings
 ---------
