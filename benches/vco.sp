@@ -203,7 +203,7 @@ while k < 3
   let crossings = floor(mean(counted) * length(counted) + 0.5)
   * vctrl_hi and vctrl_lo always run the measures, so a stalled ring fails them.
   if (crossings ge 3) | (k gt 0)
-    unlet tcross1 tcross2 tcrossn tcrossp
+    unlet tcross1 tcross2 tcrossn tcrossp periods
     meas tran tcross1 when vd=0 cross=1 from=$&ws to=$&we
     * ngspice 45 reports a false first crossing before from when from lies one sample
     * ahead of a true one, so the count then starts at the second crossing.
@@ -317,9 +317,14 @@ while k < steps
   let k = k + 1
 end
 
-* interpolate the supply current in frequency to 1 GHz
+* interpolate the supply current in frequency to 1 GHz, only where the ramp gave a point,
+* so that a ring silent on the ramp is not read across the whole range from vctrl_lo to
+* vctrl_hi
 let iring = -1
 let k = 1
+if points lt 1
+  let k = steps
+end
 while k < steps
   let fa = freq[k - 1]
   let fb = freq[k]

@@ -116,3 +116,13 @@ def test_vco_bench_reads_a_slow_ring_near_the_limits(root, tmp_path):
     figures = run(root, tmp_path, f0=0.26e9, kv=0.42e9)
     assert figures["fmin_ghz"] == pytest.approx(0.26, rel=0.005)
     assert figures["restart_ghz"] == pytest.approx(0.554, rel=0.01)
+
+
+def test_vco_bench_prints_no_current_for_a_ring_silent_on_the_ramp(root, tmp_path):
+    # f = 0.4 - 2.5 x + 2.6 x^2 GHz: 0.4 GHz at vctrl_lo and 1.14 GHz at vctrl_hi, but
+    # below 0.1 GHz over the whole ramp (0.68 V to 1.12 V), so no period falls on it. The
+    # current must not be interpolated between vctrl_lo and vctrl_hi, 1.2 V apart.
+    figures = run(root, tmp_path, kv=-2.5e9, kq=2.6e9, i0=0.2e-3, ci=0.3e-12)
+    assert figures["fmin_ghz"] == pytest.approx(0.4, rel=0.005)
+    assert figures["fmax_ghz"] == pytest.approx(1.144, rel=0.005)
+    assert "ring_idd_ma" not in figures and "kvco_spread" not in figures
