@@ -145,3 +145,10 @@ def test_crossings_scale_every_resistor_and_capacitor():
 def test_crossings_refuse_a_garbled_extraction(text, message):
     with pytest.raises(crossings.StudyError, match=message):
         crossings.scaled(text, 1.5, 0.5)
+
+
+def test_crossings_refuse_a_run_that_did_not_reach_its_first_figure(tmp_path):
+    crossings.ran_through("stuck_swing_v = 0.03\nfmax_ghz = 1.2\n", "tt", tmp_path)
+    for text in ("", "Error: no such vector\n", "stuck_swing_v = \n"):
+        with pytest.raises(crossings.StudyError, match="printed no stuck_swing_v"):
+            crossings.ran_through(text, "tt", tmp_path)

@@ -116,6 +116,8 @@ def wiring_runs(names):
         copy.write_text(scaled(netlist.read_text(), resistance, capacitance))
         paths.append(decks.write_deck(folder, deck, decks.header(corners[corner], kit, [copy]), name="vco.sp"))
     runs = decks.run(paths, workers=len(paths))
+    for name, run in zip(names, runs):
+        ran_through(run.stdout, name, run.deck.parent / "run.log")
     figures = {"vco_low": "fmin_ghz", "vco_high": "fmax_ghz", "restart": "restart_ghz",
                "hold": "hold_swing_v", "ring_supply": "ring_idd_ma", "kvco_linearity": "kvco_spread"}
     return {name: {row: run.figures[figure] for row, figure in figures.items() if figure in run.figures}
@@ -140,7 +142,18 @@ def run(corner):
     # is judged by the values it leaves
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (BUILD / f"{corner}.log").write_text(done.stdout + done.stderr)
+    # a voided run leaves values.csv without its rows, which would read as no value; the
+    # deck always prints stuck_swing_v once its transient has run
+    log = out / "spec" / "vco" / corner / "run.log"
+    ran_through(log.read_text() if log.is_file() else "", corner, log)
     return read_values(out / "spec" / "values.csv", corner)
+
+
+def ran_through(text, corner, where):
+    """A run whose deck did not reach its first figure fails, so that a crash or a voided
+    run is not recorded as a ring that printed nothing."""
+    if not re.search(r"^stuck_swing_v = \S", text, re.MULTILINE):
+        raise StudyError(f"{corner}: the vco deck printed no stuck_swing_v; see {where}")
 
 
 def table(results):
