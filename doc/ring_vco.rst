@@ -251,8 +251,8 @@ ring before the smaller switches, fs_hot read 1.79 and 1.47 in two decks that di
 only in the length of the restart window. ring_supply is missed at every corner (section
 Ring supply). The deck is checked on an ideal ring against hand calculations in
 ``tests/test_benches.py``, including the runs that must print nothing: a stalled ring, a
-ring that was never stuck, and a ring that runs with en low at vctrl_hi only or at
-vctrl_lo only.
+ring that was never stuck, a ring that runs with en low at vctrl_hi only or at vctrl_lo
+only, and a ring with no period on the ramp, which must give no current at 1 GHz.
 
 Bench time
 ----------
