@@ -6,8 +6,9 @@ from collections import Counter
 import pytest
 
 from conftest import CASES
-from delay_window.cells import CELLS, by_name
+from delay_window.cells import CELLS, by_name, ring_vco
 from delay_window.design import load_design
+from delay_window.layout.rows import Channel
 from delay_window.netlist import parse, render, subckt_ports
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -35,7 +36,7 @@ ROLES = {
 
 @pytest.fixture(scope="module")
 def distinct():
-    design, kit = load_design(CASES / "sizes_distinct.json")
+    design, kit = load_design(CASES / "sizes_distinct.json", CELLS)
     texts = {cell.NAME: render(cell, design, kit) for cell in CELLS}
     return design, texts
 
@@ -154,8 +155,6 @@ def test_en_low_cuts_the_starving_bias(distinct):
 
 
 def test_bias_block_renames_the_tiles_tracks_at_their_heights():
-    from delay_window.cells import ring_vco
-    from delay_window.layout.rows import Channel
     bottom = ring_vco.renamed_channel(Channel("bottom", ["vss", "vctrl"], wide={"vss": 0.8}, full={"vss", "vctrl"}))
     assert (bottom.nets, bottom.wide, bottom.full) == (["vss", "vn"], {"vss": 0.8}, {"vss", "vn"})
     a = ring_vco.renamed_channel(Channel("a", ["en", "sn", "vss", "enb"], wide={"sn": 0.5}, full={"vss"}))

@@ -6,6 +6,7 @@ import pytest
 
 from conftest import ROOT
 from delay_window.cli import main
+from delay_window.cells import CELLS
 from delay_window.design import DesignError, load_design
 from delay_window.kit import KitError
 
@@ -22,7 +23,7 @@ def design():
 
 
 def test_project_sizes_load():
-    design, kit = load_design(ROOT / "designs" / "pd.json")
+    design, kit = load_design(ROOT / "designs" / "pd.json", CELLS)
     assert kit.name == "sky130"
     assert {"vco_stage", "blend", "ring_vco"} <= set(design)
 
@@ -31,7 +32,7 @@ def test_project_sizes_load():
 
 def test_missing_size_table_fails(tmp_path):
     with pytest.raises(DesignError, match="pd.json not found"):
-        load_design(tmp_path / "pd.json")
+        load_design(tmp_path / "pd.json", CELLS)
 
 
 def test_missing_size_table_fails_in_the_command(tmp_path, capsys):
@@ -44,25 +45,25 @@ def test_garbled_size_table_fails(tmp_path):
     path = tmp_path / "pd.json"
     path.write_text('{"kit": "sky130", "vco_stage": {')
     with pytest.raises(DesignError, match="not valid JSON"):
-        load_design(path)
+        load_design(path, CELLS)
 
 
 def test_table_that_is_not_an_object_fails(tmp_path):
     with pytest.raises(DesignError, match="does not hold a table"):
-        load_design(write(tmp_path, [1, 2]))
+        load_design(write(tmp_path, [1, 2]), CELLS)
 
 
 @pytest.mark.parametrize("name", ["vco_stage", "blend", "ring_vco"])
 def test_missing_cell_section_fails(tmp_path, design, name):
     del design[name]
     with pytest.raises(DesignError, match=f"no {name} section"):
-        load_design(write(tmp_path, design))
+        load_design(write(tmp_path, design), CELLS)
 
 
 def test_cell_section_that_is_not_an_object_fails(tmp_path, design):
     design["blend"] = [0.42, 0.15, 1]
     with pytest.raises(DesignError, match="no blend section"):
-        load_design(write(tmp_path, design))
+        load_design(write(tmp_path, design), CELLS)
 
 
 # kit
@@ -70,7 +71,7 @@ def test_cell_section_that_is_not_an_object_fails(tmp_path, design):
 def test_unknown_kit_fails(tmp_path, design):
     design["kit"] = "nokit"
     with pytest.raises(KitError, match="'nokit' is not supported"):
-        load_design(write(tmp_path, design))
+        load_design(write(tmp_path, design), CELLS)
 
 
 def test_unknown_kit_fails_in_the_command(tmp_path, design, capsys):
@@ -83,7 +84,7 @@ def test_unknown_kit_fails_in_the_command(tmp_path, design, capsys):
 def test_missing_kit_fails(tmp_path, design):
     del design["kit"]
     with pytest.raises(KitError, match="not supported"):
-        load_design(write(tmp_path, design))
+        load_design(write(tmp_path, design), CELLS)
 
 
 # roles
@@ -91,13 +92,13 @@ def test_missing_kit_fails(tmp_path, design):
 def test_missing_role_fails(tmp_path, design):
     del design["vco_stage"]["floor_n"]
     with pytest.raises(DesignError, match="vco_stage sizes missing for: floor_n"):
-        load_design(write(tmp_path, design))
+        load_design(write(tmp_path, design), CELLS)
 
 
 def test_unknown_role_fails(tmp_path, design):
     design["blend"]["spare_n"] = {"w": 1.0, "l": 0.15, "nf": 1}
     with pytest.raises(DesignError, match="blend sizes for unknown roles: spare_n"):
-        load_design(write(tmp_path, design))
+        load_design(write(tmp_path, design), CELLS)
 
 
 # finger width limits
@@ -107,7 +108,7 @@ def test_finger_at_kit_minimum_passes(tmp_path, design, w, nf):
     design["blend"]["half_n"] = {"w": w, "l": 0.15, "nf": nf}
     design["blend"]["half_p"]["nf"] = nf
     design["blend"]["half_p"]["w"] = nf * 1.0
-    load_design(write(tmp_path, design))
+    load_design(write(tmp_path, design), CELLS)
 
 
 @pytest.mark.parametrize("w, nf", [(0.415, 1), (0.83, 2)])
@@ -116,39 +117,39 @@ def test_finger_just_below_kit_minimum_fails(tmp_path, design, w, nf):
     design["blend"]["half_p"]["nf"] = nf
     design["blend"]["half_p"]["w"] = nf * 1.0
     with pytest.raises(DesignError, match="blend.half_n: W per finger = 0.415 um is below the kit's minimum"):
-        load_design(write(tmp_path, design))
+        load_design(write(tmp_path, design), CELLS)
 
 
 @pytest.mark.parametrize("w, nf", [(2.0, 1), (16.0, 8)])
 def test_finger_at_two_microns_passes(tmp_path, design, w, nf):
     design["vco_stage"]["switch_p"] = {"w": w, "l": 0.15, "nf": nf}
-    load_design(write(tmp_path, design))
+    load_design(write(tmp_path, design), CELLS)
 
 
 @pytest.mark.parametrize("w, nf", [(2.005, 1), (16.04, 8)])
 def test_finger_just_over_two_microns_fails(tmp_path, design, w, nf):
     design["vco_stage"]["switch_p"] = {"w": w, "l": 0.15, "nf": nf}
     with pytest.raises(DesignError, match="vco_stage.switch_p: W per finger = 2.005 um is over 2.0 um"):
-        load_design(write(tmp_path, design))
+        load_design(write(tmp_path, design), CELLS)
 
 
 # length and finger count limits
 
 def test_length_at_kit_minimum_passes(tmp_path, design):
     design["ring_vco"]["bias_floor_n"]["l"] = 0.15
-    load_design(write(tmp_path, design))
+    load_design(write(tmp_path, design), CELLS)
 
 
 def test_length_just_below_kit_minimum_fails(tmp_path, design):
     design["ring_vco"]["bias_floor_n"]["l"] = 0.145
     with pytest.raises(DesignError, match="ring_vco.bias_floor_n: L = 0.145 um is below"):
-        load_design(write(tmp_path, design))
+        load_design(write(tmp_path, design), CELLS)
 
 
 def test_zero_fingers_fail(tmp_path, design):
     design["vco_stage"]["floor_n"]["nf"] = 0
     with pytest.raises(DesignError, match="vco_stage.floor_n: nf must be 1 or more"):
-        load_design(write(tmp_path, design))
+        load_design(write(tmp_path, design), CELLS)
 
 
 @pytest.mark.parametrize("name", ["stage", "latch"])
@@ -158,7 +159,7 @@ def test_odd_fingers_on_a_split_role_fail(tmp_path, design, name):
         size = design["vco_stage"][role]
         design["vco_stage"][role] = {"w": round(3 * size["w"] / size["nf"], 3), "l": 0.15, "nf": 3}
     with pytest.raises(DesignError, match=f"vco_stage.{name}_n: nf must be even"):
-        load_design(write(tmp_path, design))
+        load_design(write(tmp_path, design), CELLS)
 
 
 # pairs drawn together
@@ -173,7 +174,7 @@ def test_shared_gate_pair_with_unequal_fingers_fails(tmp_path, design, cell, rol
     size = design[cell][role]
     design[cell][role] = {"w": size["w"] / size["nf"] * (size["nf"] + 2), "l": size["l"], "nf": size["nf"] + 2}
     with pytest.raises(DesignError, match=f"{cell}: {pair} share their gates and need one nf"):
-        load_design(write(tmp_path, design))
+        load_design(write(tmp_path, design), CELLS)
 
 
 @pytest.mark.parametrize("cell, roles, pair", [
@@ -193,7 +194,7 @@ def test_pair_with_unequal_length_fails(tmp_path, design, cell, roles, pair):
     for role in roles:
         design[cell][role]["l"] = 0.2
     with pytest.raises(DesignError, match=f"{cell}: {pair} are drawn together and need one L"):
-        load_design(write(tmp_path, design))
+        load_design(write(tmp_path, design), CELLS)
 
 
 # grid and garbled entries
@@ -203,7 +204,7 @@ def test_pair_with_unequal_length_fails(tmp_path, design, cell, roles, pair):
 def test_size_off_the_grid_fails(tmp_path, design, size):
     design["vco_stage"]["floor_n"] = size
     with pytest.raises(DesignError, match="vco_stage.floor_n: W per finger and L must be multiples of 5 nm"):
-        load_design(write(tmp_path, design))
+        load_design(write(tmp_path, design), CELLS)
 
 
 @pytest.mark.parametrize("size", [{"w": "wide", "l": 0.15, "nf": 1}, {"w": 1.0, "l": 0.15}, 1.0, None],
@@ -211,7 +212,7 @@ def test_size_off_the_grid_fails(tmp_path, design, size):
 def test_garbled_size_entry_fails(tmp_path, design, size):
     design["vco_stage"]["floor_n"] = size
     with pytest.raises(DesignError, match="vco_stage.floor_n: needs numbers w, l and nf"):
-        load_design(write(tmp_path, design))
+        load_design(write(tmp_path, design), CELLS)
 
 
 @pytest.mark.parametrize("size", [{"w": "0.8", "l": 0.15, "nf": 1}, {"w": 0.8, "l": "0.15", "nf": 1},
@@ -219,13 +220,13 @@ def test_garbled_size_entry_fails(tmp_path, design, size):
 def test_size_written_as_text_fails(tmp_path, design, size):
     design["vco_stage"]["floor_n"] = size
     with pytest.raises(DesignError, match="vco_stage.floor_n"):
-        load_design(write(tmp_path, design))
+        load_design(write(tmp_path, design), CELLS)
 
 
 def test_fractional_finger_count_fails(tmp_path, design):
     design["vco_stage"]["floor_n"] = {"w": 2.5, "l": 1.0, "nf": 2.5}
     with pytest.raises(DesignError, match="vco_stage.floor_n"):
-        load_design(write(tmp_path, design))
+        load_design(write(tmp_path, design), CELLS)
 
 
 @pytest.mark.parametrize("size", [{"w": float("nan"), "l": 0.15, "nf": 1}, {"w": 0.8, "l": float("inf"), "nf": 1}],
@@ -233,4 +234,4 @@ def test_fractional_finger_count_fails(tmp_path, design):
 def test_size_that_is_not_finite_fails(tmp_path, design, size):
     design["vco_stage"]["floor_n"] = size
     with pytest.raises(DesignError, match="vco_stage.floor_n"):
-        load_design(write(tmp_path, design))
+        load_design(write(tmp_path, design), CELLS)

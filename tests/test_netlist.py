@@ -12,7 +12,7 @@ CELL = ".subckt inv a y vdd vss\nXN y a vss vss {} W=0.5 L=0.15 m=1\n.ends inv\n
 
 
 def ring(path):
-    design, kit = load_design(path)
+    design, kit = load_design(path, CELLS)
     cells = {}
     for cell in CELLS:
         cells.update(parse(render(cell, design, kit)))

@@ -7,6 +7,7 @@ from types import SimpleNamespace
 import pytest
 
 from delay_window import decks
+from delay_window.cells import CELLS
 from delay_window.design import load_design
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,7 +37,7 @@ def test_a_ring_that_never_reaches_1ghz_gives_no_current():
 
 
 def test_scaled_core_keeps_fingers_within_the_kit():
-    base, _ = load_design(ROOT / "designs" / "pd.json")
+    base, _ = load_design(ROOT / "designs" / "pd.json", CELLS)
     small = scale.scaled(base, 0.1)["vco_stage"]
     for role in ("stage_n", "stage_p", "latch_n", "latch_p", "switch_n", "switch_p"):
         assert small[role]["w"] / small[role]["nf"] >= 0.42 - 1e-9, role

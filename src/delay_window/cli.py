@@ -7,6 +7,8 @@ from pathlib import Path
 from .decks import DeckError
 from .design import DesignError
 from .kit import KitError
+from .layout_cmd import layout_pd
+from .phases import run, table
 
 
 def main(argv=None):
@@ -25,10 +27,8 @@ def main(argv=None):
 
     try:
         if args.command == "layout":
-            from .layout_cmd import layout_pd
             layout_pd(Path(args.root), Path(args.sizes))
         elif args.command == "phases":
-            from .phases import run, table
             results = run(Path(args.root), args.corners.split(","), args.vctrl)
             print(table(results, args.vctrl))
             for name, result in results.items():

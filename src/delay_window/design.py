@@ -15,7 +15,8 @@ class DesignError(Exception):
 MAX_FINGER = 2.0
 
 
-def load_design(path):
+def load_design(path, cells):
+    """The size table at path and its kit, with the sizes of every cell in cells checked."""
     path = Path(path)
     if not path.is_file():
         raise DesignError(f"size table {path} not found; it holds the sizes of every cell")
@@ -26,8 +27,7 @@ def load_design(path):
     if not isinstance(design, dict):
         raise DesignError(f"size table {path} does not hold a table")
     kit = load_kit(design.get("kit", ""))
-    from .cells import CELLS
-    for cell in CELLS:
+    for cell in cells:
         check_sizes(cell, design.get(cell.NAME), kit)
     return design, kit
 

@@ -11,7 +11,7 @@ from .netlist import parse, render
 
 def layout_pd(root, design_path):
     """Write the netlist and the layout of every registered cell into root/build."""
-    design, kit = load_design(design_path)
+    design, kit = load_design(design_path, CELLS)
     netlists = Path(root) / "build" / "netlist"
     gds = Path(root) / "build" / "gds"
     netlists.mkdir(parents=True, exist_ok=True)

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import jinja2
 
+from .design import check_sizes
+
 TEMPLATES = Path(__file__).parent / "templates"
 
 
@@ -40,7 +42,6 @@ def environment():
 
 def render(cell, design, kit):
     """The netlist of one registered cell, from its template and its size table."""
-    from .design import check_sizes
     sizes = design.get(cell.NAME)
     check_sizes(cell, sizes, kit)
     models = {role: kit.model(kind) for role, kind in cell.ROLES.items()}

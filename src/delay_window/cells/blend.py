@@ -1,5 +1,10 @@
 """Blend cell"""
 
+from ..layout.placer import Pair, Taps, replace_model
+from ..layout.primitives import Canvas
+from ..layout.record import CellRecord
+from ..layout.rows import Channel, Row, band_track, build
+
 NAME = "blend"
 PORTS = ["vdd", "vss", "a", "b", "an", "bn", "y", "yn"]
 ROLES = {"half_n": "n", "half_p": "p", "latch_n": "n", "latch_p": "p"}
@@ -11,8 +16,6 @@ def context(design):
 
 
 def stackup(devices):
-    from ..layout.placer import Pair, Taps
-    from ..layout.rows import Channel, Row
     d = {device.name: device for device in devices}
     # one input an item, so that a via from above can land on each gate column; the halves
     # of y (a, b) sit at the left and those of yn (an, bn) at the right, the latch between,
@@ -39,10 +42,6 @@ TIES = {"a": ("b", 1), "an": ("bn", 2)}
 
 
 def draw(devices, design, kit, library, records):
-    from ..layout.primitives import Canvas
-    from ..layout.record import CellRecord
-    from ..layout.rows import band_track, build
-    from .vco_stage import replace_model
     kinds = {kit.nfet: "n", kit.pfet: "p"}
     devices = [replace_model(device, kinds) for device in devices]
     canvas = Canvas(NAME, library)

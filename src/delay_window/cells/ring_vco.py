@@ -1,5 +1,16 @@
 """Ring VCO"""
 
+import sys
+from dataclasses import replace
+
+from ..layout import rules as r
+from ..layout.placer import Pair, Taps, check_placement, replace_model
+from ..layout.primitives import Canvas, via_stack
+from ..layout.record import CellRecord, transform
+from ..layout.rows import Channel, Row, Track, band_level, build
+from ..netlist import parse, render
+from . import blend as blend_cell
+
 NAME = "ring_vco"
 PORTS = ["vdd", "vss", "vctrl", "en"] + [f"ck{j}" for j in range(8)] + [f"b{j}" for j in range(8)]
 ROLES = {
@@ -57,8 +68,6 @@ TIE_PITCH = 0.63
 
 def bias_stackup(devices, tile):
     """The bias branch and enable inverter, in rows and channels that line up with the tile's."""
-    from ..layout.placer import Pair, Taps
-    from ..layout.rows import Channel, Row
     d = {device.name: device for device in devices}
     core = [
         Taps("TB"),
@@ -88,7 +97,6 @@ RENAMED = {"bottom": {"vctrl": "vn"}, "a": {"sn": "vctrl"}}
 
 def renamed_channel(channel):
     """A tile's channel with its nets named as in the bias block."""
-    from dataclasses import replace
     names = RENAMED.get(channel.name, {})
     name = lambda net: names.get(net, net)
     return replace(channel, nets=[name(n) for n in channel.nets],
@@ -104,13 +112,6 @@ def renamed_frame(frame):
 
 
 def draw(devices, design, kit, library, records):
-    from dataclasses import replace
-    from ..layout import rules as r
-    from ..layout.placer import check_placement
-    from ..layout.primitives import Canvas, via_stack
-    from ..layout.record import CellRecord, transform
-    from ..layout.rows import Track, band_level, build
-    from .vco_stage import replace_model
     tile, blend = records["vco_stage"], records["blend"]
     kinds = {kit.nfet: "n", kit.pfet: "p"}
     devices = [replace_model(device, kinds) for device in devices if device.model in kinds]
@@ -184,7 +185,7 @@ def draw(devices, design, kit, library, records):
     for name, (x, flip, yb) in instances.items():
         origin = x + bwidth if flip else x
         canvas.place(blend.canvas, origin, yb, flip_x=flip, flip_y=True)
-        ports = dict(zip(blend_ports(), blends[name].nets))
+        ports = dict(zip(blend_cell.PORTS, blends[name].nets))
         for port, pin in blend.pins.items():
             pins[(name, port)] = (ports[port], transform(pin.box, origin, yb, flip, True))
 
@@ -206,7 +207,6 @@ def draw(devices, design, kit, library, records):
         strap(canvas, x, target, y)
 
     # a joined blend takes one node on both a and b, so b is tied to a at the blend
-    from . import blend as blend_cell
     for name, (x, flip, yb) in instances.items():
         if not name.startswith("J"):
             continue
@@ -321,7 +321,6 @@ def draw(devices, design, kit, library, records):
 def strap(canvas, x, y0, y1):
     """A third-metal vertical from a second-metal track at y0 to one at y1, with a via at
     each end and second-metal pads that enclose the vias."""
-    from ..layout import rules as r
     pad = r.VIA2_SIZE / 2 + r.VIA2_MET3_END
     low, high = sorted((y0, y1))
     canvas.box(r.MET3, x - r.MET3_CROSSER / 2, low - pad, x + r.MET3_CROSSER / 2, high + pad)
@@ -341,12 +340,5 @@ def free(candidates, low, high, taken, pitch=None):
     return None
 
 
-def blend_ports():
-    from . import blend
-    return blend.PORTS
-
-
 def parse_instances(design, kit):
-    from ..netlist import parse, render
-    import sys
     return parse(render(sys.modules[__name__], design, kit))[NAME][2]

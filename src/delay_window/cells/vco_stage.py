@@ -1,5 +1,10 @@
 """Ring stage tile"""
 
+from ..layout.placer import Pair, Taps, check_placement, dummy, halves, replace_model
+from ..layout.primitives import Canvas
+from ..layout.record import CellRecord
+from ..layout.rows import Channel, Row, band_track, build
+
 NAME = "vco_stage"
 PORTS = ["vdd", "vss", "vctrl", "vbp", "ip", "in", "op", "on", "en", "enb"]
 ROLES = {
@@ -23,7 +28,6 @@ def context(design):
 
 def entries(devices, sizes):
     """The three rows of the tile: NMOS starving devices, the stage core, PMOS starving devices."""
-    from ..layout.placer import Pair, Taps, dummy, halves
     d = {device.name: device for device in devices}
     dummies = lambda index: Pair(f"D{index}", [dummy(f"DP{index}", "p", sizes["dummy_p"])],
                                  [dummy(f"DN{index}", "n", sizes["dummy_n"])])
@@ -48,7 +52,6 @@ def entries(devices, sizes):
 
 
 def stackup(devices, sizes):
-    from ..layout.rows import Channel, Row
     starve_n, core, starve_p = entries(devices, sizes)
     return [
         Channel("bottom", ["vss", "vctrl"], wide={"vss": 0.8}, full={"vss", "vctrl"}),
@@ -67,10 +70,6 @@ BAND = {"op": 5, "on": 2}
 
 
 def draw(devices, design, kit, library, records):
-    from ..layout.placer import check_placement
-    from ..layout.primitives import Canvas
-    from ..layout.record import CellRecord
-    from ..layout.rows import band_track, build
     sizes = design[NAME]
     kinds = {kit.nfet: "n", kit.pfet: "p"}
     devices = [replace_model(device, kinds) for device in devices]
@@ -93,8 +92,3 @@ def draw(devices, design, kit, library, records):
         column, = [c for c in built.columns["core"] if c.net == net]
         record.pin(net, "met1", column.x - 0.115, column.low, column.x + 0.115, column.high)
     return record
-
-
-def replace_model(device, kinds):
-    from dataclasses import replace
-    return replace(device, model=kinds[device.model])

@@ -104,3 +104,8 @@ def check_placement(devices, entries):
         count = base.count(d.name)
         if count not in (1, 2) or (count == 2 and f"{d.name}_1" not in placed):
             raise ValueError(f"{d.name} is placed {count} times")
+
+
+def replace_model(device, kinds):
+    """The device with its kit model named by its kind, n or p, as the placer draws it."""
+    return replace(device, model=kinds[device.model])

@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field, replace
 
 from . import rules as r
-from .placer import draw_entry
+from .placer import Pair, Taps, draw_entry
 from .primitives import LANES, N_EDGE, P_EDGE, PAD_Y, COLUMN_ROOM, wells_and_implants
 from .rules import snap
 
@@ -64,7 +64,6 @@ class Built:
 
 def row_extent(row, tap_depth):
     """Lowest and highest reach of a row's strips and gate lanes about its origin."""
-    from .placer import Pair, Taps
     p_depth = n_depth = 0.0
     for entry in row.entries:
         if isinstance(entry, Taps):
