@@ -37,26 +37,16 @@ Shold1 xdut.p1 vdd hold 0 hold_sw
 Shold7 xdut.p7 vdd hold 0 hold_sw
 Shold3 xdut.p3 vdd hold 0 hold_sw
 
-* two AO22 inputs, 8.0 fF by hand from oxide and overlap and 6.4 fF simulated at tt (studies/load)
-.param cload=6.4f
+* each output the macro uses carries two AO22 inputs and one driver input: 6.4 fF and 3.2 fF
+* simulated at tt (studies/load), until those cells are drawn
+.param cload=9.6f
 
-* load every output with two AO22 inputs
-Xdut vdd 0 vctrl en ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 b0 b1 b2 b3 b4 b5 b6 b7 ring_vco
+Xdut vdd 0 vctrl en vn vbp ck0 ck4 b0 b3 b4 b7 ring_vco
 Cck0 ck0 0 {cload}
-Cck1 ck1 0 {cload}
-Cck2 ck2 0 {cload}
-Cck3 ck3 0 {cload}
 Cck4 ck4 0 {cload}
-Cck5 ck5 0 {cload}
-Cck6 ck6 0 {cload}
-Cck7 ck7 0 {cload}
 Cb0 b0 0 {cload}
-Cb1 b1 0 {cload}
-Cb2 b2 0 {cload}
 Cb3 b3 0 {cload}
 Cb4 b4 0 {cload}
-Cb5 b5 0 {cload}
-Cb6 b6 0 {cload}
 Cb7 b7 0 {cload}
 
 .options klu

@@ -1,5 +1,6 @@
 """Cell netlists against their size tables"""
 
+import json
 import re
 from collections import Counter
 
@@ -9,7 +10,7 @@ from conftest import CASES
 from delay_window.cells import CELLS, by_name, ring_vco
 from delay_window.design import load_design
 from delay_window.layout.rows import Channel
-from delay_window.netlist import parse, render, subckt_ports
+from delay_window.netlist import flatten, parse, render, subckt_ports
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -27,6 +28,10 @@ ROLES = {
         "PA": "half_p", "PB": "half_p", "PC": "half_p", "PD": "half_p",
         "NLA": "latch_n", "NLB": "latch_n", "PLA": "latch_p", "PLB": "latch_p",
     },
+    "blend_dummy": {
+        "NA": "half_n", "NB": "half_n", "NC": "half_n", "ND": "half_n",
+        "PA": "half_p", "PB": "half_p", "PC": "half_p", "PD": "half_p",
+    },
     "ring_vco": {
         "BN": "bias_n", "BF": "bias_floor_n", "BP": "bias_p", "EN": "enable_n", "EP": "enable_p",
         "TN": "pass_n", "TP": "pass_p", "CN": "cut_n", "CP": "cut_p",
@@ -42,7 +47,7 @@ def distinct():
 
 
 def test_registry_lists_children_first():
-    assert [cell.NAME for cell in CELLS] == ["vco_stage", "blend", "ring_vco"]
+    assert [cell.NAME for cell in CELLS] == ["vco_stage", "blend", "blend_dummy", "ring_vco"]
     assert by_name("blend").NAME == "blend"
     with pytest.raises(KeyError, match="nocell"):
         by_name("nocell")
@@ -50,7 +55,7 @@ def test_registry_lists_children_first():
 
 def test_distinct_table_gives_every_role_its_own_size(distinct):
     design, _ = distinct
-    sizes = [tuple(size.values()) for cell in CELLS for size in design[cell.NAME].values()]
+    sizes = [tuple(size.values()) for cell in CELLS if cell.NAME in design for size in design[cell.NAME].values()]
     assert len(set(sizes)) == len(sizes)
 
 
@@ -62,7 +67,7 @@ def test_netlist_holds_exactly_the_devices_of_the_table(distinct, name):
     assert Counter(d.name for d in devices) == Counter(roles.keys())
     for device in devices:
         role = roles[device.name]
-        size = design[name][role]
+        size = design[getattr(by_name(name), "SIZES_FROM", name)][role]
         assert device.model == (NFET if role.endswith("_n") else PFET), device.name
         assert device.w == pytest.approx(size["w"]), device.name
         assert device.l == pytest.approx(size["l"]), device.name
@@ -83,15 +88,54 @@ def test_fingers_are_written_as_parallel_devices(distinct):
 
 def ring_instances(texts):
     _, _, instances = parse(texts["ring_vco"])["ring_vco"]
-    ports = {name: subckt_ports(texts[name], name) for name in ("vco_stage", "blend")}
+    ports = {name: subckt_ports(texts[name], name) for name in ("vco_stage", "blend", "blend_dummy")}
     return {i.name: (i.cell, dict(zip(ports[i.cell], i.nets))) for i in instances}
 
 
-def test_ring_places_four_stages_and_eight_blends(distinct):
+def test_ring_places_four_stages_three_blends_and_five_dummies(distinct):
     _, texts = distinct
     instances = ring_instances(texts)
-    assert Counter(cell for cell, _ in instances.values()) == {"vco_stage": 4, "blend": 8}
+    assert Counter(cell for cell, _ in instances.values()) == {"vco_stage": 4, "blend": 3, "blend_dummy": 5}
     assert {name for name, (cell, _) in instances.items() if cell == "vco_stage"} == {"S1", "S2", "S3", "S4"}
+    # only the cells whose outputs the macro takes are whole
+    assert {name for name, (cell, _) in instances.items() if cell == "blend"} == {"I0", "I3", "J1"}
+
+
+def test_every_ring_node_carries_the_same_blend_inputs(distinct):
+    _, texts = distinct
+    cells = parse(texts["ring_vco"] + texts["blend"] + texts["blend_dummy"] + texts["vco_stage"])
+    flat = flatten(cells, "ring_vco")
+    blends = [d for d in flat if d.name.split("/")[0][0] in "IJ"]
+    assert len(blends) == 3 * 12 + 5 * 8
+    for j in range(8):
+        loads = sorted((d.model, d.w, d.l, d.nf) for d in blends if d.gate == f"p{j}")
+        reference = sorted((d.model, d.w, d.l, d.nf) for d in blends if d.gate == "p0")
+        # two interpolating halves and one joined pair, NMOS and PMOS: three inputs of each kind
+        assert len(loads) == 8 and loads == reference, f"p{j}"
+
+
+def test_dummy_devices_match_the_blend_inputs(distinct):
+    _, texts = distinct
+    _, whole, _ = parse(texts["blend"])["blend"]
+    _, dummy, _ = parse(texts["blend_dummy"])["blend_dummy"]
+    inputs = {d.name: d for d in whole if d.gate in ("a", "b", "an", "bn")}
+    assert sorted(inputs) == sorted(d.name for d in dummy)
+    rails = {NFET: "vss", PFET: "vdd"}
+    for device in dummy:
+        twin = inputs[device.name]
+        assert (device.model, device.gate, device.w, device.l, device.nf) == \
+            (twin.model, twin.gate, twin.w, twin.l, twin.nf), device.name
+        # drain, source and bulk on the device's own rail
+        assert {device.drain, device.source, device.bulk} == {rails[device.model]}, device.name
+
+
+def test_dummy_takes_the_blend_sizes(distinct):
+    design, _ = distinct
+    kit = load_design(CASES / "sizes_distinct.json", CELLS)[1]
+    design = json.loads(json.dumps(design))
+    design["blend"]["half_n"]["w"] = 0.84
+    _, devices, _ = parse(render(by_name("blend_dummy"), design, kit))["blend_dummy"]
+    assert {d.w for d in devices if d.model == NFET} == {0.84}
 
 
 def test_ring_feedback_is_crossed(distinct):
@@ -116,12 +160,15 @@ def test_ring_feedback_is_crossed(distinct):
 
 def test_joined_blends_take_one_node_twice(distinct):
     _, texts = distinct
-    blends = [ports for name, (cell, ports) in ring_instances(texts).items() if name.startswith("J")]
+    blends = {name: ports for name, (cell, ports) in ring_instances(texts).items() if name.startswith("J")}
     assert len(blends) == 4
-    for j in range(8):
-        halves = [(ports["a"], ports["b"]) if ports["y"] == f"ck{j}" else (ports["an"], ports["bn"])
-                  for ports in blends if f"ck{j}" in (ports["y"], ports["yn"])]
-        assert halves == [(f"p{j}", f"p{j}")], f"ck{j}"
+    stages = {s["k"]: s for s in ring_vco.stages()}
+    for name, ports in blends.items():
+        stage = stages[int(name[1:])]
+        assert (ports["a"], ports["b"], ports["an"], ports["bn"]) == (stage["op"], stage["op"], stage["on"], stage["on"])
+    # ck(j) is node j inverted
+    assert (blends["J1"]["y"], blends["J1"]["yn"]) == ("ck0", "ck4")
+    assert (stages[1]["op"], stages[1]["on"]) == ("p0", "p4")
 
 
 def test_interpolating_blends_take_neighbouring_nodes(distinct):
@@ -133,7 +180,9 @@ def test_interpolating_blends_take_neighbouring_nodes(distinct):
         ports = instances[f"I{j}"][1]
         inputs = tuple(ports[port] for port in ("a", "b", "an", "bn"))
         assert inputs == (f"p{j}", f"p{j + 1}", f"p{j + 4}", f"p{(j + 5) % 8}"), f"I{j}"
-        assert (ports["y"], ports["yn"]) == (f"b{j}", f"b{j + 4}")
+        if "y" in ports:
+            assert (ports["y"], ports["yn"]) == (f"b{j}", f"b{j + 4}")
+    assert {j for j in range(4) if "y" in instances[f"I{j}"][1]} == {0, 3}
 
 
 def test_en_low_cuts_the_starving_bias(distinct):

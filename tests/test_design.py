@@ -60,6 +60,19 @@ def test_missing_cell_section_fails(tmp_path, design, name):
         load_design(write(tmp_path, design), CELLS)
 
 
+def test_dummy_without_the_blend_inputs_fails(tmp_path, design):
+    # the dummy takes its sizes from the blend's section, which must then hold its roles
+    del design["blend"]["half_p"]
+    with pytest.raises(DesignError, match="blend sizes missing for: half_p"):
+        load_design(write(tmp_path, design), CELLS)
+
+
+def test_dummy_with_a_section_of_its_own_fails(tmp_path, design):
+    design["blend_dummy"] = {"half_n": {"w": 5.0, "l": 0.15, "nf": 1}}
+    with pytest.raises(DesignError, match="blend_dummy takes its sizes from the blend section"):
+        load_design(write(tmp_path, design), CELLS)
+
+
 def test_cell_section_that_is_not_an_object_fails(tmp_path, design):
     design["blend"] = [0.42, 0.15, 1]
     with pytest.raises(DesignError, match="no blend section"):

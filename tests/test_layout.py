@@ -42,11 +42,21 @@ def test_registry_builds_every_cell(built):
         assert [cell.name for cell in layout.top_cells()] == [name]
 
 
-def test_ring_places_four_tiles_and_eight_blends(built):
+def test_ring_places_four_tiles_three_blends_and_five_dummies(built):
     build, _, _ = built
     layout = read(build / "gds" / "ring_vco.gds")
     children = Counter(layout.cell(i.cell_index).name for i in layout.top_cell().each_inst())
-    assert children == {"vco_stage": 4, "blend": 8}
+    assert children == {"vco_stage": 4, "blend": 3, "blend_dummy": 5}
+
+
+def test_dummy_inputs_stand_where_the_blend_inputs_stand(built):
+    _, records, _ = built
+    blend, dummy = records["blend"], records["blend_dummy"]
+    assert dummy.outline == blend.outline
+    for net in ("a", "b", "an", "bn", "vdd", "vss"):
+        assert dummy.pins[net].box == blend.pins[net].box, net
+    # no output and no latch
+    assert "y" not in dummy.pins and "yn" not in dummy.pins
 
 
 @pytest.mark.parametrize("name", NAMES)

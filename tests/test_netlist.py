@@ -35,8 +35,8 @@ def test_every_ring_node_carries_the_same_loads(path):
 
 def test_flattened_ring_names_devices_by_path():
     devices = {d.name: d for d in flatten(ring(ROOT / "designs" / "pd.json"), "ring_vco")}
-    # bias branch, cut and enable inverter, four stages, eight blends
-    assert len(devices) == 9 + 4 * 15 + 8 * 12
+    # bias branch, cut and enable inverter, four stages, three blends and five dummies
+    assert len(devices) == 9 + 4 * 15 + 3 * 12 + 5 * 8
     assert (devices["S1/NA"].gate, devices["S1/NA"].drain, devices["S1/NA"].source) == ("p3", "p0", "S1/sn")
     assert devices["I2/NB"].gate == "p3"
 

@@ -8,7 +8,7 @@ from .decks import DeckError
 from .design import DesignError
 from .kit import KitError
 from .layout_cmd import layout_pd
-from .phases import run, table
+from .phases import run, tables
 
 
 def main(argv=None):
@@ -18,10 +18,11 @@ def main(argv=None):
     layout.add_argument("design", choices=["pd"])
     layout.add_argument("--sizes", default="designs/pd.json", help="size table")
     layout.add_argument("--root", default=".", help="project root; outputs go to its build/")
-    phases = commands.add_parser("phases", help="phase spacing of the extracted ring")
+    phases = commands.add_parser("phases", help="phases and output edges of the extracted ring at 1 GHz")
     phases.add_argument("design", choices=["pd"])
     phases.add_argument("--corners", default="tt,ss_hot,ff_cold")
-    phases.add_argument("--vctrl", type=float, default=1.0, help="control voltage, V")
+    phases.add_argument("--workers", type=int, default=3, help="ngspice runs at a time")
+    phases.add_argument("--cload", default="9.6f", help="load on every output")
     phases.add_argument("--root", default=".")
     args = parser.parse_args(argv)
 
@@ -29,12 +30,17 @@ def main(argv=None):
         if args.command == "layout":
             layout_pd(Path(args.root), Path(args.sizes))
         elif args.command == "phases":
-            results = run(Path(args.root), args.corners.split(","), args.vctrl)
-            print(table(results, args.vctrl))
+            results = run(Path(args.root), args.corners.split(","), workers=args.workers, cload=args.cload)
             for name, result in results.items():
-                for key, label in (("nodes", "ring node"), ("outputs", "ck"), ("blends", "b")):
-                    steps = " ".join(f"{value:.4f}" for value in result[key])
-                    print(f"{name}: {label} spacings in T/8: {steps}")
+                print(f"{name}: vctrl = {result['vctrl']:.4f} V, f_ghz = {result['f_ghz']:.4f} "
+                      f"after {result['runs']} search runs")
+            point, edges = tables(results)
+            print(point)
+            print()
+            print(edges)
+            for name, result in results.items():
+                steps = " ".join(f"{value:.4f}" for value in result["nodes"])
+                print(f"{name}: ring node spacings in T/8: {steps}")
     except (DeckError, DesignError, KitError) as error:
         print(f"delay-window: {error}", file=sys.stderr)
         return 2

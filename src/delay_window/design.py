@@ -28,22 +28,32 @@ def load_design(path, cells):
         raise DesignError(f"size table {path} does not hold a table")
     kit = load_kit(design.get("kit", ""))
     for cell in cells:
-        check_sizes(cell, design.get(cell.NAME), kit)
+        if hasattr(cell, "SIZES_FROM") and cell.NAME in design:
+            raise DesignError(f"{cell.NAME} takes its sizes from the {cell.SIZES_FROM} section, "
+                              "so it has no section of its own")
+        check_sizes(cell, sizes_of(cell, design), kit)
     return design, kit
+
+
+def sizes_of(cell, design):
+    """A cell's size section: its own, or, for a cell that copies another's devices
+    (SIZES_FROM), that cell's, so that the copy cannot drift from it."""
+    return design.get(getattr(cell, "SIZES_FROM", cell.NAME))
 
 
 def check_sizes(cell, sizes, kit):
     """Every role of the cell has a legal size, and the cell's drawing rules hold."""
     name = cell.NAME
     if not isinstance(sizes, dict):
-        raise DesignError(f"size table has no {name} section")
+        raise DesignError(f"size table has no {getattr(cell, 'SIZES_FROM', name)} section")
     missing = sorted(set(cell.ROLES) - set(sizes))
     if missing:
         raise DesignError(f"{name} sizes missing for: {', '.join(missing)}")
     extra = sorted(set(sizes) - set(cell.ROLES))
-    if extra:
+    if extra and not hasattr(cell, "SIZES_FROM"):
         raise DesignError(f"{name} sizes for unknown roles: {', '.join(extra)}")
-    for role, size in sizes.items():
+    for role in cell.ROLES:
+        size = sizes[role]
         check_size(f"{name}.{role}", size, kit)
     for role in getattr(cell, "SPLIT", ()):
         if sizes[role]["nf"] % 2:

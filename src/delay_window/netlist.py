@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from .design import check_sizes
+from .design import check_sizes, sizes_of
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -42,7 +42,7 @@ def environment():
 
 def render(cell, design, kit):
     """The netlist of one registered cell, from its template and its size table."""
-    sizes = design.get(cell.NAME)
+    sizes = sizes_of(cell, design)
     check_sizes(cell, sizes, kit)
     models = {role: kit.model(kind) for role, kind in cell.ROLES.items()}
     template = environment().get_template(f"{cell.NAME}.spice.j2")

@@ -1,4 +1,4 @@
-"""Phase spacing of the extracted ring"""
+"""Ring phases at 1 GHz"""
 
 import subprocess
 from pathlib import Path
@@ -7,25 +7,60 @@ from . import decks
 from .decks import DeckError
 from .kit import load_kit
 
-NETS = ("p", "ck", "b")
+OUTPUTS = ("ck0", "ck4", "b0", "b3", "b4", "b7")
+
+# edges after a rising edge of ring node 0: figure, net and sense
+EDGES = (
+    ("b3_rise", "b3", "rise"),
+    ("b0_fall", "b0", "fall"),
+    ("b4_rise", "b4", "rise"),
+    ("b7_fall", "b7", "fall"),
+    ("ck4_rise", "ck4", "rise"),
+)
+
+# An edge is searched from GUARD before the node 0 edge, because b3 and b7 can cross
+# before it. One found later than REACH periods after it is the wrong edge.
+GUARD = 40e-12
+REACH = 0.75
+
+TARGET = 1e-9
+TOLERANCE = 0.005
 
 
 class MeasureError(DeckError):
     pass
 
 
-def read_times(text):
-    """The period and the rising edge of every ring node, ck output and b output, from a run's log."""
+def read_run(text):
+    """The figures of one run of the phases deck, with every search failure named."""
     try:
         values = decks.figures(text)
     except DeckError as error:
         raise MeasureError(str(error)) from None
-    missing = [name for name in ["period"] + [f"{net}{j}" for net in NETS for j in range(8)]
-               if name not in values]
+
+    # report the search's own failures
+    if "stalled_vctrl" in values:
+        raise MeasureError(f"node 0 made fewer than two rising edges after settling at "
+                           f"vctrl = {values['stalled_vctrl']:.4f} V")
+    if "unread_vctrl" in values:
+        raise MeasureError(f"no whole period of node 0 was read at vctrl = {values['unread_vctrl']:.4f} V")
+    if "f_lo_ghz" in values and "f_hi_ghz" in values:
+        low, high = values["f_lo_ghz"], values["f_hi_ghz"]
+        if (low - 1) * (high - 1) >= 0:
+            raise MeasureError(f"1 GHz lies outside the ring's range: {low:.4f} GHz at the first "
+                               f"vctrl and {high:.4f} GHz at the second")
+
+    needed = ["vctrl_v", "search_runs", "period", "tref"]
+    needed += [f"p{j}" for j in range(1, 8)] + [name for name, _, _ in EDGES]
+    missing = [name for name in needed if name not in values]
     if missing:
         raise MeasureError(f"the run printed no value for {', '.join(missing)}")
-    if values["period"] <= 0:
-        raise MeasureError("the period is not positive")
+
+    period = values["period"]
+    if abs(period - TARGET) > TOLERANCE * TARGET:
+        raise MeasureError(f"the period at vctrl = {values['vctrl_v']:.4f} V is {period * 1e12:.2f} ps "
+                           f"after {values['search_runs']:.0f} search runs, not within "
+                           f"{100 * TOLERANCE:.1f}% of 1 ns")
     return values
 
 
@@ -34,6 +69,7 @@ def spacing(edges, period):
     to phase 0 one period later. Edges are the next rising edges after a reference."""
     if len(edges) != 8:
         raise MeasureError(f"need eight edges, got {len(edges)}")
+
     # order the edges in time from the first phase, wrapping into one period
     start = edges[0]
     relative = [((edge - start) % period) for edge in edges]
@@ -51,17 +87,58 @@ def worst(spacings):
     return max((value - 1.0 for value in spacings), key=abs)
 
 
-def spacings(values):
+def edge_times(values):
+    """Each edge in seconds after the node 0 edge, and the width and centre of A."""
     period = values["period"]
+    reach = REACH * period
+    times = {}
+    for name, _, _ in EDGES:
+        offset = values[name] - values["tref"]
+        if not -GUARD <= offset <= reach:
+            raise MeasureError(f"{name} lies {offset * 1e12:+.1f} ps from the node 0 edge, outside "
+                               f"{-GUARD * 1e12:.0f} ps to {reach * 1e12:+.0f} ps")
+        times[name] = offset
+
+    # take A from the rise of b3 to the rise of b4
+    times["a_width"] = times["b4_rise"] - times["b3_rise"]
+    times["a_centre"] = (times["b3_rise"] + times["b4_rise"]) / 2 - times["ck4_rise"]
+    return times
+
+
+def measure(text):
+    values = read_run(text)
+    period = values["period"]
+    nodes = [values["tref"]] + [values[f"p{j}"] for j in range(1, 8)]
     return {
+        "vctrl": values["vctrl_v"],
         "f_ghz": 1e-9 / period,
-        "nodes": spacing([values[f"p{j}"] for j in range(8)], period),
-        "outputs": spacing([values[f"ck{j}"] for j in range(8)], period),
-        "blends": spacing([values[f"b{j}"] for j in range(8)], period),
+        "runs": round(values["search_runs"]),
+        "nodes": spacing(nodes, period),
+        "edges": edge_times(values),
     }
 
 
-def run(root, names, vctrl, stop_ns=40, workers=3, cload="6.4f"):
+def render(corner, cload="9.6f", stop_ns=16, settle_ns=10, steps=8, search_tolerance=0.001):
+    params = corner.get("params", {})
+    missing = [key for key in ("vctrl_lo", "vctrl_hi") if key not in params]
+    if missing:
+        raise MeasureError(f"corner {corner['name']} has no {', '.join(missing)} to start the search from")
+    if stop_ns <= settle_ns:
+        raise MeasureError(f"the runs stop at {stop_ns} ns, before the ring settles at {settle_ns} ns")
+
+    # measure the ring nodes from the node 0 edge and the outputs from GUARD before it
+    edges = [(f"p{j}", f"xdut.p{j}", "rise", "") for j in range(1, 8)]
+    edges += [(name, net, sense, f" - {GUARD * 1e12:g}p") for name, net, sense in EDGES]
+    return decks.render(
+        "phases.spice.j2", corner=corner, outputs=OUTPUTS, edges=edges, cload=cload,
+        vctrl_lo=decks.spice_number("vctrl_lo", params["vctrl_lo"]),
+        vctrl_hi=decks.spice_number("vctrl_hi", params["vctrl_hi"]),
+        stop=stop_ns, settle=settle_ns, steps=steps, tolerance=search_tolerance,
+        search_step=10, final_step=5,
+    )
+
+
+def run(root, names, workers=3, cload="9.6f"):
     root = Path(root)
     kit = load_kit("sky130")
     corners = decks.corners(root)
@@ -82,19 +159,33 @@ def run(root, names, vctrl, stop_ns=40, workers=3, cload="6.4f"):
     paths = []
     for name in names:
         corner = corners[name]
-        text = decks.render("phases.spice.j2", corner=corner, vctrl=vctrl, stop=stop_ns, cload=cload)
         header = decks.header(corner, kit, includes=[netlist])
-        paths.append(decks.write_deck(root / "build" / "phases" / name, text, header, name="phases.sp"))
+        paths.append(decks.write_deck(root / "build" / "phases" / name, render(corner, cload=cload),
+                                      header, name="phases.sp"))
 
     runs = decks.run(paths, workers=workers)
-    return {name: spacings(read_times(done.stdout)) for name, done in zip(names, runs)}
+    results = {}
+    for name, done in zip(names, runs):
+        try:
+            results[name] = measure(done.stdout)
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}; see {done.deck.parent / 'run.log'}") from None
+    return results
 
 
-def table(results, vctrl):
-    lines = [f"| Corner | f at vctrl = {vctrl} V (GHz) | Ring node spacing, worst (% of T/8) "
-             "| ck spacing, worst (% of T/8) | b spacing, worst (% of T/8) |",
-             "|---|---|---|---|---|"]
+def tables(results):
+    """Two markdown tables: the 1 GHz point and node spacing, and the edges in ps."""
+    point = ["| Corner | vctrl (V) | f (GHz) | Ring node spacing, worst (% of T/8) |",
+             "|---|---|---|---|"]
     for name, result in results.items():
-        lines.append(f"| {name} | {result['f_ghz']:.3f} | {100 * worst(result['nodes']):+.2f} "
-                     f"| {100 * worst(result['outputs']):+.2f} | {100 * worst(result['blends']):+.2f} |")
-    return "\n".join(lines)
+        point.append(f"| {name} | {result['vctrl']:.4f} | {result['f_ghz']:.4f} "
+                     f"| {100 * worst(result['nodes']):+.2f} |")
+
+    edges = ["| Corner | b3 rise (ps) | b0 fall (ps) | b4 rise (ps) | b7 fall (ps) | ck4 rise (ps) "
+             "| a_width_ps | a_centre_ps |",
+             "|---|---|---|---|---|---|---|---|"]
+    for name, result in results.items():
+        figures = [result["edges"][key] for key, _, _ in EDGES]
+        figures += [result["edges"]["a_width"], result["edges"]["a_centre"]]
+        edges.append(f"| {name} | " + " | ".join(f"{1e12 * value:+.1f}" for value in figures) + " |")
+    return "\n".join(point), "\n".join(edges)

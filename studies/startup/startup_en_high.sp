@@ -8,24 +8,14 @@ Vdd vdd 0 pwl(0 0 1n 1.8)
 Ven en 0 pwl(0 0 1n 1.8)
 Vctrl vctrl 0 0.9
 
-* load every ck and b output with two AO22 inputs
-.param cload=6.4f
-Xdut vdd 0 vctrl en ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 b0 b1 b2 b3 b4 b5 b6 b7 ring_vco
+* load every output with two AO22 inputs and one driver input
+.param cload=9.6f
+Xdut vdd 0 vctrl en vn vbp ck0 ck4 b0 b3 b4 b7 ring_vco
 Cck0 ck0 0 {cload}
-Cck1 ck1 0 {cload}
-Cck2 ck2 0 {cload}
-Cck3 ck3 0 {cload}
 Cck4 ck4 0 {cload}
-Cck5 ck5 0 {cload}
-Cck6 ck6 0 {cload}
-Cck7 ck7 0 {cload}
 Cb0 b0 0 {cload}
-Cb1 b1 0 {cload}
-Cb2 b2 0 {cload}
 Cb3 b3 0 {cload}
 Cb4 b4 0 {cload}
-Cb5 b5 0 {cload}
-Cb6 b6 0 {cload}
 Cb7 b7 0 {cload}
 
 * kick p0 with a charge, used only in the stuck-state cases

@@ -5,7 +5,7 @@
 * Where stuck is 1, the ring stays still until en has been low once with vdd up.
 * While en is high the ring draws i0 + ci * f from vdd, with f in Hz from the same
 * expression, whether or not it runs.
-.subckt ring_vco vdd vss vctrl en ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 b0 b1 b2 b3 b4 b5 b6 b7
+.subckt ring_vco vdd vss vctrl en vn vbp ck0 ck4 b0 b3 b4 b7
 Barm 0 arm I = (v(en) < 0.9) * (v(vdd, vss) > 1.5) * 1e10
 Carm arm 0 1
 Rarm arm 0 1e15
@@ -15,20 +15,13 @@ Cphase phase 0 1
 Rphase phase 0 1e15
 Bck0 ck0 vss V = 0.9 + 0.9 * tanh(4 * sin(2 * pi * v(phase)))
 Bck4 ck4 vss V = 0.9 - 0.9 * tanh(4 * sin(2 * pi * v(phase)))
-Rck1 ck1 vss 1k
-Rck2 ck2 vss 1k
-Rck3 ck3 vss 1k
-Rck5 ck5 vss 1k
-Rck6 ck6 vss 1k
-Rck7 ck7 vss 1k
+* the other outputs and the starving bias stand still
 Rb0 b0 vss 1k
-Rb1 b1 vss 1k
-Rb2 b2 vss 1k
 Rb3 b3 vss 1k
 Rb4 b4 vss 1k
-Rb5 b5 vss 1k
-Rb6 b6 vss 1k
 Rb7 b7 vss 1k
+Rvn vn vss 1k
+Rvbp vbp vss 1k
 
 * supply current
 Bidd vdd vss I = (v(en) > 0.9) * ({i0} + {ci} * max({f0} + {kv} * (v(vctrl) - 0.3) + {kq} * (v(vctrl) - 0.3) ^ 2, 0))

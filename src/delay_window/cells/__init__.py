@@ -1,9 +1,9 @@
 """Cell registry"""
 
-from . import blend, ring_vco, vco_stage
+from . import blend, blend_dummy, ring_vco, vco_stage
 
 # children come before the cells that place them
-CELLS = [vco_stage, blend, ring_vco]
+CELLS = [vco_stage, blend, blend_dummy, ring_vco]
 
 
 def by_name(name):

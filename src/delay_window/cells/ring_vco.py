@@ -10,9 +10,16 @@ from ..layout.record import CellRecord, transform
 from ..layout.rows import Channel, Row, Track, band_level, build
 from ..netlist import parse, render
 from . import blend as blend_cell
+from . import blend_dummy
+
+PORTS_OF = {"blend": blend_cell.PORTS, "blend_dummy": blend_dummy.PORTS}
 
 NAME = "ring_vco"
-PORTS = ["vdd", "vss", "vctrl", "en"] + [f"ck{j}" for j in range(8)] + [f"b{j}" for j in range(8)]
+# the outputs that the detector takes: ck4 is clk_int and ck0 its complement's dummy load,
+# b3 and b4 start and end A, and b0 and b7 are their blends' other outputs
+OUTPUTS = ["ck0", "ck4", "b0", "b3", "b4", "b7"]
+# vn and vbp are the starving bias, which the delay line shares
+PORTS = ["vdd", "vss", "vctrl", "en", "vn", "vbp"] + OUTPUTS
 ROLES = {
     "bias_n": "n", "bias_floor_n": "n", "bias_p": "p",
     "enable_n": "n", "enable_p": "p",
@@ -38,8 +45,13 @@ def stages():
     return result
 
 
+# the blend cells whose outputs the macro uses: b0 with b4, b3 with b7, and ck0 with ck4;
+# the other five positions hold blend_dummy on the same nodes
+WHOLE = ("I0", "I3", "J1")
+
+
 def context(design):
-    return {"stages": stages()}
+    return {"stages": stages(), "outputs": OUTPUTS, "whole": WHOLE}
 
 
 # tiles along the row, left to right, and which are mirrored; every link then spans two
@@ -113,6 +125,7 @@ def renamed_frame(frame):
 
 def draw(devices, design, kit, library, records):
     tile, blend = records["vco_stage"], records["blend"]
+    cells = {"blend": blend, "blend_dummy": records["blend_dummy"]}
     kinds = {kit.nfet: "n", kit.pfet: "p"}
     devices = [replace_model(device, kinds) for device in devices if device.model in kinds]
     canvas = Canvas(NAME, library)
@@ -184,9 +197,10 @@ def draw(devices, design, kit, library, records):
     pins = {}
     for name, (x, flip, yb) in instances.items():
         origin = x + bwidth if flip else x
-        canvas.place(blend.canvas, origin, yb, flip_x=flip, flip_y=True)
-        ports = dict(zip(blend_cell.PORTS, blends[name].nets))
-        for port, pin in blend.pins.items():
+        cell = cells[blends[name].cell]
+        canvas.place(cell.canvas, origin, yb, flip_x=flip, flip_y=True)
+        ports = dict(zip(PORTS_OF[blends[name].cell], blends[name].nets))
+        for port, pin in cell.pins.items():
             pins[(name, port)] = (ports[port], transform(pin.box, origin, yb, flip, True))
 
     # the far rail of each blend row runs on over the bias block, where a strap joins it to
@@ -211,11 +225,12 @@ def draw(devices, design, kit, library, records):
         if not name.startswith("J"):
             continue
         origin = x + bwidth if flip else x
+        cell = cells[blends[name].cell]
         for first, (second, row) in blend_cell.TIES.items():
-            level = band_level(blend.built, "blend", row)
+            level = band_level(cell.built, "blend", row)
             ends = []
             for port in (first, second):
-                local = blend.pins[port].box
+                local = cell.pins[port].box
                 centre = (local[0] + local[2]) / 2
                 low, high = sorted((local[1], local[3]))
                 ring_x = origin - centre if flip else origin + centre
@@ -311,7 +326,8 @@ def draw(devices, design, kit, library, records):
         if port in ("y", "yn"):
             x = (box[0] + box[2]) / 2
             record.pin(net, "met2", x - 0.2, box[1], x + 0.2, box[3])
-    for channel, net in (("top", "vdd"), ("bottom", "vss"), ("a", "vctrl"), ("a", "en")):
+    for channel, net in (("top", "vdd"), ("bottom", "vss"), ("a", "vctrl"), ("a", "en"), ("bottom", "vn"),
+                         ("b", "vbp")):
         track = bias.tracks[channel][net]
         record.pin(net, "met2", track.left + 0.2, track.y - track.width / 2, track.left + 0.6,
                    track.y + track.width / 2)

@@ -24,6 +24,13 @@ class Taps:
     join: bool = False
 
 
+@dataclass
+class Gap:
+    """Room left empty in a row, where another cell drawn on the same frame has an item."""
+    name: str
+    width: float
+
+
 def halves(device):
     half = replace(device, w=device.w / 2, nf=device.nf // 2)
     return replace(half, name=device.name + "_1"), replace(half, name=device.name + "_2")

@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field, replace
 
 from . import rules as r
-from .placer import Pair, Taps, draw_entry
+from .placer import Gap, Taps, draw_entry
 from .primitives import LANES, N_EDGE, P_EDGE, PAD_Y, COLUMN_ROOM, wells_and_implants
 from .rules import snap
 
@@ -66,6 +66,8 @@ def row_extent(row, tap_depth):
     """Lowest and highest reach of a row's strips and gate lanes about its origin."""
     p_depth = n_depth = 0.0
     for entry in row.entries:
+        if isinstance(entry, Gap):
+            continue
         if isinstance(entry, Taps):
             p_depth = max(p_depth, tap_depth if entry.p else 0.0)
             n_depth = max(n_depth, tap_depth if entry.n else 0.0)
@@ -121,6 +123,9 @@ def build(canvas, stackup, tap_depth, width=None, frame=None):
             canvas.origin = (0.0, 0.0)
             continue
         for entry in row.entries:
+            if isinstance(entry, Gap):
+                x = snap(x + entry.width)
+                continue
             item = draw_entry(canvas, x, entry, tap_depth)
             placed.append(item)
             x = snap(item.x1 + GAP - COLUMN_ROOM)
@@ -129,7 +134,7 @@ def build(canvas, stackup, tap_depth, width=None, frame=None):
         items[row.name] = placed
         columns[row.name] = [replace(c, low=c.low + dy, high=c.high + dy)
                              for item in placed for c in item.columns]
-        joined[row.name] = {round(c.x, 4) for entry, item in zip(row.entries, placed)
+        joined[row.name] = {round(c.x, 4) for entry, item in zip([e for e in row.entries if not isinstance(e, Gap)], placed)
                             if getattr(entry, "join", False) for c in item.columns}
     right = max(item.x1 for placed in items.values() for item in placed) + EDGE
     rows = [row for row in rows if row.entries]
