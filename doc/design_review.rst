@@ -1,10 +1,10 @@
 Design review
 =============
 
-These tables follow the twenty findings of the three reviews of the PD/VCO plan: the
+These tables follow the twenty-seven findings of the three reviews of the PD/VCO plan: the
 design review, the second review and the review of the plan change. Each row gives the failing case, its severity, the fix in the design, and the
 test or run that covers it in this repository. Only the ring VCO ``ring_vco`` and its
-cells ``vco_stage`` and ``blend`` are built so far, so rows whose part is not built say so
+cells ``vco_stage``, ``blend`` and ``blend_dummy`` are built so far, so rows whose part is not built say so
 and point to the pending row that keeps them open.
 
 Findings of the first review
@@ -206,10 +206,74 @@ Findings of the review of the plan change
      - The final loads of the ring nodes came only with the macro, so the ring and the
        line would have been signed off and trimmed on lighter nodes.
      - vco_high and line_tracking fail once the macro is assembled.
-     - ``ring_vco`` carries its final blends: the joined blends give ck0 to ck7 and the
-       interpolating blends b0 to b7, each a ``blend`` cell with its latch, and every
-       bench loads each of the sixteen outputs with 6.4 fF, the load of two AO22 inputs.
+     - ``ring_vco`` carries its final blends: whole ``blend`` cells with their latch where
+       the macro takes ck0, ck4, b0, b3, b4 and b7, and ``blend_dummy`` at the other five
+       positions (finding 21). Every bench loads each of the six outputs with 9.6 fF, the
+       load of two AO22 inputs and one driver input.
      - vco_high and ring_supply of ``signoff run signoff/pd.toml`` on the extracted ring
        at all eleven corners. vco_high is met. ring_supply is not: it stands on
-       ``signoff/pending`` with its four attempts in ``signoff/pd.toml``. line_tracking
+       ``signoff/pending`` with its five attempts in ``signoff/pd.toml``. line_tracking
        follows with the delay line (``release1:cell:delay_line``).
+   * - 21
+     - Five of the ring's eight blend cells switched for nothing: their outputs charged
+       their loads every period and their interpolators fought on every edge.
+     - ring_supply, macro_supply and the supply row carry about 0.3 mA for no function.
+     - The five unused cells are ``blend_dummy``: the blend's input devices at their places,
+       with drain and source on their rails.
+     - ring_supply of ``signoff run signoff/pd.toml``, recorded as attempt 5 in
+       ``studies/ring_supply/``: 1.393 mA to 1.522 mA against 1.759 mA to 1.966 mA with
+       eight whole blends, still over 1.0 mA. The node spacing of ``delay-window phases
+       pd`` at 1 GHz and the tests of ``tests/test_cells.py``, which check that every ring
+       node carries the same blend inputs.
+   * - 22
+     - A line of ring tiles draws more than the macro can carry: 1.09 mA to 1.22 mA on
+       the schematic against a line budget of 0.85 mA.
+     - line_supply fails at every corner and the supply row at the fast corners.
+     - The line stage is the ring's tile with half the fingers and the same width per
+       finger.
+     - Not built. The line stage and its rows are open under ``release1:cell:delay_line``,
+       ``pd:spec:line_supply`` and ``pd:spec:line_tracking``.
+   * - 23
+     - The current projection left out the line's tap blends, a second blend on every
+       line node, a bias branch of the line's own and the converter.
+     - The supply row fails at ff, 100 C, and line_supply at every corner.
+     - dout_int comes from the data_d1 blend, the line runs on the ring's vn and vbp, and
+       the ring's tile is redrawn for about 12 fF a node before the line is built.
+     - In part. ``ring_vco`` brings vn and vbp out as ports. The redrawn tile, the line and
+       the macro are open under ``release1:cell:delay_line``, ``release1:cell:pd_vco``,
+       ``pd:spec:line_supply``, ``pd:spec:macro_supply`` and ``pd:spec:supply``.
+   * - 24
+     - The planned line was not the studied line: two joined blends on every line node
+       and single-finger devices at ring size.
+     - line_tracking and window_high fail until the stage is trimmed away from the
+       studied point.
+     - One joined blend a line node, single-finger devices halved down to 0.42 um, and
+       the planned line run on the schematic at eleven corners before it is drawn.
+     - Not built. Open under ``release1:cell:delay_line`` and ``pd:spec:line_tracking``.
+   * - 25
+     - A bias branch of the line's own moves Tdelay by 10 ps to 15 ps, one sigma, where
+       lock cannot see it.
+     - window_low and window_high fail on a few percent of parts at sf, 0 C.
+     - The line runs on the ring's vn and vbp with MOS decoupling, and the spo bench
+       prints the window margins over the mismatch samples.
+     - In part. ``ring_vco`` brings vn and vbp out as ports. The rows window_mc_low and
+       window_mc_high are written in ``signoff/pd.toml`` and open on ``signoff/pending``
+       until the spo bench exists.
+   * - 26
+     - A from a rising and a falling blend edge was too wide and off centre.
+     - a_width fails at ss, 100 C and fs, 100 C, pin_offset at fs, 100 C, and lock_pulse is
+       at risk at sf, 0 C.
+     - A starts on the rise of b3 and ends on the rise of b4, which needs b4 inverted.
+     - In part. ``delay-window phases pd`` measured both constructions on the extracted
+       ring at five corners (``doc/ring_vco.rst``, section Phase spacing): from the rise
+       of b3 to the fall of b0, T0/2 reaches 80 ps; from the rise of b3 to the rise of b4
+       it lies from 62.4 ps to 63.6 ps, with its centre 7.9 ps to 10.3 ps after the rise
+       of ck4. The gates and the a_width and pin_offset rows are open under
+       ``release1:cell:pd_logic``, ``pd:spec:a_width`` and ``pd:spec:pin_offset``.
+   * - 27
+     - The bench budgets did not add up to the compute limit.
+     - The compute limit and the 60 minutes of CI on two cores fail once the macro's
+       benches run.
+     - Budgets of 80, 50, 50, 90 and 40 s, and en raised as soon as vdd settles.
+     - In part. The vco deck takes 54 s to 56 s at ss_hot on the extracted ring (README,
+       section Sign-off). The other benches are not built.

@@ -3,10 +3,11 @@ Ring VCO
 
 ``ring_vco`` is the four-stage pseudo-differential ring of the PD/VCO macro. It holds four
 instances of the stage tile ``vco_stage`` (``doc/vco_stage.rst``), the bias branch, the
-enable inverter and eight instances of the blend cell ``blend`` (``doc/blend.rst``). The
-fourth stage feeds the first with its outputs crossed, so the ring gives eight phases
-spaced by T/8 on its nodes p0 to p7. Every node drives the next stage, its own stage's
-latch, the half inputs of two interpolating blends and one joined blend, which are the
+enable inverter, three instances of the blend cell ``blend`` (``doc/blend.rst``) and five
+of its input-only dummy ``blend_dummy`` (``doc/blend_dummy.rst``). The fourth stage feeds
+the first with its outputs crossed, so the ring gives eight phases spaced by T/8 on its
+nodes p0 to p7. Every node drives the next stage, its own stage's latch, and the half
+inputs of two interpolating blends and one joined blend, whole or dummy, which are the
 loads it carries in the macro. The cell contains only ``sky130_fd_pr__nfet_01v8`` and
 ``sky130_fd_pr__pfet_01v8`` devices.
 
@@ -31,18 +32,28 @@ Ports
    * - en
      - input
      - high runs the ring; must stay low until vdd has settled (see Start-up)
-   * - ck0 to ck7
+   * - vn, vbp
      - output
-     - ck(j) is node p(j) inverted by a joined blend, so ck(j+1) lags ck(j) by T/8 and
-       ck4 is the complement of ck0
-   * - b0 to b7
+     - the stages' NMOS and PMOS starving gates, for the delay line, which shares the
+       ring's bias
+   * - ck0, ck4
      - output
-     - b(j) is the blend of nodes p(j) and p(j+1), inverted, so it lies halfway between
-       ck(j) and ck(j+1)
+     - ck0 is node p0 inverted by a joined blend and ck4 is p4 inverted, so ck4 rises with
+       p0; ck4 is clk_int
+   * - b0, b4
+     - output
+     - b0 is the blend of nodes p0 and p1, inverted, and b4 that of p4 and p5; b4 rises as
+       p0 and p1 rise, T/16 after p0 and one blend delay later
+   * - b3, b7
+     - output
+     - b3 is the blend of nodes p3 and p4, inverted, and b7 that of p7 and p0; b3 rises as
+       p3 and p4 fall, T/16 before p0 and one blend delay later
 
 The ring nodes ``p0`` to ``p7`` are labelled in the layout, and benches probe them as
-``v(xdut.p0)``. In the macro every output drives two AO22 inputs, so every bench loads
-each output with 6.4 fF (``studies/load/ao22_input.sp``).
+``v(xdut.p0)``. In the macro every output drives two AO22 inputs and one driver input, so
+every bench loads each output with 9.6 fF: 6.4 fF for the AO22 inputs
+(``studies/load/ao22_input.sp``) and 3.2 fF for the driver
+(``studies/load/driver_input.sp``), both simulated at tt, until those cells are drawn.
 
 Circuit
 -------
@@ -70,7 +81,10 @@ this work, decks not kept); at 8 um the time constant is about 0.3 ns and the ri
 
 The joined blends take both outputs of one stage: the blend of stage 1 gives ck0 and
 ck4. The interpolating blend I(j) takes p(j) and p(j+1) on a and b and their complements
-on an and bn, so it gives b(j) and b(j+4).
+on an and bn, so it gives b(j) and b(j+4). Only the three blend cells whose outputs the
+macro uses are whole: J1 (ck0 and ck4), I0 (b0 and b4) and I3 (b3 and b7). The other five
+positions (J2 to J4, I1 and I2) hold ``blend_dummy`` on the same nodes, so every node keeps
+the same gate load, and no unused output switches or fights itself in an interpolator.
 
 The ring's own sizes are the ``ring_vco`` section of ``designs/pd.json``:
 
@@ -107,11 +121,13 @@ reaches its stage's outputs and the next stage's inputs through first-metal colu
 Complementary nodes run at neighbouring heights only where the links of stages 1 and 2
 leave their tile's output tracks.
 
-The joined blends sit in a row over the tiles and the interpolating blends in a row under
-them, both upside down so that each row meets the tiles' rail of its own supply. Every
+The joined blends and their dummies sit in a row over the tiles and the interpolating
+ones in a row under them, both upside down so that each row meets the tiles' rail of its own supply. Every
 node therefore has one fourth-metal drop up, to its joined blend, and two down, to the two
 interpolating blends it feeds; a joined blend's second input is tied to its first at the
-blend. A blend's inputs stand in the order a b an bn, so no drop runs beside the drop of
+blend. A dummy has the blend's outline and its inputs stand where the blend's do, so the
+drops are the same at a whole blend and at a dummy. A blend's inputs stand in the order
+a b an bn, so no drop runs beside the drop of
 its complement. The two interpolating blends at the middle of the row take their inputs from
 either side of the middle, and the upper row stands one drop pitch apart at the middle,
 so that each drop of one row falls midway between two of the other's. The bias branch and
@@ -144,7 +160,7 @@ one transient at a 25 ps step limit:
   whose mean frequency lies from 0.9 GHz to 1.1 GHz, and ``ring_idd_ma`` the current
   interpolated in frequency to 1.0 GHz between the two points around it;
 - en falls again, and ``hold_swing_v`` is the larger swing of ck0 and ck4 over 1.5 ns at
-  vctrl_hi, from 1.5 ns after en falls, and then over 1.5 ns at vctrl_lo; it is printed
+  vctrl_hi, from 3 ns after en falls, and then over 1.5 ns at vctrl_lo; it is printed
   only if the ring ran before en fell.
 
 .. list-table::
@@ -158,111 +174,112 @@ one transient at a 25 ps step limit:
      - hold (mV), at most 50
      - ring_idd_ma (mA), at most 1.0
    * - tt
-     - 0.462
-     - 1.415
-     - 1.14
-     - 1.286
-     - 0.2
-     - 1.824
+     - 0.467
+     - 1.426
+     - 1.12
+     - 1.298
+     - 0.05
+     - 1.429
    * - tt_cold
-     - 0.479
-     - 1.418
-     - 1.08
-     - 1.283
+     - 0.487
+     - 1.429
+     - 1.31
+     - 1.295
      - 0.04
-     - 1.805
+     - 1.416
    * - tt_hot
-     - 0.420
-     - 1.406
-     - 1.27
-     - 1.290
-     - 1.1
-     - 1.884
+     - 0.427
+     - 1.416
+     - 1.23
+     - 1.300
+     - 0.1
+     - 1.472
    * - ss_cold
-     - 0.420
-     - 1.243
-     - 2.77
-     - 1.057
-     - 0.03
-     - 1.759
-   * - ss_hot
-     - 0.371
-     - 1.237
-     - 2.93
-     - 1.102
-     - 0.1
-     - 1.823
-   * - ff_cold
-     - 0.545
-     - 1.580
-     - 1.02
-     - 1.469
-     - 1.8
-     - 1.860
-   * - ff_hot
-     - 0.479
-     - 1.559
-     - 1.02
-     - 1.460
-     - 2.0
-     - 1.966
-   * - sf_cold
-     - 0.475
-     - 1.362
-     - 1.17
-     - 1.283
-     - 0.01
-     - 1.787
-   * - sf_hot
      - 0.426
-     - 1.390
+     - 1.253
+     - 2.55
+     - 1.073
+     - 0.06
+     - 1.393
+   * - ss_hot
+     - 0.375
+     - 1.245
+     - 2.49
+     - 1.119
+     - 0.05
+     - 1.436
+   * - ff_cold
+     - 0.554
+     - 1.594
+     - 1.05
+     - 1.484
+     - 0.06
+     - 1.456
+   * - ff_hot
+     - 0.485
+     - 1.572
+     - 1.03
+     - 1.471
+     - 34.2
+     - 1.522
+   * - sf_cold
+     - 0.484
+     - 1.374
      - 1.11
-     - 1.314
-     - 0.4
-     - 1.876
-   * - fs_cold
-     - 0.474
-     - 1.442
-     - 1.19
-     - 1.193
+     - 1.295
      - 0.1
-     - 1.805
+     - 1.408
+   * - sf_hot
+     - 0.434
+     - 1.401
+     - 1.22
+     - 1.325
+     - 0.08
+     - 1.468
+   * - fs_cold
+     - 0.480
+     - 1.452
+     - 1.17
+     - 1.203
+     - 0.01
+     - 1.421
    * - fs_hot
-     - 0.408
-     - 1.396
-     - 1.24
-     - 1.224
+     - 0.414
+     - 1.405
+     - 1.20
+     - 1.233
      - 0.5
-     - 1.881
+     - 1.479
 
-fmax is lowest at ss_hot, 1.237 GHz, 12% above the limit and 7.5% above the 1.15 GHz that
-was aimed at. It was 1.191 GHz before en cut the bias. The bias cut cost about 1%: the deck
-of that release on the ring with a first, narrower pass gate read 1.184 GHz at ss_hot (one
-run of this work), and a 25 ps step limit reads 0.35% lower than the 10 ps of that deck.
-The smaller enable switches then gained 5% (``doc/vco_stage.rst``). fmin is highest at
-ff_cold, 0.545 GHz, and lowest at ss_hot, 0.371 GHz. hold is 2.0 mV at worst (ff_hot), at
-vctrl_hi or vctrl_lo. restart reads lowest at ss_cold, 1.057 GHz, a mean over whole
-periods from 3.5 ns after en rises, while the ring is still coming up to speed (section
-Start-up). The stretch row kvco_linearity is missed at ss_hot (2.93) and ss_cold (2.77),
-where the band from 0.9 GHz to 1.1 GHz reaches the flat top of the tuning curve, and met
-elsewhere (1.27 at most). The figure moves by up to 20% between runs of this work, as a
-period whose mean lies just inside or just outside the band adds or drops a slope: on the
-ring before the smaller switches, fs_hot read 1.79 and 1.47 in two decks that differed
-only in the length of the restart window. ring_supply is missed at every corner (section
-Ring supply). The deck is checked on an ideal ring against hand calculations in
-``tests/test_benches.py``, including the runs that must print nothing: a stalled ring, a
-ring that was never stuck, a ring that runs with en low at vctrl_hi only or at vctrl_lo
-only, and a ring with no period on the ramp, which must give no current at 1 GHz.
+fmax is lowest at ss_hot, 1.245 GHz, 13% above the limit and 8% above the 1.15 GHz that
+was aimed at, against 1.237 GHz with a whole blend at every position: the dummies and the
+heavier output loads left it within 1%. fmin is highest at ff_cold, 0.554 GHz. restart reads
+lowest at ss_cold, 1.073 GHz, a mean over whole periods from 3.5 ns after en rises, while
+the ring is still coming up to speed (section Start-up). hold is 34 mV at worst (ff_hot,
+at vctrl_hi), against 2.0 mV before, and under 0.5 mV at the other corners. The 34 mV is
+not an oscillation but stage 1 settling against its switches after en falls (section
+Start-up). ring_supply reads 1.393 mA (ss_cold) to 1.522 mA (ff_hot), 21 to 23% less than
+the 1.759 mA to 1.966 mA with eight whole blends, and is still missed at every corner
+(section Ring supply). The stretch row kvco_linearity is missed at ss_cold (2.55) and
+ss_hot (2.49), where the band from 0.9 GHz to 1.1 GHz reaches the flat top of the tuning
+curve, and met elsewhere (1.31 at most). The figure moves by up to 20% between runs of this
+work, as a period whose mean lies just inside or just outside the band adds or drops a
+slope: on the ring before the smaller switches, fs_hot read 1.79 and 1.47 in two decks that
+differed only in the length of the restart window. The deck is checked on an ideal ring
+against hand calculations in ``tests/test_benches.py``, including the runs that must print
+nothing: a stalled ring, a ring that was never stuck, a ring that runs with en low at
+vctrl_hi only or at vctrl_lo only, and a ring with no period on the ramp, which must give no
+current at 1 GHz.
 
 Bench time
 ----------
 
-The vco deck took 70 s and 84 s of user CPU time in ngspice at ss_hot, in two runs alone
-on an otherwise idle machine of the deck of a ``signoff sim signoff/pd.toml vco --corner
-ss_hot`` run of this work, against the plan's 90 s; the machine is a virtual one, and two
-runs of one deck differed by as much before (71 s and 79 s on the ring with the earlier
-enable switches). The extraction keeps
-4,513 resistors for 446 devices. Each timestep costs the same whether the ring moves or
+The vco deck took 56 s and 54 s of user CPU time in ngspice at ss_hot, in two runs of the
+deck of a ``signoff sim signoff/pd.toml vco --corner ss_hot`` run of this work, each on one
+core while a study used two others, against the plan's 80 s. With a whole blend at every
+position it took 70 s and 84 s; the machine is a virtual one, and two runs of one deck
+differed by as much before. The extraction keeps 4,419 resistors for 426 devices, against
+4,513 for 446 with eight whole blends. Each timestep costs the same whether the ring moves or
 not, and at a 25 ps step limit ngspice rarely takes a shorter step, so the time follows
 the length of the transient, 46 ns. In runs of this work on the extracted ring at
 vctrl = 0.9 V and ss_hot, 20 ns of transient took 112 s at a 5 ps limit, 54 s at 10 ps,
@@ -303,67 +320,70 @@ factors at 1, that path of the study read the sign-off figures at ss_hot within 
      - ring_idd_ma (mA)
      - kvco_spread
    * - tt, 1.8 V, 27 C
-     - 0.462
-     - 1.415
-     - 1.286
-     - 0.18
-     - 1.824
-     - 1.15
+     - 0.467
+     - 1.426
+     - 1.298
+     - 0.05
+     - 1.429
+     - 1.12
    * - ss, 1.62 V, 0 C
-     - 0.329
-     - 1.013, missed
+     - 0.333
+     - 1.023, missed
      - no value
      - 0.10
-     - 1.650
+     - 1.325
      - no value
    * - ff, 1.62 V, 100 C
-     - 0.391
-     - 1.367
-     - 1.275
-     - 0.43
-     - 1.705
-     - 1.59
+     - 0.398
+     - 1.378
+     - 1.286
+     - 0.24
+     - 1.335
+     - 1.47
    * - ss_hot, res and cap keys high
-     - 0.371
-     - 1.237
-     - 1.102
-     - 0.10
-     - 1.822
-     - 2.95
+     - 0.375
+     - 1.245
+     - 1.119
+     - 0.05
+     - 1.436
+     - 2.49
    * - ff_cold, res and cap keys low
-     - 0.545
-     - 1.580
-     - 1.469
-     - 1.8
-     - 1.861
-     - 1.02
+     - 0.554
+     - 1.594
+     - 1.484
+     - 0.06
+     - 1.456
+     - 1.05
    * - ss_hot, R x 1.63, C x 1.19
-     - 0.335
-     - 1.068, missed
-     - 0.945
-     - 0.60
-     - 1.960
-     - 7.59
+     - 0.338
+     - 1.076, missed
+     - 0.954
+     - 0.16
+     - 1.558
+     - 7.90
    * - ff_cold, R x 0.38, C x 0.81
-     - 0.619
-     - 1.895
-     - 1.742
-     - 0.21
-     - 1.756
-     - 1.10
+     - 0.628
+     - 1.907
+     - 1.754
+     - 0.04
+     - 1.360
+     - 1.14
 
 The ring misses vco_high at two crossings. At ss_cold and 1.62 V it tops out at
-1.013 GHz; it also gives no restart figure, because the ring made its first edge 4.7 ns
-after en rose (a run of the same deck with its edges printed) and its read window, 3.5 ns
-to 6.5 ns after en rises, held no whole period; the ring did restart. With the wiring's
-resistance 1.63 times and its capacitance 1.19 times the extraction's at ss_hot, fmax
-falls 13.6% to 1.068 GHz. Both misses need a faster ring at the slow corners, which would
-draw more than the 1.76 mA to 1.97 mA that already miss ring_supply, so the ring is not
-mended for them here; they stand in the reason of ``release1:study:crossings_pd``. vco_low
-and hold are met at every crossing, and restart wherever it reads. ring_supply is missed
-at every crossing, as at the sign-off corners, and the stretch row kvco_linearity at
-ss_hot, at ss_hot with the scaled wiring and at ff, 1.62 V, 100 C. The delay line and the
-macro have not been run at the crossings.
+1.023 GHz; it also gives no restart figure, because the ring makes its first edge late
+after en rises (4.7 ns on the ring with eight whole blends, in a run of the same deck with
+its edges printed) and its read window, 3.5 ns to 6.5 ns after en rises, holds no whole
+period; the ring did restart. With the wiring's resistance 1.63 times and its capacitance
+1.19 times the extraction's at ss_hot, fmax falls 13.6% to 1.076 GHz. Both misses need a
+faster ring at the slow corners, which would draw more than the 1.39 mA to 1.52 mA that
+already miss ring_supply, so the ring is not mended for them here; they stand in the reason
+of ``release1:study:crossings_pd``. vco_low and hold are met at every crossing, and restart
+wherever it reads. ring_supply is missed at every crossing, as at the sign-off corners, and
+the stretch row kvco_linearity at ss_hot and at ss_hot with the scaled wiring. The ring with
+eight whole blends missed the same two rows, at 1.013 GHz and 1.068 GHz. The delay line
+and the macro have not been run at the crossings. The table is from
+``studies/crossings/results.md``, written by ``python3 studies/crossings/run.py`` on the
+ring with its blend dummies.
 
 Wiring
 ------
@@ -378,24 +398,26 @@ the sign-off does and prints it:
    * - Node
      - Wiring (fF)
    * - p0
-     - 22.07
+     - 22.06
    * - p1
-     - 21.10
+     - 20.79
    * - p2
-     - 22.24
+     - 21.88
    * - p3
-     - 20.76
+     - 20.39
    * - p4
      - 22.78
    * - p5
-     - 21.86
+     - 21.50
    * - p6
-     - 22.68
+     - 22.21
    * - p7
-     - 21.86
+     - 21.52
 
-The sum over all capacitors of the ring is 485.5 fF, the ``ring_vco.wiring_fF`` figure of
-the sign-off run, against 504.1 fF with the pass gate and cut devices and the earlier
+The nodes carry 20.4 fF to 22.8 fF, against 20.8 fF to 22.8 fF with a whole blend at
+every position: a dummy puts the same inputs on a node, and only the wiring of the unused
+outputs has gone. The sum over all capacitors of the ring is 460.3 fF, against 485.5 fF
+with eight whole blends, 504.1 fF with the pass gate and cut devices and the earlier
 enable switches, 481.0 fF before the pass gate and the cut devices were added, 484.7 fF
 with the blend inputs in the order a an b bn, and 702 fF for the ring before the stage
 tile. The smaller switches took 0.9 fF to 1.9 fF off each node. Both figures miss what was asked of this
@@ -471,56 +493,86 @@ detector's gates (``release1:cell:pd_logic``).
 Phase spacing
 -------------
 
-``delay-window phases pd --corners tt,ss_hot,ff_cold`` runs the extracted ring (from
-``signoff extract``) at vctrl = 1.0 V with 6.4 fF on every output, and measures the next
-rising edge of every ring node and every output after a reference edge late in the run.
-The spacing of phase j to phase j+1 is given in units of T/8; for the b outputs it is the
-spacing of b(j) to b(j+1). ``tests/test_phases.py`` checks the measurement against
-hand-built edges with a known skew. The frequency it measures at tt, 1.310 GHz, lies 2.3%
-above the vco deck's tuning curve at tt in the sign-off run of section Figures, which reads
-1.280 GHz at 1.0 V by linear interpolation between 1.269 GHz at 0.985 V and 1.284 GHz at
-1.005 V on its ramp. About 0.35% of that is the deck's 25 ps step limit against the
-study's 5 ps. The rest is the ramp: the bias branch follows vctrl with a lag, so each point
-of the ramp reads the frequency of a vctrl about 35 mV lower at tt, where the curve rises
-by 0.76 GHz/V. The lag moves every point of the curve alike, so the slopes of
-kvco_spread keep their values, and ring_idd_ma reads current and frequency on the same
-periods.
+``delay-window phases pd --corners tt,ss_hot,ff_cold,sf_cold,fs_hot`` runs the extracted
+ring (from ``signoff extract``) with 9.6 fF on each output. At each corner it searches the
+vctrl at which the ring runs at 1 GHz, in short runs from vctrl_lo and vctrl_hi, and then
+reads one run there after the ring has settled: the spacing of each ring node to the next,
+in units of T/8, and the edges of the outputs after a rising edge of node 0, each at
+vdd/2. ``tests/test_phases.py`` checks the search and every edge on an ideal ring with
+known delays. The run of the ring with its three blends and five dummies gave:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - f at vctrl = 1.0 V (GHz)
+     - vctrl at 1 GHz (V)
      - ring nodes, worst spacing error (% of T/8)
-     - ck outputs, worst (% of T/8)
-     - b outputs, worst (% of T/8)
+     - b3 rise (ps)
+     - b0 fall (ps)
+     - b4 rise (ps)
+     - b7 fall (ps)
+     - ck4 rise (ps)
    * - tt
-     - 1.310
-     - +2.58
-     - +3.84
-     - +1.74
+     - 0.816
+     - +2.78
+     - 68.4
+     - 188.0
+     - 194.2
+     - 64.1
+     - 122.8
    * - ss_hot
-     - 1.144
-     - +2.40
-     - +4.13
-     - +1.57
+     - 0.856
+     - +1.87
+     - 68.6
+     - 222.0
+     - 194.7
+     - 96.8
+     - 121.4
    * - ff_cold
-     - 1.483
-     - +2.18
-     - +3.13
-     - +1.94
+     - 0.769
+     - +3.36
+     - 69.8
+     - 167.7
+     - 195.6
+     - 44.0
+     - 124.3
+   * - sf_cold
+     - 0.784
+     - +1.39
+     - 72.5
+     - 161.3
+     - 197.2
+     - 37.2
+     - 126.9
+   * - fs_hot
+     - 0.840
+     - +3.76
+     - 60.6
+     - 221.3
+     - 187.8
+     - 97.1
+     - 116.0
 
-The spacing error of the ring nodes is up to 2.6% of T/8 (about 2.8 ps at 1.14 GHz), and
-that of the b outputs, from which the detector takes A, up to 1.9% (about 2.4 ps at
-1 GHz), against 3.1% and 2.1% with the earlier enable switches. With the blend inputs in the order a an b bn the ring gave 2.3% on the nodes,
-2.2% on the ck outputs and 1.9% on the b outputs, at a 5% lower frequency at 1.0 V: a drop
-now runs beside the drop of the next phase rather than of its complement, and an edge of
-one phase couples into the next. The same command on a copy with the latch in one strip
-as well gave 4.8%, 6.1% and 2.9%, which is one more reason why the latch stays in two
-strips (``doc/vco_stage.rst``). The spacing must fit in the edge allowance of the
-detector's joint budget, which the window and spo rows will measure: 1.9% of T/8 in T0 is
-1.2 ps of T0/2, whose limit of 66 ps leaves 3.5 ps over the nominal 62.5 ps. The spacing
-of b7 to b0, the pair around node 0, is within 0.6% at all three corners.
+Every output lags its nodes by one blend delay, about 120 ps on the extraction with 9.6 fF
+on each output: ck4 rises 116 ps to 127 ps after node 0, and b3 and b4, whose nodes cross
+T/16 before and after node 0, 61 ps to 73 ps and 188 ps to 197 ps after it. A taken from
+the rise of b3 to the rise of b4 is 124.7 ps to 127.2 ps wide, so T0/2 lies from 62.4 ps to
+63.6 ps, within the plan's 42 ps to 66 ps at these five corners, and the centre of A lies
+7.9 ps to 10.3 ps after the rise of ck4. A taken from the rise of b3 to the fall of b0
+would be 89 ps to 161 ps wide (T0/2 up to 80 ps at fs_hot), because the fall of b0 carries
+the blend's rise and fall skew, and b7 falls from 35 ps before to 37 ps after the rise of
+b3, so it cannot stand in for an inverted b4. The detector's A is therefore started and
+ended on rising edges of b3 and b4 (``release1:cell:pd_logic``).
+
+The spacing error of the ring nodes is up to 3.8% of T/8 at 1 GHz (4.7 ps, fs_hot),
+against 2.6% at vctrl = 1.0 V with a whole blend at every position, which read 1.1 GHz to
+1.5 GHz. At tt, ff_cold and fs_hot the largest errors fall on either side of p6, which comes
+2.8% to 3.8% of T/8 late after p5 and leaves p7 2.2% to 3.0% early after it, so the nodes
+do not load alike on the extraction although each carries the same gates: the node wiring
+differs by up to 2.4 fF (section Wiring). The
+spacing enters A only through the nodes around node 0, and the width of A above already
+holds it. The spacing of the other blend outputs is no longer measured, because only b0,
+b3, b4, b7, ck0 and ck4 remain.
 
 Start-up
 --------
@@ -549,7 +601,17 @@ The deck prints ``restart_ghz`` only for a run whose outputs did not move before
 
 en low cuts the starving bias (section Circuit), so the ring stands still at every vctrl:
 the row ``hold`` reads the swing of ck0 and ck4 with en low at vctrl_hi and at vctrl_lo,
-2.0 mV at worst (ff_hot). On the schematic at the signed-off sizes, in runs of this work
+34 mV at worst (ff_hot) and under 0.5 mV at the other corners. The 34 mV is a slow settling,
+not an oscillation. A run of the same deck at ff_hot with the nodes printed every 0.25 ns
+(one run of this work) showed that p0, held high by its 0.84 um switch, fell from 1.77 V
+to 1.15 V over the 4 ns after en fell, and p4 rose from 0 V to 0.39 V, as stage 1's own
+inverters reached them through the stage's floating rails (the bridge described below),
+and ck0 followed from 0 V to 47 mV. Seven more runs at ff_hot, with en falling at other
+phases of the ring (the end of the ramp moved by 3 mV steps), left p0 at 1.22 V to 1.47 V,
+p4 at 0.20 V to 0.33 V and the hold swing at 12 mV or less. With a whole blend at every
+position the same row read 2.0 mV, so where stage 1 comes to rest depends on the state
+in which en finds the ring. The switches are the kit's smallest, and the next tile may
+need them larger if a later load moves p0 nearer the blends' threshold. On the schematic at the signed-off sizes, in runs of this work
 with en low for 35 ns after the supply ramp (decks not kept), the swing stayed under
 3.4 mV at vctrl = 0.3 V and 1.5 V at tt, ss_cold, ff_hot, ff_cold, sf_cold and fs_hot, and
 at 1.5 V at ss_hot. The ring rested with p0 at 1.18 V to 1.36 V, p1 to p3 at 1.10 V to

@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from delay_window import decks
+from delay_window.cells import CELLS
 from delay_window.design import load_design
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -104,7 +105,7 @@ def wiring_runs(names):
     netlist = ROOT / "build" / "extracted" / "ring_vco.spice"
     if done.returncode != 0 or not netlist.is_file():
         raise StudyError(f"signoff extract failed: {done.stdout[-400:]}{done.stderr[-400:]}")
-    _, kit = load_design(ROOT / "designs" / "pd.json")
+    _, kit = load_design(ROOT / "designs" / "pd.json", CELLS)
     corners = decks.corners(ROOT)
     deck = (ROOT / "benches" / "vco.sp").read_text()
     paths = []

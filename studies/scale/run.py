@@ -11,6 +11,7 @@ import sys
 from pathlib import Path
 
 from delay_window import decks
+from delay_window.cells import CELLS
 from delay_window.design import DesignError, load_design
 from delay_window.kit import KitError
 from delay_window.layout_cmd import layout_pd
@@ -90,7 +91,7 @@ def main(argv):
     options = parser.parse_args(argv)
 
     corners = decks.corners(ROOT)
-    base, kit = load_design(DESIGN)
+    base, kit = load_design(DESIGN, CELLS)
     paths, jobs, wiring = [], [], {}
     for factor in options.factors:
         folder = BUILD / f"{factor:g}"

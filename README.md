@@ -4,8 +4,9 @@ delay-window sizes, draws and signs off a 1 Gb/s clock-recovery front end on SKY
 stateless phase detector of Tang and Geiger ("Phase detector for PLL-based high-speed data
 recovery", Electronics Letters, 2002) around a four-stage differential ring VCO, and a
 ring-oscillator process monitor. This release holds the ring VCO `ring_vco`, built from
-four instances of the stage tile `vco_stage` and eight instances of the blend cell
-`blend`, each drawn and signed off as a cell of its own. The delay line, the detector
+four instances of the stage tile `vco_stage`, three instances of the blend cell `blend`
+and five of its input-only dummy `blend_dummy`, each drawn and signed off as a cell of its
+own. The delay line, the detector
 logic, the macro `pd_vco` and the monitor follow, and `signoff/pending` lists every part
 and figure that is still open.
 
@@ -41,7 +42,7 @@ OPEN` means that every failure is on the pending list.
 | Command | What it does |
 |---|---|
 | `delay-window layout pd` | writes the netlist of every cell into build/netlist/ and its layout into build/gds/ |
-| `delay-window phases pd` | extracts the ring with `signoff extract` and measures the spacing of its ring nodes and its ck and b outputs at the corners given by `--corners` |
+| `delay-window phases pd` | extracts the ring with `signoff extract`, finds the vctrl at which it runs at 1 GHz at each corner given by `--corners`, and measures there the spacing of its ring nodes and the edges of b3, b0, b4, b7 and ck4 after the rising edge of node 0 |
 
 Sizes come from `designs/pd.json`, one section for each cell. Every cell is a module in
 `src/delay_window/cells/` with a Jinja2 netlist template of the same name in
@@ -54,22 +55,23 @@ instances.
 
 `signoff/pd.toml` includes the locked `signoff/pd.limits.toml` and names the cells, the
 benches and the project's own rows. `signoff run signoff/pd.toml` runs DRC, LVS and
-extraction on `vco_stage`, `blend` and `ring_vco`, and then every bench on the extracted
-ring at the eleven corners. Each bench is a plain ngspice deck in `benches/`, and every
-output of the ring carries 6.4 fF, the load of two AO22 inputs (`studies/load/`). The
+extraction on `vco_stage`, `blend`, `blend_dummy` and `ring_vco`, and then every bench on
+the extracted ring at the eleven corners. Each bench is a plain ngspice deck in `benches/`,
+and every output of the ring carries 9.6 fF, the load of two AO22 inputs and one driver
+input (`studies/load/`). The
 extraction keeps wire and contact resistance as well as capacitance.
 
 | Bench | What it prints | CPU time, one run at ss_hot on the extracted ring |
 |---|---|---|
-| vco | from one transient: restart_ghz, the frequency after a 3 ns low pulse on en from the stuck state, in which switches on the ring nodes hold the ring until en first falls; fmax_ghz and fmin_ghz at vctrl_hi and vctrl_lo; kvco_spread and ring_idd_ma, period by period on a ramp of vctrl from 0.68 V to 1.12 V at 25 mV/ns; and hold_swing_v, the larger output swing with en low at vctrl_hi and at vctrl_lo | 70 s and 84 s |
+| vco | from one transient: restart_ghz, the frequency after a 3 ns low pulse on en from the stuck state, in which switches on the ring nodes hold the ring until en first falls; fmax_ghz and fmin_ghz at vctrl_hi and vctrl_lo; kvco_spread and ring_idd_ma, period by period on a ramp of vctrl from 0.68 V to 1.12 V at 25 mV/ns; and hold_swing_v, the larger output swing with en low at vctrl_hi and at vctrl_lo | 56 s and 54 s |
 
 The time is the user CPU time of ngspice on the ss_hot deck of a `signoff sim` run of
-this release, run again twice alone on an otherwise idle machine; the plan's budget is
-90 s. The extraction keeps 4,513 resistors for 446 devices. The deck takes 25 ps as its step
+this release, run again twice on one core while a study used two others; the plan's
+budget is 80 s. The extraction keeps 4,419 resistors for 426 devices. The deck takes 25 ps as its step
 limit, which reads the ring's frequency 0.4% below a 5 ps limit and takes half the time
 of 10 ps. Before this release the vco, hold and restart benches were three decks that
 took 280 s, 83 s and 88 s, each loading the models once, and the spec check of the
-sign-off run took 751 s on eight cores; it now takes 130 s.
+sign-off run took 751 s on eight cores; it now takes 168 s on four.
 
 Studies that a document quotes stay outside CI, with their decks in `studies/` and their
 commands in `studies/README.md`.
@@ -81,5 +83,6 @@ commands in `studies/README.md`.
 | `doc/ring_vco.rst` | the ring VCO: ports, circuit, sizes, layout, figures, wiring, current, start-up |
 | `doc/vco_stage.rst` | the stage tile: ports, circuit, sizes, layout |
 | `doc/blend.rst` | the blend cell: ports, sizes, layout |
+| `doc/blend_dummy.rst` | the blend's input-only dummy: ports, sizes, layout |
 | `studies/README.md` | the studies outside CI and where their results are recorded |
 | `doc/design_review.rst` | the findings of the design reviews and where each one is covered |

@@ -9,10 +9,10 @@ A missed row is marked; no value means that the deck printed none.
 
 | Corner | fmin (GHz) | fmax (GHz) | restart (GHz) | hold (V) | ring current at 1 GHz (mA) | Kvco spread |
 |---|---|---|---|---|---|---|
-| tt | 0.4618 | 1.415 | 1.286 | 0.0001815 | 1.824 (missed) | 1.153 |
-| ss_cold_1v62 | 0.3286 | 1.013 (missed) | no value (none) | 0.0001003 | 1.65 (missed) | no value (none) |
-| ff_100c_1v62 | 0.3913 | 1.367 | 1.275 | 0.0004307 | 1.705 (missed) | 1.593 (missed) |
-| ss_hot_rc_high | 0.3709 | 1.237 | 1.102 | 0.0001032 | 1.822 (missed) | 2.951 (missed) |
-| ff_cold_rc_low | 0.5447 | 1.58 | 1.469 | 0.001766 | 1.861 (missed) | 1.02 |
-| ss_hot_wiring_high | 0.3353 | 1.068 (missed) | 0.9454 | 0.0006016 | 1.96 (missed) | 7.592 (missed) |
-| ff_cold_wiring_low | 0.6188 | 1.895 | 1.742 | 0.0002054 | 1.756 (missed) | 1.103 |
+| tt | 0.4668 | 1.426 | 1.298 | 4.881e-05 | 1.429 (missed) | 1.117 |
+| ss_cold_1v62 | 0.3327 | 1.023 (missed) | no value (none) | 9.7e-05 | 1.325 (missed) | no value (none) |
+| ff_100c_1v62 | 0.3981 | 1.378 | 1.286 | 0.0002394 | 1.335 (missed) | 1.468 |
+| ss_hot_rc_high | 0.3751 | 1.245 | 1.119 | 5.123e-05 | 1.436 (missed) | 2.486 (missed) |
+| ff_cold_rc_low | 0.554 | 1.594 | 1.484 | 6.165e-05 | 1.456 (missed) | 1.054 |
+| ss_hot_wiring_high | 0.3383 | 1.076 (missed) | 0.9537 | 0.0001559 | 1.558 (missed) | 7.904 (missed) |
+| ff_cold_wiring_low | 0.6278 | 1.907 | 1.754 | 3.7e-05 | 1.36 (missed) | 1.139 |
