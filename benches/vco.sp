@@ -242,6 +242,7 @@ let idd[0] = heldi[2]
 let level[steps - 1] = $&vctrl_hi
 let freq[steps - 1] = held[1]
 let idd[steps - 1] = heldi[1]
+let lost = 0
 if points gt 0
   let tc = vector(2 * points + 1) * 0
   let first = 1
@@ -253,9 +254,13 @@ if points gt 0
   let j = 0
   while j < 2 * points + 1
     let n = first + j
-    unlet tcross
+    * a crossing that the measure cannot place keeps -1 and voids the ramp's figures
+    let tcross = -1
     meas tran tcross when vd=0 cross=$&n from=$&tr0 to=$&tr1
     let tc[j] = tcross
+    if tcross lt tr0
+      let lost = 1
+    end
     let j = j + 1
   end
   let i = 0
@@ -283,26 +288,56 @@ while k < steps
   let k = k + 1
 end
 
-* take Kvco between adjacent points whose mean frequency lies in the band
+* take Kvco between adjacent points whose mean frequency lies in the band, and at each edge
+* of the band between the slopes either side of it, interpolated in their mean frequency
 * Periods read to about 0.05%, so over the 25 mV of a period near 1 GHz the spread of a
-* linear curve reads up to about 1.05.
+* linear curve reads up to about 1.05. Without the edges the spread would stop up to one
+* period inside the band, and move as the ring's phase at the ramp's start places the periods.
 let kvmax = 0
 let kvmin = 1e30
 let segments = 0
+let fprev = -1
+let kprev = 0
 let k = 1
 while k < steps
   let fa = freq[k - 1]
   let fb = freq[k]
   let fmid = (fa + fb) / 2
-  if (fa gt 0) & (fb gt 0) & (fmid ge 0.9) & (fmid le 1.1)
+  let found = vector(3) * 0
+  let use = vector(3) * 0
+  if (fa gt 0) & (fb gt 0)
     let kv = (fb - fa) / (level[k] - level[k - 1])
-    if kv gt kvmax
-      let kvmax = kv
+    if (fmid ge 0.9) & (fmid le 1.1)
+      let found[0] = kv
+      let use[0] = 1
+      let segments = segments + 1
     end
-    if kv lt kvmin
-      let kvmin = kv
+    if fprev gt 0
+      if (fprev - 0.9) * (fmid - 0.9) lt 0
+        let found[1] = kprev + (kv - kprev) * (0.9 - fprev) / (fmid - fprev)
+        let use[1] = 1
+      end
+      if (fprev - 1.1) * (fmid - 1.1) lt 0
+        let found[2] = kprev + (kv - kprev) * (1.1 - fprev) / (fmid - fprev)
+        let use[2] = 1
+      end
     end
-    let segments = segments + 1
+    let fprev = fmid
+    let kprev = kv
+  else
+    let fprev = -1
+  end
+  let c = 0
+  while c < 3
+    if use[c] gt 0
+      if found[c] gt kvmax
+        let kvmax = found[c]
+      end
+      if found[c] lt kvmin
+        let kvmin = found[c]
+      end
+    end
+    let c = c + 1
   end
   let k = k + 1
 end
@@ -338,11 +373,11 @@ if fmax gt 0
   echo "fmax_ghz = $&fmax"
 end
 * A falling or flat curve in the band gives no spread.
-if (segments ge 2) & (kvmin gt 0)
+if (segments ge 2) & (kvmin gt 0) & (lost eq 0)
   let spread = kvmax / kvmin
   echo "kvco_spread = $&spread"
 end
-if iring gt 0
+if (iring gt 0) & (lost eq 0)
   echo "ring_idd_ma = $&iring"
 end
 * restart only from a run held still before the pulse

@@ -51,4 +51,5 @@ the inputs are first-metal gate columns on the upper gate lane. The cell is 8.3 
 5.2 um.
 
 The cell is signed off on its own in ``signoff/pd.toml`` (DRC, LVS and extraction). How
-``ring_vco`` places and loads its eight blends is in ``doc/ring_vco.rst``.
+``ring_vco`` places and loads its three blends and the five input-only dummies
+(``doc/blend_dummy.rst``) that stand where no output is used is in ``doc/ring_vco.rst``.

@@ -30,8 +30,10 @@ blend's do. A ring placing either cell at one position therefore draws the same 
 it. The tests check both, and that the dummy's devices match the blend's input devices in
 W, L and fingers.
 
-A dummy whose drains were left floating would couple each input to the others through
-the overlap and the floating drain. A schematic run of the ring that way spaced the nodes
-within 0.6% of T/8, against 0.16% with the drains on their rails.
+The drains sit on the rails because a dummy whose drains were left floating couples each
+input to the others through the gate overlap and the floating drain. The plan (delay-window
+architecture, section The PD/VCO macro) records a schematic run of the ring with such
+dummies that spaced the nodes within 0.6% of T/8, against 0.16% with the drains on their
+rails.
 
 The cell is signed off on its own in ``signoff/pd.toml`` (DRC, LVS and extraction).

@@ -451,44 +451,45 @@ Ring supply
 -----------
 
 The project's row ``ring_supply`` holds the ring at 1.0 mA at its 1 GHz point, the budget of
-the ring core with its blends and bias. The sign-off run gives 1.759 mA to 1.966 mA (3%
-less than with the earlier enable switches), so the row stays on ``signoff/pending`` and
-is marked out of reach in ``signoff/pd.toml`` with four attempts
-(``studies/ring_supply/``).
+the ring core with its blends and bias. The sign-off run gives 1.393 mA to 1.522 mA, so the
+row stays on ``signoff/pending`` and is marked out of reach in ``signoff/pd.toml`` with
+five attempts (``studies/ring_supply/``). The fifth is this ring: three whole blends and
+five dummies in place of eight whole blends took 21% to 23% off the 1.759 mA to 1.966 mA
+of the fourth, with each output now loaded by 9.6 fF in place of 6.4 fF. The plan
+projected about 1.54 mA at ff_hot for it.
 
 The schematic study ``studies/sizing/run.py`` splits the current between the ring core
-and the blends. With 8 fF of wiring on every node (``studies/sizing/results.md``), the
-eight blend cells alone draw 0.46 mA to 0.64 mA at 1 GHz: each of the sixteen outputs
-charges its 6.4 fF load and its own drains every period, and the two half inverters of an
-interpolator fight while their inputs differ. With the plan's 10 fF on every node
-(``studies/sizing/results_10fF.md``), half of the signed-off core with the signed-off
-blends draws 1.221 mA at ff_hot, 0.593 mA of it in the blends. The only set found under
-1.0 mA there has blends with 0.42 um PMOS halves, whose outputs are then high for up to
-0.85 T/8 less than half a period, and an fmin above vco_low's 0.9 GHz at ff_cold.
+and the blends, which it feeds from a supply of their own. With 22 fF on every node in
+place of the wiring (``studies/sizing/results_22fF.md``), the three whole blends draw
+0.221 mA to 0.275 mA at 1 GHz over six corners and the rest of the ring 0.985 mA to
+1.074 mA. By hand the six outputs, each charging its 9.6 fF, its own drains and its share
+of the latch, draw 0.136 mA at 1.8 V and 1 GHz, against 0.232 mA on the schematic at tt.
+The rest is contention: the halves of an interpolator fight for T/8 on every edge, and the
+slow ring edges keep both devices of a half inverter on while they pass its threshold
+(``studies/ring_supply/attempt_5.md``). ``tests/test_studies.py`` keeps the hand figure as
+a listed miss.
 
-On the extraction, scaling the core (``python3 studies/scale/run.py 0.65 0.8 1.0``,
-``studies/scale/results.md``) lowers the current at ff_hot by 7% for 0.8 of the widths and
-by 12% for 0.65, while fmax at ss_cold falls by 9% and 17%, below the 1.1 GHz row at both
-factors: most of a node's load is its
-wiring and the blend inputs, which do not scale with the core. The scale study ran on the
-ring with the earlier enable switches. The smaller switches have since raised fmax by 5%,
-to 7.5% above the 1.15 GHz aim, the room that the macro's own wiring and AO22 inputs will
-take. By the study's ratios, 0.8 of the widths would now read about 1.13 GHz at ss_cold
-and draw about 7% less, 1.83 mA at ff_hot, still far over the row; it was not run.
+Most of the current is now the core, which drives about 22 fF of wiring on every node.
+Scaling the core down cuts it slowly and fmax fast: on the extraction of the ring with
+eight whole blends (``python3 studies/scale/run.py 0.65 0.8 1.0``,
+``studies/scale/results.md``) 0.8 of the widths lowered the current at ff_hot by 7% and
+0.65 by 12%, while fmax at ss_cold fell by 9% and 17%, below the 1.1 GHz row at both
+factors, because the wiring and the blend inputs do not scale with the core. The next
+tile, with its starving devices beside the core and about 12 fF a node, is drawn to cut
+the wiring itself.
 
 High time of the blend outputs
 ------------------------------
 
 The sizing study also reads how long b0 and ck0 stay above vdd/2 in a period at the 1 GHz
-point. With the signed-off sizes and 10 fF on every node that time departs from half a
-period by -0.28 T/8 (sf_cold) to +0.15 T/8 (fs_hot), and ck0 follows b0 within 0.04 T/8,
-so the departure is common to both kinds of blend output: it comes from where the ring
-nodes cross the blends' threshold, not from the interpolation. A width of A taken from a
-rising edge of one blend output and a falling edge of another would move by as much,
-35 ps at 1 GHz, so the detector should take the end of A from the complementary output of
-the same blend cell, whose edge crosses with the other in the latch: then A starts and
-ends on edges of one direction. This is recorded for the
-detector's gates (``release1:cell:pd_logic``).
+point. With the signed-off sizes, the blend dummies and 22 fF on every node
+(``studies/sizing/results_22fF.md``) that time departs from half a period by -0.25 T/8
+(sf_cold) to +0.19 T/8 (fs_hot), and ck0 follows b0 within 0.04 T/8, so the departure is
+common to both kinds of blend output: it comes from where the ring nodes cross the blends'
+threshold, not from the interpolation. A width of A taken from a rising edge of one blend
+output and a falling edge of another would move by as much, about 30 ps at 1 GHz, so the
+detector takes A from two rising edges, of b3 and of b4 (section Phase spacing). This is
+recorded for the detector's gates (``release1:cell:pd_logic``).
 
 Phase spacing
 -------------

@@ -126,3 +126,41 @@ def test_vco_bench_prints_no_current_for_a_ring_silent_on_the_ramp(root, tmp_pat
     assert figures["fmin_ghz"] == pytest.approx(0.4, rel=0.005)
     assert figures["fmax_ghz"] == pytest.approx(1.144, rel=0.005)
     assert "ring_idd_ma" not in figures and "kvco_spread" not in figures
+
+
+def run_curve(root, tmp_path, fsat=1.25e9, f0=-0.365e9, kv=3e9, tau=0.0):
+    header = "\n".join([
+        CORNER,
+        f".param fsat={fsat} f0={f0} kv={kv} tau={tau}",
+        f'.include "{root / "tests" / "cases" / "fake_ring_curve.spice"}"',
+    ])
+    deck = decks.write_deck(tmp_path, (root / "benches" / "vco.sp").read_text(), header, name="vco.sp")
+    [done] = decks.run([deck])
+    return done.figures
+
+
+# f = 1.25 tanh(u / 1.25) GHz with u = -0.365 + 3 x GHz and x = vctrl - 0.3, so that
+# Kvco = 3 (1 - (f / 1.25)^2) GHz/V: 1.445 at 0.9 GHz (0.800 V) and 0.677 at 1.1 GHz
+# (0.995 V). The spread over the band is (1.5625 - 0.81) / (1.5625 - 1.21) = 2.135, on a
+# curve that flattens towards 1.1 GHz as the extracted ring's does at ss_hot. The ring's sine
+# outputs let a 25 ps step read each slope within 0.2% of the formula at its mean frequency,
+# so 2% tells a reading at the band's edges from one that stops a period inside them (8%).
+CURVE_SPREAD = (1.25 ** 2 - 0.81) / (1.25 ** 2 - 1.21)
+
+
+# Before the deck took the slopes at the band's edges it read 1.960 here, 8% low, because
+# its in-band slopes stop up to one period inside each edge (0.913 and 1.091 GHz).
+def test_vco_bench_reads_the_spread_of_a_saturating_ring(root, tmp_path):
+    figures = run_curve(root, tmp_path)
+    assert figures["kvco_spread"] == pytest.approx(CURVE_SPREAD, rel=0.02)
+
+
+@pytest.mark.xfail(strict=True, reason="the deck reads 2.22, 4% high: 0.8 ns after the jump "
+                   "from vctrl_lo to 0.68 V the lag still leaves vctrl 0.2 V behind, and what "
+                   "remains of it 6 ns into the ramp steepens the slopes near 0.9 GHz; only a "
+                   "slower ramp or a longer settling reads it closer")
+def test_vco_bench_reads_a_saturating_ring_through_a_lag(root, tmp_path):
+    # the same ring behind a lag of 1.2 ns, of the order of the bias branch's; a lag that
+    # holds still over the ramp moves the vctrl of each frequency, not Kvco
+    figures = run_curve(root, tmp_path, tau=1.2e-9)
+    assert figures["kvco_spread"] == pytest.approx(CURVE_SPREAD, rel=0.02)

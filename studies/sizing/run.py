@@ -27,6 +27,9 @@ RAIL_CAP = "4f"
 SOURCE_RES = "60"
 STARVING = {"XNS": ("nsource", "vss"), "XPS": ("psource", "vdd")}
 RAILS = ("sn", "sp")
+# every blend position, whole or dummy, moves to vddb
+BLENDS = ("blend", "blend_dummy")
+POSITIONS = [f"XJ{k}" for k in range(1, 5)] + [f"XI{j}" for j in range(4)]
 
 # high times of b0 and ck0, in ns
 HIGH = ("b_high", "ck_high")
@@ -34,6 +37,17 @@ HIGH = ("b_high", "ck_high")
 # the deck's end points
 VCTRL_LO = 0.3
 VCTRL_HI = 1.5
+# the deck's line of vctrl points
+LEVELS = "compose level values"
+
+# a point needs a mid crossing between its first and last for the drift
+CROSSINGS = 3
+# largest change of frequency from the first half of a window to the second, as a fraction;
+# the signed-off ring with 22 fF drifts by at most 0.013% (ss_hot, 0.65 V)
+DRIFT = 1e-3
+
+# one ngspice run a core, on two cores
+WORKERS = 2
 
 
 def size(w, nf=1, l=0.15):
@@ -146,19 +160,19 @@ def with_stand_ins(text, node_cap):
             line = " ".join(fields)
             renamed.append(fields[0])
 
-        # supply every blend from vddb
-        elif cell == "ring_vco" and fields and fields[-1] == "blend":
+        # supply every blend and blend dummy from vddb
+        elif cell == "ring_vco" and fields and fields[-1] in BLENDS:
             if fields[1] != "vdd":
-                raise decks.DeckError(f"blend {fields[0]} takes {fields[1]} as its supply, not vdd")
+                raise decks.DeckError(f"{fields[-1]} {fields[0]} takes {fields[1]} as its supply, not vdd")
             fields[1] = "vddb"
             line = " ".join(fields)
             moved.append(fields[0])
 
         lines.append(line)
 
-    if sorted(renamed) != sorted(STARVING) or len(moved) != 8:
+    if sorted(renamed) != sorted(STARVING) or sorted(moved) != sorted(POSITIONS):
         raise decks.DeckError(f"the copy moved starving sources {renamed} and blends {moved}; "
-                              "expected XNS, XPS and eight blends")
+                              f"expected XNS, XPS and {', '.join(POSITIONS)}")
     return "\n".join(lines) + "\n"
 
 
@@ -172,16 +186,44 @@ def write_netlist(folder, name, design, kit, node_cap):
     return path
 
 
+def deck_text(levels=None):
+    """The deck, with its vctrl points replaced by levels where given."""
+    text = DECK.read_text()
+    if levels is None:
+        return text
+    # ngspice cannot index a vector of one
+    if len(levels) < 2:
+        raise decks.DeckError(f"the deck needs two vctrl points or more, not {len(levels)}")
+    lines = text.splitlines(keepends=True)
+    found = [k for k, line in enumerate(lines) if line.startswith(LEVELS)]
+    if len(found) != 1:
+        raise decks.DeckError(f"{DECK} holds {len(found)} lines of '{LEVELS}', not one")
+    lines[found[0]] = f"{LEVELS} {' '.join(f'{level:g}' for level in levels)}\n"
+    return "".join(lines)
+
+
 def read_points(run):
     figures = run.figures
+    log = run.deck.parent / "run.log"
     count = sum(1 for key in figures if key.startswith("vctrl_"))
+    if count == 0:
+        raise decks.DeckError(f"{run.deck} gave no point; see {log}")
     points = []
     for k in range(count):
         try:
+            vctrl, crossings = figures[f"vctrl_{k}"], figures[f"crossings_{k}"]
+            if crossings < CROSSINGS:
+                raise decks.DeckError(f"{run.deck} has {crossings:g} rising crossings at vctrl = "
+                                      f"{vctrl:g} V, fewer than {CROSSINGS}; see {log}")
             point = {key: figures[f"{key}_{k}"] for key in ("vctrl", "ghz", "ring_ma", "blend_ma")}
+            drift = figures[f"drift_{k}"]
         except KeyError as error:
-            raise decks.DeckError(f"{run.deck} gave no figure {error.args[0]}; "
-                                  f"see {run.deck.parent / 'run.log'}") from None
+            raise decks.DeckError(f"{run.deck} gave no figure {error.args[0]}; see {log}") from None
+
+        # a ring still settling reads slow
+        if not abs(drift) <= DRIFT:
+            raise decks.DeckError(f"{run.deck}: the frequency at vctrl = {vctrl:g} V moves by "
+                                  f"{drift:+.3%} within its window, more than {DRIFT:.1%}; see {log}")
         # high times are needed only at the points around 1 GHz, where summary asks for them
         for key in HIGH:
             point[key] = figures.get(f"{key}_{k}")
@@ -234,6 +276,25 @@ def table(rows):
     return "\n".join(lines) + "\n"
 
 
+def write_decks(build, names, corner_names, node_cap, levels=None):
+    """One netlist for each size set and one deck a corner under it, as (name, corner, deck)."""
+    corners = decks.corners(ROOT)
+    unknown = [name for name in corner_names if name not in corners]
+    if unknown:
+        raise decks.DeckError(f"unknown corners: {', '.join(unknown)}")
+    base, kit = load_design(DESIGN, CELLS)
+    text = deck_text(levels)
+    jobs = []
+    for name in names:
+        print(f"writing the netlist of {name}")
+        netlist = write_netlist(build / name, name, sized(base, name), kit, node_cap)
+        for corner in corner_names:
+            deck = decks.write_deck(build / name / corner, text, decks.header(corners[corner], kit, [netlist]),
+                                    name=DECK.name)
+            jobs.append((name, corner, deck))
+    return jobs
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="ring_vco sizing study")
     parser.add_argument("corners", nargs="*", default=CORNERS)
@@ -247,27 +308,10 @@ def main(argv):
     if unknown:
         raise decks.DeckError(f"unknown size sets: {', '.join(unknown)}")
 
-    corners = decks.corners(ROOT)
-    unknown = [name for name in options.corners if name not in corners]
-    if unknown:
-        raise decks.DeckError(f"unknown corners: {', '.join(unknown)}")
-
-    # write one netlist and one deck a corner for each size set, in a folder of the node cap
-    base, kit = load_design(DESIGN)
-    build = BUILD / f"{options.node_cap:g}fF"
-    paths = []
-    jobs = []
-    for name in names:
-        print(f"writing the netlist of {name}")
-        netlist = write_netlist(build / name, name, sized(base, name), kit, options.node_cap)
-        for corner in options.corners:
-            paths.append(decks.write_deck(build / name / corner, DECK.read_text(),
-                                          decks.header(corners[corner], kit, [netlist]), name=DECK.name))
-            jobs.append((name, corner))
-
-    # run the decks four at a time
-    runs = decks.run(paths, workers=4)
-    rows = [(name, corner, summary(run)) for (name, corner), run in zip(jobs, runs)]
+    # write the decks in a folder of the node cap, and run them
+    jobs = write_decks(BUILD / f"{options.node_cap:g}fF", names, options.corners, options.node_cap)
+    runs = decks.run([deck for _, _, deck in jobs], workers=WORKERS)
+    rows = [(name, corner, summary(run)) for (name, corner, _), run in zip(jobs, runs)]
 
     # record the table
     text = table(rows)
