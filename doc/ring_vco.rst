@@ -143,8 +143,9 @@ The cell is 76.4 um by 28.9 um, 2204 um2 in the area figure of the sign-off run,
 Figures
 -------
 
-The sign-off run ``signoff run signoff/pd.toml`` (signoff 1.6c, ngspice 45) on the ring
-extracted with wire and contact resistance gave these figures. The one ``vco`` deck runs
+The sign-off run ``signoff run signoff/pd.toml`` (signoff 1.6c, ngspice 45) of ``.ci/run``
+on a clean clone at commit f18766c, on the ring extracted with wire and contact resistance,
+gave these figures. The one ``vco`` deck runs
 one transient at a 25 ps step limit:
 
 - vdd ramps with en high while switches of the bench hold the ring in the stuck state
@@ -176,7 +177,7 @@ one transient at a 25 ps step limit:
    * - tt
      - 0.467
      - 1.426
-     - 1.12
+     - 1.30
      - 1.298
      - 0.05
      - 1.429
@@ -190,82 +191,95 @@ one transient at a 25 ps step limit:
    * - tt_hot
      - 0.427
      - 1.416
-     - 1.23
+     - 1.31
      - 1.300
      - 0.1
      - 1.472
    * - ss_cold
      - 0.426
      - 1.253
-     - 2.55
+     - 3.31
      - 1.073
      - 0.06
      - 1.393
    * - ss_hot
      - 0.375
      - 1.245
-     - 2.49
+     - 3.17
      - 1.119
      - 0.05
      - 1.436
    * - ff_cold
      - 0.554
      - 1.594
-     - 1.05
+     - 1.07
      - 1.484
      - 0.06
      - 1.456
    * - ff_hot
      - 0.485
      - 1.572
-     - 1.03
+     - 1.06
      - 1.471
      - 34.2
      - 1.522
    * - sf_cold
      - 0.484
      - 1.374
-     - 1.11
+     - 1.41
      - 1.295
      - 0.1
      - 1.408
    * - sf_hot
      - 0.434
      - 1.401
-     - 1.22
+     - 1.33
      - 1.325
      - 0.08
      - 1.468
    * - fs_cold
      - 0.480
      - 1.452
-     - 1.17
+     - 1.25
      - 1.203
      - 0.01
      - 1.421
    * - fs_hot
      - 0.414
      - 1.405
-     - 1.20
+     - 1.42
      - 1.233
      - 0.5
      - 1.479
 
 fmax is lowest at ss_hot, 1.245 GHz, 13% above the limit and 8% above the 1.15 GHz that
 was aimed at, against 1.237 GHz with a whole blend at every position: the dummies and the
-heavier output loads left it within 1%. fmin is highest at ff_cold, 0.554 GHz. restart reads
+heavier output loads left it within 1%. The deck reads fmax about 1.2% low at ss_hot
+against the same extraction at a 5 ps step limit held longer at vctrl_hi (runs of this
+work): about 0.8% from its 25 ps step limit and 0.4% because the ring is still settling
+from the step of vctrl. The error makes the row harder to meet, not easier. fmin is highest at ff_cold, 0.554 GHz. restart reads
 lowest at ss_cold, 1.073 GHz, a mean over whole periods from 3.5 ns after en rises, while
 the ring is still coming up to speed (section Start-up). hold is 34 mV at worst (ff_hot,
 at vctrl_hi), against 2.0 mV before, and under 0.5 mV at the other corners. The 34 mV is
 not an oscillation but stage 1 settling against its switches after en falls (section
 Start-up). ring_supply reads 1.393 mA (ss_cold) to 1.522 mA (ff_hot), 21 to 23% less than
 the 1.759 mA to 1.966 mA with eight whole blends, and is still missed at every corner
-(section Ring supply). The stretch row kvco_linearity is missed at ss_cold (2.55) and
-ss_hot (2.49), where the band from 0.9 GHz to 1.1 GHz reaches the flat top of the tuning
-curve, and met elsewhere (1.31 at most). The figure moves by up to 20% between runs of this
-work, as a period whose mean lies just inside or just outside the band adds or drops a
-slope: on the ring before the smaller switches, fs_hot read 1.79 and 1.47 in two decks that
-differed only in the length of the restart window. The deck is checked on an ideal ring
+(section Ring supply). The stretch row kvco_linearity is missed at ss_cold (3.31) and
+ss_hot (3.17), where the band from 0.9 GHz to 1.1 GHz reaches the flat top of the tuning
+curve, and met elsewhere (1.42 at most). The deck takes the slope between neighbouring
+periods whose mean frequency lies in the band, and also the slope at each edge of the
+band, interpolated in frequency between the slopes on either side of it. Without the
+edges, the reading stopped up to one period inside the band and moved by up to 20% as the
+ring's phase at the start of the ramp placed the periods against the edges: the same
+extracted ring at ss_hot read 2.47 with the ramp started 0.8 ns after vctrl's jump and
+2.97 with 5 ns, and reads 3.17 and 3.15 with the edges (runs of this work on the decks of
+the sign-off run). Fixed points of the sizing deck's kind on the same extraction, 10 mV
+apart, gave Kvco of 2.70 GHz/V at 0.9 GHz and 0.92 GHz/V at 1.1 GHz, a spread of 2.94. The
+ramp reads about 7% higher, because the bias follows the moving vctrl with a lag that
+grows from 14 mV at 0.93 GHz to 32 mV at 1.10 GHz at ss_hot, and only a slower ramp would
+read closer. ``tests/test_benches.py`` holds both cases on an ideal ring whose curve
+flattens as this one does: without a lag the deck reads its spread within 0.1%, and behind
+a lag of 1.2 ns it reads 4% high, a listed miss. The deck is checked on an ideal ring
 against hand calculations in ``tests/test_benches.py``, including the runs that must print
 nothing: a stalled ring, a ring that was never stuck, a ring that runs with en low at
 vctrl_hi only or at vctrl_lo only, and a ring with no period on the ramp, which must give no
