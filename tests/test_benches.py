@@ -7,15 +7,21 @@ from delay_window import decks
 CORNER = ".param vdd=1.8 vctrl_lo=0.3 vctrl_hi=1.5 rate=1e9"
 
 
-def run(root, tmp_path, f0=0.4e9, kv=1e9, kq=0.0, leak_lo=10, leak_hi=10, stuck=1, i0=0.0, ci=0.0):
+def run_ring(root, tmp_path, case, **params):
+    """The vco deck's figures on an ideal ring of tests/cases with its parameters."""
     header = "\n".join([
         CORNER,
-        f".param f0={f0} kv={kv} kq={kq} leak_lo={leak_lo} leak_hi={leak_hi} stuck={stuck} i0={i0} ci={ci}",
-        f'.include "{root / "tests" / "cases" / "fake_ring.spice"}"',
+        ".param " + " ".join(f"{name}={value}" for name, value in params.items()),
+        f'.include "{root / "tests" / "cases" / case}"',
     ])
     deck = decks.write_deck(tmp_path, (root / "benches" / "vco.sp").read_text(), header, name="vco.sp")
     [done] = decks.run([deck])
     return done.figures
+
+
+def run(root, tmp_path, f0=0.4e9, kv=1e9, kq=0.0, leak_lo=10, leak_hi=10, stuck=1, i0=0.0, ci=0.0):
+    return run_ring(root, tmp_path, "fake_ring.spice", f0=f0, kv=kv, kq=kq, leak_lo=leak_lo,
+                    leak_hi=leak_hi, stuck=stuck, i0=i0, ci=ci)
 
 
 def test_vco_bench_reads_a_linear_ring(root, tmp_path):
@@ -129,14 +135,7 @@ def test_vco_bench_prints_no_current_for_a_ring_silent_on_the_ramp(root, tmp_pat
 
 
 def run_curve(root, tmp_path, fsat=1.25e9, f0=-0.365e9, kv=3e9, tau=0.0):
-    header = "\n".join([
-        CORNER,
-        f".param fsat={fsat} f0={f0} kv={kv} tau={tau}",
-        f'.include "{root / "tests" / "cases" / "fake_ring_curve.spice"}"',
-    ])
-    deck = decks.write_deck(tmp_path, (root / "benches" / "vco.sp").read_text(), header, name="vco.sp")
-    [done] = decks.run([deck])
-    return done.figures
+    return run_ring(root, tmp_path, "fake_ring_curve.spice", fsat=fsat, f0=f0, kv=kv, tau=tau)
 
 
 # f = 1.25 tanh(u / 1.25) GHz with u = -0.365 + 3 x GHz and x = vctrl - 0.3, so that

@@ -52,10 +52,15 @@ def draw(devices, design, kit, library, records):
         track = band_track(canvas, built, "blend", net, index)
         built.tracks["band"][net] = track
         record.pin(net, "met2", track.left, track.y - track.width / 2, track.right, track.y + track.width / 2)
+    input_and_rail_pins(record, built)
+    return record
+
+
+def input_and_rail_pins(record, built):
+    """Pins on the input gate columns and the rails, which the blend and its dummy share."""
     for net in ("a", "b", "an", "bn"):
         column, = [c for c in built.columns["blend"] if c.net == net]
         record.pin(net, "met1", column.x - 0.115, column.low, column.x + 0.115, column.high)
     for channel, net in (("top", "vdd"), ("bottom", "vss")):
         track = built.tracks[channel][net]
         record.pin(net, "met2", 0.2, track.y - track.width / 2, 0.6, track.y + track.width / 2)
-    return record

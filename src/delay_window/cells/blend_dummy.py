@@ -5,6 +5,7 @@ from ..layout.primitives import Canvas
 from ..layout.record import CellRecord
 from ..layout.rows import Channel, Row, build
 from ..layout.rules import snap
+from .blend import input_and_rail_pins
 
 NAME = "blend_dummy"
 PORTS = ["vdd", "vss", "a", "b", "an", "bn"]
@@ -51,10 +52,5 @@ def draw(devices, design, kit, library, records):
     canvas = Canvas(NAME, library)
     built = build(canvas, parts, kit.min_w, width=model.built.width, frame=model.built.frame)
     record = CellRecord(NAME, canvas, outline=(0.0, 0.0, built.width, built.height), built=built)
-    for net in ("a", "b", "an", "bn"):
-        column, = [c for c in built.columns["blend"] if c.net == net]
-        record.pin(net, "met1", column.x - 0.115, column.low, column.x + 0.115, column.high)
-    for channel, net in (("top", "vdd"), ("bottom", "vss")):
-        track = built.tracks[channel][net]
-        record.pin(net, "met2", 0.2, track.y - track.width / 2, 0.6, track.y + track.width / 2)
+    input_and_rail_pins(record, built)
     return record
