@@ -301,8 +301,9 @@ vctrl = 0.9 V and ss_hot, 20 ns of transient took 112 s at a 5 ps limit, 54 s at
 0.9949 GHz. The three
 benches that this deck replaces took 280 s, 83 s and 88 s, and the spec check of the
 sign-off run fell from 751 s to 130 s on eight cores. ``.ci/run`` on a clean clone with an
-empty HOME, at commit db08e06, took 217 s on eight cores and 562 s pinned to two cores
-with taskset, against 844 s (20eaf64) and 3010 s (a4a18a3) before the vco deck was one.
+empty HOME took 222 s on eight cores at commit f18766c and 449 s pinned to two cores with
+taskset at commit 289b001, against 217 s and 562 s with eight whole blends (db08e06), and
+844 s (20eaf64) and 3010 s (a4a18a3) before the vco deck was one.
 
 Crossings
 ---------
