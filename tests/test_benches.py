@@ -154,7 +154,7 @@ def test_vco_bench_reads_the_spread_of_a_saturating_ring(root, tmp_path):
     assert figures["kvco_spread"] == pytest.approx(CURVE_SPREAD, rel=0.02)
 
 
-@pytest.mark.xfail(strict=True, reason="the deck reads 2.22, 4% high: 0.8 ns after the jump "
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="the deck reads 2.22, 4% high: 0.8 ns after the jump "
                    "from vctrl_lo to 0.68 V the lag still leaves vctrl 0.2 V behind, and what "
                    "remains of it 6 ns into the ramp steepens the slopes near 0.9 GHz; only a "
                    "slower ramp or a longer settling reads it closer")

@@ -304,7 +304,7 @@ def test_deck_fails_on_a_stalled_ring(root, tmp_path):
         measure(simulate(root, tmp_path, f0=0, kv=0, kq=0))
 
 
-@pytest.mark.xfail(strict=True, reason="known miss: each run is read over 6 ns after settling, so a "
+@pytest.mark.xfail(strict=True, raises=MeasureError, reason="known miss: each run is read over 6 ns after settling, so a "
                    "ring below about 0.34 GHz at vctrl_lo can read as stalled, and one below 0.17 GHz "
                    "always does, though 1 GHz lies in its range")
 def test_deck_finds_1ghz_on_a_ring_slow_at_vctrl_lo(root, tmp_path):

@@ -263,11 +263,12 @@ def test_the_schematic_ring_reaches_1ghz_at_tt_as_in_the_results(row_at_tt):
 HAND_BLEND_MA = 6 * 12.585e-15 * 1.8 * 1e9 * 1e3
 
 
-@pytest.mark.xfail(strict=True, reason="the blends draw 0.232 mA at tt and 1 GHz "
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="the blends draw 0.232 mA at tt and 1 GHz "
                    "(studies/sizing/results_22fF.md), 1.7 times C V f: the hand figure holds no "
                    "short-circuit current, and the interpolating blends' inputs lie T/8 apart and fight")
 def test_blend_current_at_1ghz_matches_the_hand_figure(row_at_tt):
-    measured = row_at_tt[4]
+    # a run without a 1 GHz point gives None, which must error rather than count as the miss
+    measured = float(row_at_tt[4])
     print(f"blend current {measured:.3f} mA at 1 GHz against {HAND_BLEND_MA:.3f} mA by hand")
     assert measured == pytest.approx(HAND_BLEND_MA, rel=0.12)
 
