@@ -204,13 +204,18 @@ def test_en_low_cuts_the_starving_bias(distinct):
 
 
 def test_bias_block_renames_the_tiles_tracks_at_their_heights():
-    bottom = ring_vco.renamed_channel(Channel("bottom", ["vss", "vctrl"], wide={"vss": 0.8}, full={"vss", "vctrl"}))
-    assert (bottom.nets, bottom.wide, bottom.full) == (["vss", "vn"], {"vss": 0.8}, {"vss", "vn"})
-    a = ring_vco.renamed_channel(Channel("a", ["en", "sn", "vss", "enb"], wide={"sn": 0.5}, full={"vss"}))
-    assert (a.nets, a.wide, a.full) == (["en", "vctrl", "vss", "enb"], {"vctrl": 0.5}, {"vss"})
+    bottom = ring_vco.renamed_channel(Channel("bottom", ["vss", "vctrl", "enb", "en", "sn"],
+                                              wide={"vss": 0.8, "sn": 0.5}, full={"vss", "vctrl"}))
+    assert (bottom.nets, bottom.wide, bottom.full) == (["vss", "vn", "enb", "en", "vctrl"],
+                                                       {"vss": 0.8, "vctrl": 0.5}, {"vss", "vn"})
     # a channel the bias block takes as it is keeps its nets
-    top = Channel("top", ["vdd"], wide={"vdd": 0.8}, full={"vdd"})
+    top = Channel("top", ["sp", "vbp", "vdd"], wide={"vdd": 0.8}, full={"vdd"})
     assert ring_vco.renamed_channel(top) == top
-    frame = ({"core": 1.0}, {"bottom": {"vss": 0.4, "vctrl": 1.2}, "a": {"en": 3.0, "sn": 3.5}}, {}, 20.0)
-    _, levels, _, height = ring_vco.renamed_frame(frame)
-    assert levels == {"bottom": {"vss": 0.4, "vn": 1.2}, "a": {"en": 3.0, "vctrl": 3.5}} and height == 20.0
+    frame = ({"core": 1.0}, {"bottom": {"vss": 0.4, "vctrl": 1.2, "sn": 3.5}, "top": {"vdd": 9.0}},
+             {"core": (0.5, 2.0)}, 20.0)
+    origins, levels, extents, height = ring_vco.renamed_frame(frame)
+    assert levels == {"bottom": {"vss": 0.4, "vn": 1.2, "vctrl": 3.5}, "top": {"vdd": 9.0}} and height == 20.0
+    # raised for the upper row, every height moves and nothing else
+    origins, levels, extents, height = ring_vco.renamed_frame(frame, 10.0)
+    assert origins == {"core": 11.0} and extents == {"core": (10.5, 12.0)} and height == 30.0
+    assert levels == {"bottom": {"vss": 10.4, "vn": 11.2, "vctrl": 13.5}, "top": {"vdd": 19.0}}

@@ -54,32 +54,42 @@ def context(design):
     return {"stages": stages(), "outputs": OUTPUTS, "whole": WHOLE}
 
 
-# tiles along the row, left to right, and which are mirrored; every link then spans two
-# tile widths and passes over one other tile
-ORDER = ((1, False), (4, True), (2, False), (3, True))
-# band heights of the links over the tiles; the tiles' own outputs take heights 5 and 2
-# complementary nodes never take neighbouring heights, and links that meet at the middle of
-# the row take different ones
+# The tiles stand in two rows of two, on one shared vss rail: stages 1 and 2 over stages 4
+# and 3, the right-hand tiles mirrored and the lower row upside down, so that the ring turns
+# into itself under a half turn. The cores meet in the middle and the starving devices stand
+# at the outer ends. Links 1-2 and 3-4 run along a row over the load's core; links 2-3 and
+# 4-1 rise or fall straight to the load's row. Tile k: x origin index (0 left, 2 right),
+# mirrored, upside down.
+PLACES = {1: (0, False, False), 2: (2, True, False), 3: (2, True, True), 4: (0, False, True)}
+# band heights of the links over the tiles; the tiles' own outputs take heights 5 and 2, and
+# complementary nodes never take neighbouring heights
 LINK_ROWS = {"p0": 1, "p4": 4, "p7": 0, "p3": 3, "p5": 1, "p1": 4, "p2": 0, "p6": 3}
-# blends from the middle of the row outwards, the joined ones over the tiles and the
-# interpolating ones under them, so that every node has one drop up and two down; the right
-# half mirrors the left
-BLENDS = {"top": (("J4", "J1"), ("J2", "J3")), "bottom": (("I2", "I3"), ("I0", "I1"))}
-# mirrored blends: I2 and I1 take a and b from the right, I3 and I0 from the left, and each
-# joined blend follows the one under it, so that the drops of the two rows stand one pitch apart
-FLIPPED = {"I2", "J4", "I1", "J3"}
-# fourth-metal verticals: a 0.3 um line beside a 0.33 um via pad at this pitch keeps 0.3 um apart,
-# and the pins of a blend stand two pitches apart
-PITCH = 0.62
-# the farthest that a track runs on past its end to reach a blend pin; a blend's inputs
-# of one node and its complement stand about 4.6 um apart
+# blends over the upper cores and under the lower ones, two over each core: (name, row,
+# position from the middle outwards, left or right). The interpolating blend of stages k and
+# k+1 stands over stage k+1, and the joined blend of stage k next to it over stage k.
+BLENDS = {
+    "J1": ("top", 0, "left"), "I3": ("top", 1, "left"),
+    "J2": ("top", 0, "right"), "I0": ("top", 1, "right"),
+    "J4": ("bottom", 0, "left"), "I2": ("bottom", 1, "left"),
+    "J3": ("bottom", 0, "right"), "I1": ("bottom", 1, "right"),
+}
+# fourth-metal verticals: two 0.33 um via pads at one height keep 0.3 um apart at this pitch
+PITCH = 0.65
+# a drop moved off its pin moves by a pad and a space, and keeps its third-metal pad (0.64 um)
+# a space from every other pin's
+STUB = 0.65
+STUB_ROOM = 0.95
+# the farthest that a track runs on past its end to reach a blend pin
 REACH = 5.0
-# a tie's vertical is as wide as a via pad (0.33 um), so it keeps 0.63 um from other verticals
-TIE_PITCH = 0.63
+# a tie's vertical is as wide as a via pad, so it keeps a pad and a space from the next
+TIE_PITCH = 0.95
+# third-metal straps at the left end, where the lower row has no bias block: the far rails of
+# both blend rows to the shared vss, and the lower row's vdd, vn and vbp to the bias block's
+STRAPS = {"vss": 0.6, "vdd": 1.3, "vn": 2.0, "vbp": 2.7}
 
 
 def bias_stackup(devices, tile):
-    """The bias branch and enable inverter, in rows and channels that line up with the tile's."""
+    """The bias branch and enable inverter, in a row and channels that line up with the tile's."""
     d = {device.name: device for device in devices}
     core = [
         Taps("TB"),
@@ -92,11 +102,7 @@ def bias_stackup(devices, tile):
     channels = {part.name: renamed_channel(part) for part in tile if isinstance(part, Channel)}
     return [
         channels["bottom"],
-        Row("starve_n", []),
-        channels["a"],
-        Row("core", core, up={"vbp", "vdd"}, down={"vss", "en", "enb", "vctrl"}, to={"vn": "bottom"}),
-        channels["b"],
-        Row("starve_p", []),
+        Row("core", core, up={"vbp", "vdd"}, down={"vss", "en", "enb", "vctrl", "vn"}),
         channels["top"],
     ]
 
@@ -104,7 +110,7 @@ def bias_stackup(devices, tile):
 # The tile's vctrl track carries vn in the ring, and the bias block takes the port vctrl on
 # the height of the tile's sn track, which the bias block does not use; the bias block's
 # tracks keep the tile's heights, so that the tracks of vn and the rails join by abutment.
-RENAMED = {"bottom": {"vctrl": "vn"}, "a": {"sn": "vctrl"}}
+RENAMED = {"bottom": {"vctrl": "vn", "sn": "vctrl"}}
 
 
 def renamed_channel(channel):
@@ -115,12 +121,45 @@ def renamed_channel(channel):
                    wide={name(n): w for n, w in channel.wide.items()}, full={name(n) for n in channel.full})
 
 
-def renamed_frame(frame):
-    """The tile's frame with the heights of its tracks under the bias block's names."""
+def renamed_frame(frame, dy=0.0):
+    """The tile's frame with the heights of its tracks under the bias block's names, raised
+    by dy."""
     origins, levels, extents, height = frame
-    levels = {channel: {RENAMED.get(channel, {}).get(net, net): y for net, y in nets.items()}
+    levels = {channel: {RENAMED.get(channel, {}).get(net, net): y + dy for net, y in nets.items()}
               for channel, nets in levels.items()}
-    return origins, levels, extents, height
+    origins = {row: y + dy for row, y in origins.items()}
+    extents = {row: (low + dy, high + dy) for row, (low, high) in extents.items()}
+    return origins, levels, extents, height + dy
+
+
+class Placement:
+    """Where each tile stands: tile coordinates to ring coordinates."""
+
+    def __init__(self, x0, width, height):
+        self.x0, self.width, self.height = x0, width, height
+
+    def origin(self, k):
+        index, flip_x, flip_y = PLACES[k]
+        return self.x0 + index * self.width, self.height, flip_x, flip_y
+
+    def x(self, k, x):
+        ox, _, flip_x, _ = self.origin(k)
+        return ox - x if flip_x else ox + x
+
+    def y(self, k, y):
+        _, oy, _, flip_y = self.origin(k)
+        return oy - y if flip_y else oy + y
+
+    def track(self, k, track):
+        left, right = sorted((self.x(k, track.left), self.x(k, track.right)))
+        return Track(track.net, left, right, self.y(k, track.y), track.width)
+
+    def column(self, k, column, net):
+        low, high = sorted((self.y(k, column.low), self.y(k, column.high)))
+        return replace(column, x=self.x(k, column.x), low=low, high=high, net=net)
+
+    def upper(self, k):
+        return not PLACES[k][2]
 
 
 def draw(devices, design, kit, library, records):
@@ -129,161 +168,151 @@ def draw(devices, design, kit, library, records):
     kinds = {kit.nfet: "n", kit.pfet: "p"}
     devices = [replace_model(device, kinds) for device in devices if device.model in kinds]
     canvas = Canvas(NAME, library)
+    width, height = tile.outline[2], tile.outline[3]
 
-    # bias block at the left end, on the tile's frame
+    # bias block at the left end of the upper row, on the tile's frame
     parts = bias_stackup(devices, tile.built.stackup)
     check_placement(devices, [e for part in parts if hasattr(part, "entries") for e in part.entries])
-    bias = build(canvas, parts, kit.min_w, frame=renamed_frame(tile.built.frame))
+    bias = build(canvas, parts, kit.min_w, frame=renamed_frame(tile.built.frame, height))
     x0 = bias.width
-    width = tile.outline[2]
-    place = {}
-    for position, (k, flip) in enumerate(ORDER):
-        x = x0 + (position + 1) * width if flip else x0 + position * width
-        canvas.place(tile.canvas, x, 0.0, flip_x=flip)
-        place[k] = (x, flip)
-
-    def at(k, x):
-        origin, flip = place[k]
-        return origin - x if flip else origin + x
-
-    # en and enb run from the enable inverter into stage 1; the other stages' are tied off
-    # at the end
+    at = Placement(x0, width, height)
+    for k in PLACES:
+        ox, oy, flip_x, flip_y = at.origin(k)
+        canvas.place(tile.canvas, ox, oy, flip_x=flip_x, flip_y=flip_y)
     stages = {s["k"]: s for s in context(design)["stages"]}
-    levels = {**tile.built.levels["a"], "vdd": tile.built.levels["b"]["vdd"]}
+    levels = {**tile.built.levels["bottom"], **tile.built.levels["top"]}
+
+    # en and enb run from the enable inverter into stage 1, which stands beside it
     for net in ("en", "enb"):
-        track = tile.built.tracks["a"][net]
-        start = bias.tracks["a"][net].right
-        canvas.box(r.MET2, start - 0.2, levels[net] - r.TRACK / 2, at(1, track.right), levels[net] + r.TRACK / 2)
-    # fourth-metal verticals: drops, then the en ties
-    taken = []
-    # links on third metal: each ring node on one band height from its driver's nearest
-    # output column to its load's gate column
-    segments = {}
+        track = tile.built.tracks["bottom"][net]
+        start = bias.tracks["bottom"][net].right
+        y = at.y(1, levels[net])
+        canvas.box(r.MET2, start - 0.2, y - r.TRACK / 2, at.x(1, track.right), y + r.TRACK / 2)
+
+    # blends: the upper row upside down over the upper tiles' vdd rail, the lower row upright
+    # under the lower tiles' vdd rail
+    bwidth, bheight = blend.outline[2], blend.outline[3]
+    middle = x0 + width
+    rows = {"top": (2 * height + bheight, True), "bottom": (-bheight, False)}
+    blends = {i.name: i for i in parse_instances(design, kit)}
+    instances, pins = {}, {}
+    for name, (row, index, side) in BLENDS.items():
+        yb, flip_y = rows[row]
+        flip_x = side == "right"
+        # the rows stand half a pitch right and left of the middle, so that the pins of a
+        # blend over a tile and of the one under the tile below stand a pitch apart, and the
+        # verticals between the rows pass the lower blend's drops
+        centre = middle + (PITCH / 2 if row == "top" else -PITCH / 2)
+        origin = centre + (index + 1) * bwidth if flip_x else centre - (index + 1) * bwidth
+        instances[name] = (origin, yb, flip_x, flip_y)
+        cell = cells[blends[name].cell]
+        canvas.place(cell.canvas, origin, yb, flip_x=flip_x, flip_y=flip_y)
+        ports = dict(zip(PORTS_OF[blends[name].cell], blends[name].nets))
+        for port, pin in cell.pins.items():
+            pins[(name, port)] = (ports[port], transform(pin.box, origin, yb, flip_x, flip_y))
+
+    # a joined blend takes one node on both a and b, so b is tied to a at the blend
+    for name, (origin, yb, flip_x, flip_y) in instances.items():
+        if name.startswith("J"):
+            tie_inputs(canvas, cells[blends[name].cell], origin, yb, flip_x, flip_y)
+
+    # links: each node on one band height from its driver to its load's gate column. Along a
+    # row (stages 1 to 2 and 3 to 4) the link runs on third metal from the driver's nearest
+    # output column; between the rows (2 to 3 and 4 to 1) a fourth-metal vertical leaves the
+    # driver's own output track where the interpolating blend over the load takes the node,
+    # passes the load's band, where a third-metal piece takes it to the gate column, and runs
+    # on to that blend's pin.
     columns = tile.built.columns["core"]
     half = r.LINK / 2
+    segments, taken, done = {}, [], set()
     for k, stage in stages.items():
         for port in ("op", "on"):
             net = stage[port]
             load, load_port = next((j, p) for j, s in stages.items() for p in ("ip", "in") if s[p] == net)
-            gate, = [replace(c, x=at(load, c.x), net=net) for c in columns if c.net == load_port]
-            outputs = [replace(c, x=at(k, c.x), net=net) for c in columns if c.net == port]
-            start = min(outputs, key=lambda c: abs(c.x - gate.x))
-            y = band_level(tile.built, "core", LINK_ROWS[net])
-            for end in (start, gate):
-                canvas.box(r.MET1, end.x - r.MET1_COLUMN / 2, min(end.low, y), end.x + r.MET1_COLUMN / 2, max(end.high, y))
-                via_stack(canvas, end.x, y, 1, 3)
-            track = Track(net, min(start.x, gate.x) - 0.32, max(start.x, gate.x) + 0.32, y, r.LINK)
+            gate, = [at.column(load, c, net) for c in columns if c.net == load_port]
+            own = at.track(k, tile.built.tracks["band"][port])
+            y = at.y(load, band_level(tile.built, "core", LINK_ROWS[net]))
+            if at.upper(k) == at.upper(load):
+                outputs = [at.column(k, c, net) for c in columns if c.net == port]
+                start = min(outputs, key=lambda c: abs(c.x - gate.x))
+                ends = (start.x, gate.x)
+                for end in (start, gate):
+                    riser(canvas, end, y)
+            else:
+                # the interpolating blend over or under the load that takes this node
+                (name, pin_port), (_, box) = next(
+                    (key, value) for key, value in pins.items()
+                    if key[0].startswith("I") and value[0] == net and key[1] in ("a", "an")
+                    and (value[1][1] > height) == at.upper(load))
+                x = round((box[0] + box[2]) / 2, 3)
+                pin_y = (box[1] + box[3]) / 2
+                if not own.left + 0.2 <= x <= own.right - 0.2:
+                    left, right = min(own.left, x - 0.25), max(own.right, x + 0.25)
+                    if right - left - (own.right - own.left) > REACH:
+                        raise ValueError(f"{net}: the pin of {name} lies {REACH} um past the track")
+                    own = replace(own, left=left, right=right)
+                    canvas.box(r.MET2, left, own.y - own.width / 2, right, own.y + own.width / 2)
+                low, high = sorted((own.y, pin_y))
+                if free([x], low, high, taken) is None:
+                    raise ValueError(f"no room for the link of {net}")
+                via_stack(canvas, x, own.y, 2, 4)
+                via_stack(canvas, x, y, 3, 4)
+                via_stack(canvas, x, pin_y, 1, 4)
+                pad = r.STACK[4][1] / 2
+                canvas.box(r.MET4, x - r.MET4_WIDTH / 2, low - pad, x + r.MET4_WIDTH / 2, high + pad)
+                riser(canvas, gate, y)
+                ends = (x, gate.x)
+                done.add((name, pin_port))
+            track = Track(net, min(ends) - 0.32, max(ends) + 0.32, y, r.LINK)
             canvas.box(r.MET3, track.left, y - half, track.right, y + half)
-            own = tile.built.tracks["band"][port]
-            left, right = sorted((at(k, own.left), at(k, own.right)))
-            segments[net] = [track, Track(net, left, right, own.y)]
+            segments[net] = [track, own]
 
-    # blend rows over and under the tiles, upside down so that each meets the tiles' rail of
-    # its own supply
-    middle = x0 + 2 * width
-    bwidth, bheight = blend.outline[2], blend.outline[3]
-    top = tile.outline[3]
-    rows = {"top": top + bheight, "bottom": 0.0}
-    instances = {}
-    blends = {i.name: i for i in parse_instances(design, kit)}
-    # the upper row stands apart at the middle by one drop pitch, so that each drop of one row
-    # falls midway between two of the other's
-    for row, (left, right) in BLENDS.items():
-        gap = PITCH if row == "top" else 0.0
-        for index, name in enumerate(left):
-            instances[name] = (middle - gap - (index + 1) * bwidth, name in FLIPPED, rows[row])
-        for index, name in enumerate(right):
-            instances[name] = (middle + gap + index * bwidth, name in FLIPPED, rows[row])
-    pins = {}
-    for name, (x, flip, yb) in instances.items():
-        origin = x + bwidth if flip else x
-        cell = cells[blends[name].cell]
-        canvas.place(cell.canvas, origin, yb, flip_x=flip, flip_y=True)
-        ports = dict(zip(PORTS_OF[blends[name].cell], blends[name].nets))
-        for port, pin in cell.pins.items():
-            pins[(name, port)] = (ports[port], transform(pin.box, origin, yb, flip, True))
-
-    # the far rail of each blend row runs on over the bias block, where a strap joins it to
-    # the tiles' rail of the same supply, and on over the gap at the middle of the upper row
-    for net, channel in (("vss", "bottom"), ("vdd", "top")):
-        rail = blend.built.tracks[channel][net]
-        y = rows["top"] - rail.y
-        canvas.box(r.MET2, middle - 0.8, y - rail.width / 2, middle + 0.8, y + rail.width / 2)
-    # and the well of the upper row runs on over that gap
-    wells = blend.canvas.cell.dbbox_per_layer(blend.canvas.layer(r.NWELL))
-    canvas.box(r.NWELL, middle - 0.8, rows["top"] - wells.top, middle + 0.8, rows["top"] - wells.bottom)
-    for row, net, x, target in (("top", "vss", 0.6, bias.tracks["bottom"]["vss"].y),
-                                ("bottom", "vdd", 1.3, bias.tracks["top"]["vdd"].y)):
-        rail = blend.built.tracks["bottom" if net == "vss" else "top"][net]
-        y = rows[row] - rail.y
-        left = min(x for x, _, yb in instances.values() if yb == rows[row])
-        canvas.box(r.MET2, 0.2, y - rail.width / 2, left + 0.5, y + rail.width / 2)
-        strap(canvas, x, target, y)
-
-    # a joined blend takes one node on both a and b, so b is tied to a at the blend
-    for name, (x, flip, yb) in instances.items():
-        if not name.startswith("J"):
-            continue
-        origin = x + bwidth if flip else x
-        cell = cells[blends[name].cell]
-        for first, (second, row) in blend_cell.TIES.items():
-            level = band_level(cell.built, "blend", row)
-            ends = []
-            for port in (first, second):
-                local = cell.pins[port].box
-                centre = (local[0] + local[2]) / 2
-                low, high = sorted((local[1], local[3]))
-                ring_x = origin - centre if flip else origin + centre
-                ends.append(ring_x)
-                # the first input also takes a drop, whose pad on the gate lane the tie meets
-                if port == first and abs(level - (low + high) / 2) < 0.3:
-                    continue
-                column = (centre - 0.115, min(low, level - 0.16), centre + 0.115, max(high, level + 0.16))
-                canvas.box(r.MET1, *transform(column, origin, yb, flip, True))
-                via_stack(canvas, ring_x, yb - level, 1, 2)
-            canvas.box(r.MET2, min(ends) - 0.23, yb - level - r.TRACK / 2, max(ends) + 0.23, yb - level + r.TRACK / 2)
-
-    # drops on fourth metal from every node to the blend inputs, from its link where the link
-    # passes, else from the tile's own output track
-    for (name, port), (net, box) in pins.items():
+    # drops on fourth metal from every node to the other blend inputs it feeds, from the
+    # nearest of its tracks on the blend's side of the vss rail
+    for (name, port), (net, box) in sorted(pins.items()):
         if port not in ("a", "b", "an", "bn") or (name.startswith("J") and port in ("b", "bn")):
+            continue
+        if (name, port) in done:
             continue
         x = round((box[0] + box[2]) / 2, 3)
         y = (box[1] + box[3]) / 2
-        link, own = segments[net]
+        near = sorted((t for t in segments[net] if (t.y > height) == (y > height)),
+                      key=lambda t: abs(t.y - y))
+        if not near:
+            raise ValueError(f"{name}.{port}: {net} has no track on the blend's side")
         covers = lambda t: t.left + 0.2 <= x <= t.right - 0.2
-        if not covers(own) and not covers(link):
+        if not any(covers(t) for t in near):
             # a pin just past the end of a track: run the track on to it, where no other net's
             # track of that height is in the way
-            for track in (own, link):
+            for track in near:
                 left, right = min(track.left, x - 0.25), max(track.right, x + 0.25)
                 clear = all(other.y != track.y or other.right + 0.3 < left or other.left - 0.3 > right
                             for key, pair in segments.items() if key != net for other in pair)
                 if clear and right - left - (track.right - track.left) < REACH:
                     track.left, track.right = left, right
-                    layer = r.MET2 if track is own else r.MET3
+                    layer = r.MET3 if track.width == r.LINK else r.MET2
                     canvas.box(layer, left, track.y - track.width / 2, right, track.y + track.width / 2)
                     break
             else:
                 raise ValueError(f"{name}.{port} at x = {x:.2f} lies over no track of {net}")
-        # drops up leave from a node's highest track and drops down from its lowest, so that
-        # the two rows' drops seldom meet; where they would, the drop lands on a short stub
-        # beside the pin
-        upward = y > (link.y + own.y) / 2
-        under = sorted(((link, 3), (own, 2)), key=lambda pair: pair[0].y, reverse=upward)
+        # where the pin's own x is taken, the drop lands on a short stub beside the pin, as far
+        # from the blend's other pins as its via pads need
         pin = x
-        for shift, (source, level) in ((shift, pair) for shift in (0.0, PITCH / 2, -PITCH / 2, PITCH, -PITCH)
-                                       for pair in under):
+        others = [(b[0] + b[2]) / 2 for (n, p), (_, b) in pins.items()
+                  if (n, p) != (name, port) and p in ("a", "b", "an", "bn") and abs((b[1] + b[3]) / 2 - y) < 0.1]
+        for shift, source in ((shift, t) for shift in (0.0, STUB, -STUB, 2 * STUB, -2 * STUB)
+                              for t in near):
             x = round(pin + shift, 3)
-            if source.left + 0.2 <= x <= source.right - 0.2 and \
-                    free([x], min(source.y, y), max(source.y, y), taken) is not None:
+            if shift and any(abs(x - other) < STUB_ROOM for other in others):
+                continue
+            if covers_x(source, x) and free([x], min(source.y, y), max(source.y, y), taken) is not None:
                 break
         else:
             raise ValueError(f"no room for the drop to {name}.{port}")
         via_stack(canvas, pin, y, 1, 2)
         if x != pin:
             canvas.box(r.MET2, min(x, pin) - 0.23, y - r.TRACK / 2, max(x, pin) + 0.23, y + r.TRACK / 2)
-        via_stack(canvas, x, source.y, level, 4)
+        via_stack(canvas, x, source.y, 3 if source.width == r.LINK else 2, 4)
         via_stack(canvas, x, y, 2, 4)
         pad = r.STACK[4][1] / 2
         canvas.box(r.MET4, x - r.MET4_WIDTH / 2, min(source.y, y) - pad, x + r.MET4_WIDTH / 2, max(source.y, y) + pad)
@@ -293,54 +322,107 @@ def draw(devices, design, kit, library, records):
             if other < net and second.y == track.y and second.left - 0.14 < track.right and track.left - 0.14 < second.right:
                 raise ValueError(f"links {net} and {other} overlap on one band height")
 
-    # ties go last, because their tracks can run along to any free place
-    # en rises to vdd over the band on fourth metal; enb drops to vss inside its channel on third
-    ties = {"en": ("vdd", 4, taken), "enb": ("vss", 3, [])}
+    # the stages other than the first hold en at vdd and enb at vss: enb drops to vss inside
+    # its channel, and en rises to vdd over the starving devices, where no link runs; both
+    # on third metal
+    starving = [item for item in tile.built.items["core"] if item.name == "S"][0]
+    ties = {"enb": ("vss", None), "en": ("vdd", (starving.x0 + 0.6, starving.x1 - 0.6))}
+    used = []
     for k in (2, 3, 4):
-        for net, (rail, level, used) in ties.items():
-            track = tile.built.tracks["a"][net]
-            centre = (track.left + track.right) / 2
-            # the net's row in the channel is its own, so its track may run along to a free place
-            candidates = [at(k, centre + sign * step * 0.05) for step in range(120) for sign in (1, -1)
-                          if 0.6 < centre + sign * step * 0.05 < width - 0.6]
-            # the vertical is as wide as a via pad, so it keeps a pad's width and a space from
-            # every other vertical
-            x = free(candidates, min(levels[net], levels[rail]), max(levels[net], levels[rail]), used,
-                     pitch=TIE_PITCH)
+        for net, (rail, span) in ties.items():
+            track = tile.built.tracks["bottom"][net]
+            if span is None:
+                centre = (track.left + track.right) / 2
+                local = [centre + sign * step * 0.05 for step in range(120) for sign in (1, -1)]
+                local = [x for x in local if 0.6 < x < width - 0.6]
+            else:
+                local = [span[1] - step * 0.05 for step in range(int((span[1] - span[0]) / 0.05))]
+            ya, yb = sorted((at.y(k, levels[net]), at.y(k, levels[rail])))
+            x = free([at.x(k, c) for c in local], ya, yb, used, pitch=TIE_PITCH)
             if x is None:
                 raise ValueError(f"no room for the {net} tie of stage {k}")
-            ends = sorted((x, at(k, centre)))
-            canvas.box(r.MET2, ends[0] - 0.2, levels[net] - r.TRACK / 2, ends[1] + 0.2, levels[net] + r.TRACK / 2)
-            # the vertical is as wide as the pads, so that no notch is left between them
-            layer, pad, height = r.STACK[level]
-            for y in (levels[net], levels[rail]):
-                via_stack(canvas, x, y, 2, level)
-            canvas.box(layer, x - pad / 2, min(levels[net], levels[rail]) - height / 2,
-                       x + pad / 2, max(levels[net], levels[rail]) + height / 2)
+            ends = sorted((x, at.x(k, (track.left + track.right) / 2)))
+            yt = at.y(k, levels[net])
+            canvas.box(r.MET2, ends[0] - 0.2, yt - r.TRACK / 2, ends[1] + 0.2, yt + r.TRACK / 2)
+            layer, pad, tall = r.STACK[3]
+            for yy in (ya, yb):
+                via_stack(canvas, x, yy, 2, 3)
+            canvas.box(layer, x - pad / 2, ya - tall / 2, x + pad / 2, yb + tall / 2)
 
-    record = CellRecord(NAME, canvas, outline=(0.0, -bheight, middle + 2 * width, top + bheight))
+    # rails and bias at the left end. The far rail of each blend row runs on to the left end,
+    # the lower row's vdd, vn and vbp run on under the bias block, and third-metal straps join
+    # them to the bias block's tracks of the same net
+    far = {}
+    for row, (yb, flip_y) in rows.items():
+        rail = blend.built.tracks["bottom"]["vss"]
+        y = yb - rail.y if flip_y else yb + rail.y
+        right = max(o if fx else o + bwidth for o, b, fx, _ in instances.values() if b == yb)
+        canvas.box(r.MET2, 0.2, y - rail.width / 2, right, y + rail.width / 2)
+        far[row] = y
+    lower = {net: at.y(4, level) for net, level in (("vdd", levels["vdd"]), ("vn", levels["vctrl"]),
+                                                    ("vbp", levels["vbp"]))}
+    upper = {"vdd": bias.tracks["top"]["vdd"], "vn": bias.tracks["bottom"]["vn"], "vbp": bias.tracks["top"]["vbp"]}
+    for net, y in lower.items():
+        track = tile.built.tracks["top" if net != "vn" else "bottom"]["vctrl" if net == "vn" else net]
+        canvas.box(r.MET2, STRAPS[net] - 0.3, y - track.width / 2, x0 + 0.5, y + track.width / 2)
+        strap(canvas, STRAPS[net], y, upper[net].y)
+    strap(canvas, STRAPS["vss"], far["bottom"], far["top"], via_at=[bias.tracks["bottom"]["vss"].y])
+
+    record = CellRecord(NAME, canvas, outline=(0.0, -bheight, middle + width, 2 * height + bheight))
     # the ring nodes are labelled for the benches' probes
     for net, (track, _) in segments.items():
-        record.label(net, "met3", track.left + 0.5, track.y)
+        record.label(net, "met3", (track.left + track.right) / 2, track.y)
     for (name, port), (net, box) in pins.items():
         if port in ("y", "yn"):
             x = (box[0] + box[2]) / 2
             record.pin(net, "met2", x - 0.2, box[1], x + 0.2, box[3])
-    for channel, net in (("top", "vdd"), ("bottom", "vss"), ("a", "vctrl"), ("a", "en"), ("bottom", "vn"),
-                         ("b", "vbp")):
+    for channel, net in (("top", "vdd"), ("bottom", "vss"), ("bottom", "vctrl"), ("bottom", "en"),
+                         ("bottom", "vn"), ("top", "vbp")):
         track = bias.tracks[channel][net]
-        record.pin(net, "met2", track.left + 0.2, track.y - track.width / 2, track.left + 0.6,
-                   track.y + track.width / 2)
+        y = track.y
+        record.pin(net, "met2", track.right - 0.6, y - track.width / 2, track.right - 0.2, y + track.width / 2)
     return record
 
 
-def strap(canvas, x, y0, y1):
+def riser(canvas, column, y):
+    """A column's first metal run on to height y, with a via stack up to third metal there."""
+    canvas.box(r.MET1, column.x - r.MET1_COLUMN / 2, min(column.low, y), column.x + r.MET1_COLUMN / 2,
+               max(column.high, y))
+    via_stack(canvas, column.x, y, 1, 3)
+
+
+def covers_x(track, x):
+    return track.left + 0.2 <= x <= track.right - 0.2
+
+
+def tie_inputs(canvas, cell, origin, yb, flip_x, flip_y):
+    """A joined blend's b joined to its a, and bn to its an, on second metal at the blend."""
+    for first, (second, row) in blend_cell.TIES.items():
+        level = band_level(cell.built, "blend", row)
+        ends = []
+        for port in (first, second):
+            local = cell.pins[port].box
+            centre = (local[0] + local[2]) / 2
+            low, high = sorted((local[1], local[3]))
+            ring_x = origin - centre if flip_x else origin + centre
+            ends.append(ring_x)
+            ring_y = yb - level if flip_y else yb + level
+            # the first input also takes a drop, whose pad on the gate lane the tie meets
+            if port == first and abs(level - (low + high) / 2) < 0.3:
+                continue
+            column = (centre - 0.115, min(low, level - 0.16), centre + 0.115, max(high, level + 0.16))
+            canvas.box(r.MET1, *transform(column, origin, yb, flip_x, flip_y))
+            via_stack(canvas, ring_x, ring_y, 1, 2)
+        canvas.box(r.MET2, min(ends) - 0.23, ring_y - r.TRACK / 2, max(ends) + 0.23, ring_y + r.TRACK / 2)
+
+
+def strap(canvas, x, y0, y1, via_at=()):
     """A third-metal vertical from a second-metal track at y0 to one at y1, with a via at
-    each end and second-metal pads that enclose the vias."""
+    each end and at each height of via_at, and second-metal pads that enclose the vias."""
     pad = r.VIA2_SIZE / 2 + r.VIA2_MET3_END
     low, high = sorted((y0, y1))
     canvas.box(r.MET3, x - r.MET3_CROSSER / 2, low - pad, x + r.MET3_CROSSER / 2, high + pad)
-    for y in (y0, y1):
+    for y in (y0, y1, *via_at):
         canvas.square(r.VIA2, x, y, r.VIA2_SIZE)
         canvas.box(r.MET2, x - pad, y - r.TRACK / 2, x + pad, y + r.TRACK / 2)
 

@@ -19,7 +19,7 @@ ROLES = {
 SPLIT = ("stage_n", "stage_p", "latch_n", "latch_p")
 # PMOS and NMOS drawn with shared gates
 SAME_FINGERS = [("stage_n", "stage_p"), ("latch_n", "latch_p")]
-SAME_LENGTH = [("switch_n", "switch_p"), ("dummy_n", "dummy_p"), ("stage_n", "latch_n")]
+SAME_LENGTH = [("switch_n", "switch_p"), ("dummy_n", "dummy_p"), ("stage_n", "latch_n"), ("starve_n", "starve_p")]
 
 
 def context(design):
@@ -27,11 +27,20 @@ def context(design):
 
 
 def entries(devices, sizes):
-    """The three rows of the tile: NMOS starving devices, the stage core, PMOS starving devices."""
+    """The tile's one row: the starving devices at one end, beside the core, so that sn and
+    sp stay short and nothing stands over or under the core's outputs."""
     d = {device.name: device for device in devices}
     dummies = lambda index: Pair(f"D{index}", [dummy(f"DP{index}", "p", sizes["dummy_p"])],
                                  [dummy(f"DN{index}", "n", sizes["dummy_n"])])
     a, b, la, lb = ({kind: halves(d[kind + name]) for kind in "PN"} for name in ("A", "B", "LA", "LB"))
+    starving = [
+        Taps("T0"),
+        # the PMOS and NMOS starving devices one over the other, on gates of their own
+        Pair("S", [d["PS"]], [d["NS"]]),
+        Pair("NF", [], [d["NF"]]),
+        # taps between them and the core keep every diffusion within the latch-up distance
+        Taps("T1"),
+    ]
     core = [
         dummies(1),
         # common centroid: A B B A for the inverters, LA LB and LB LA for the latch, so that
@@ -43,29 +52,30 @@ def entries(devices, sizes):
         dummies(2),
         Pair("WA", [d["PWA"]], [d["NWA"]]),
         Pair("WB", [d["PWB"]], [d["NWB"]]),
+        Taps("T2"),
     ]
-    # taps at both ends of the starving rows keep every diffusion of the tile near a tap
-    starve_n = [Taps("T0", p=False, join=True), Pair("NS", [], [d["NS"]]), Pair("NF", [], [d["NF"]]),
-                Taps("T1", p=False)]
-    starve_p = [Taps("T2", n=False, join=True), Pair("PS", [d["PS"]], []), Taps("T3", n=False)]
-    return starve_n, core, starve_p
+    return starving, core
+
+
+# the entries over which the outputs and the links run
+CORE = ("D1", "AB", "L1", "L2", "D2", "WA", "WB")
 
 
 def stackup(devices, sizes):
-    starve_n, core, starve_p = entries(devices, sizes)
+    starving, core = entries(devices, sizes)
     return [
-        Channel("bottom", ["vss", "vctrl"], wide={"vss": 0.8}, full={"vss", "vctrl"}),
-        Row("starve_n", starve_n, up={"sn", "en"}, down={"vctrl", "vss"}),
-        Channel("a", ["en", "sn", "vss", "enb"], wide={"sn": 0.5}, full={"vss"}),
-        Row("core", core, up={"sp", "vdd"}, down={"sn", "vss", "en", "enb"}, band={"op", "on", "ip", "in"}),
-        Channel("b", ["vdd", "sp", "vbp"], wide={"sp": 0.5}, full={"vdd", "vbp"}),
-        Row("starve_p", starve_p, up={"vdd"}, down={"sp", "vbp"}),
-        Channel("top", ["vdd"], wide={"vdd": 0.8}, full={"vdd"}),
+        # sn lies next to the row, where the core's NMOS sources and the starving NMOS drains
+        # meet it; vss at the edge, shared with the cell that abuts there
+        Channel("bottom", ["vss", "vctrl", "enb", "en", "sn"], wide={"vss": 0.8, "sn": 0.5},
+                full={"vss", "vctrl"}),
+        Row("core", starving + core, up={"sp", "vdd", "vbp"}, down={"sn", "vss", "en", "enb", "vctrl"},
+            band={"op", "on", "ip", "in"}, band_over=CORE),
+        Channel("top", ["sp", "vbp", "vdd"], wide={"sp": 0.5, "vdd": 0.8}, full={"vdd", "vbp"}),
     ]
 
 
 # band heights of the tile's own output tracks, apart so that the complementary outputs do
-# not run side by side and op nearest the blends above; the ring runs its links on the others
+# not run side by side; the ring runs its links on the others
 BAND = {"op": 5, "on": 2}
 
 
@@ -83,8 +93,8 @@ def draw(devices, design, kit, library, records):
         track = band_track(canvas, built, "core", net, index)
         built.tracks.setdefault("band", {})[net] = track
         record.pin(net, "met2", track.left, track.y - track.width / 2, track.right, track.y + track.width / 2)
-    for channel, net in (("top", "vdd"), ("bottom", "vss"), ("bottom", "vctrl"), ("b", "vbp"),
-                         ("a", "en"), ("a", "enb")):
+    for channel, net in (("top", "vdd"), ("bottom", "vss"), ("bottom", "vctrl"), ("top", "vbp"),
+                         ("bottom", "en"), ("bottom", "enb")):
         track = built.tracks[channel][net]
         middle = (track.left + track.right) / 2
         record.pin(net, "met2", middle - 0.2, track.y - track.width / 2, middle + 0.2, track.y + track.width / 2)

@@ -35,6 +35,7 @@ class Row:
     down: set = field(default_factory=set)
     band: set = field(default_factory=set)
     to: dict = field(default_factory=dict)    # net -> a channel further away, past empty rows
+    band_over: tuple = ()                     # entries whose strips the band spans; all where empty
 
 
 @dataclass
@@ -169,6 +170,13 @@ def build(canvas, stackup, tap_depth, width=None, frame=None):
     for row in rows:
         below, above = neighbours[row.name]
         bands[row.name] = extents[row.name]
+        if row.band_over:
+            over = [item for item in items[row.name] if item.name in row.band_over]
+            if len(over) != len(row.band_over):
+                raise ValueError(f"row {row.name}: the band spans entries it does not hold")
+            dy = origins[row.name]
+            bands[row.name] = (snap(dy - N_EDGE - max(i.n_depth for i in over)),
+                               snap(dy + P_EDGE + max(i.p_depth for i in over)))
         for column in columns[row.name]:
             ways = [way for way, nets in (("up", row.up), ("down", row.down), ("band", row.band),
                                           ("to", row.to)) if column.net in nets]

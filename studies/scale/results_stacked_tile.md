@@ -1,4 +1,5 @@
-Written by studies/scale/run.py with `python3 studies/scale/run.py 0.65 0.8 1.0 --workers 5`.
+The stage tile with its starving devices over and under the core, and eight whole blends
+(the tile before the one with its starving devices beside the core). Written by studies/scale/run.py, as it then stood, with `python3 studies/scale/run.py 0.65 0.8 1.0 --workers 5`.
 
 | Core factor | Tile op, on alone (fF) | Ring node wiring (fF) | fmax at ss_cold (GHz) | fmax at ss_hot (GHz) | Current at 1 GHz at ff_hot (mA) |
 |---|---|---|---|---|---|
