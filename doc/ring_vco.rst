@@ -110,35 +110,44 @@ The ring's own sizes are the ``ring_vco`` section of ``designs/pd.json``:
 Layout
 ------
 
-The four tiles sit in one row in the order 1 4 2 3, with tiles 4 and 3 mirrored, so each
-tile's core lies at the end of the tile that faces the core of the next stage but one.
-Every link then runs from the outputs of one stage to the inputs of the next across two
-tile widths, and by the mirror symmetry of the row the links of stages 1 to 2 and 3 to 4
-match, as do those of 2 to 3 and 4 to 1; all four have the length of two tile widths
-within the width of a stage's inverter strip. The crossed feedback needs no crossing of
-wires, because each link is one third-metal track at its own height over the tiles and
-reaches its stage's outputs and the next stage's inputs through first-metal columns.
-Complementary nodes run at neighbouring heights only where the links of stages 1 and 2
-leave their tile's output tracks.
+The four tiles stand in two rows of two on one shared vss rail: stages 1 and 2 over
+stages 4 and 3. The right-hand tiles are mirrored and the lower row is upside down, so
+the cores meet in the middle, the starving devices stand at the outer ends, and the ring
+turns into itself under a half turn about its centre: tile 1 onto tile 3, tile 2 onto
+tile 4, and each link and blend onto its counterpart. The links of stages 1 to 2 and 3 to
+4 run along their row on one third-metal track each, from the driver's output column
+nearest the load to the load's gate column, over the load's core. The links of stages 2
+to 3 and 4 to 1 run between the rows: a fourth-metal vertical leaves the driver's own
+output track where the interpolating blend over or under the load takes the node, passes
+the load's band, where a short third-metal piece takes it to the gate column, and runs on
+to that blend's pin. By the half turn the links of 1 to 2 and 3 to 4 match, as do those of
+2 to 3 and 4 to 1; the two kinds are not equal (section Wiring). No link is lengthened to
+match another. Complementary nodes never run at neighbouring heights where they run side
+by side.
 
-The joined blends and their dummies sit in a row over the tiles and the interpolating
-ones in a row under them, both upside down so that each row meets the tiles' rail of its own supply. Every
-node therefore has one fourth-metal drop up, to its joined blend, and two down, to the two
-interpolating blends it feeds; a joined blend's second input is tied to its first at the
-blend. A dummy has the blend's outline and its inputs stand where the blend's do, so the
-drops are the same at a whole blend and at a dummy. A blend's inputs stand in the order
-a b an bn, so no drop runs beside the drop of
-its complement. The two interpolating blends at the middle of the row take their inputs from
-either side of the middle, and the upper row stands one drop pitch apart at the middle,
-so that each drop of one row falls midway between two of the other's. The bias branch and
-the enable inverter sit at the left end with the pass gate and the cut devices, drawn on
-the tiles' rows and channels so that vn, vbp, en, enb and the rails run straight into
-tile 1. The port vctrl has a track of its own in the bias block, at the height of the
-tiles' sn track, and reaches the tiles only through the pass gate.
+Two blends stand over each upper core and two under each lower core, the upper row upside
+down so that each row meets the tiles' vdd rail: over stage 1 its joined blend J1 and
+the interpolating blend of stages 4 and 1, I3; over stage 2 J2 and I0 (stages 1 and 2);
+under stage 3 J3 and I1; under stage 4 J4 and I2. Each interpolating blend stands over
+or under the later of its two stages, whose core the node of the earlier stage reaches
+by its link. Every node therefore has three fourth-metal drops, two from its own output
+track and one from its link, or, for the nodes that change rows, one drop less and the
+vertical of its link running on to the third pin. A joined blend's second input is tied
+to its first at the blend. A dummy has the blend's outline and its inputs stand where the
+blend's do, so the drops are the same at a whole blend and at a dummy. The upper row of
+blends stands half a drop pitch right of the middle and the lower row half a pitch left,
+so that the pins over a tile and under the tile below it stand a pitch apart and the
+verticals between the rows pass the lower blends' drops. The far vss rail of each blend row
+runs to the left end.
 
-The cell is 76.4 um by 28.9 um, 2204 um2 in the area figure of the sign-off run, against
-2216 um2 before the pass gate, the cut devices and the smaller enable switches, and
-3544 um2 for the ring before the stage tile.
+The bias branch and the enable inverter sit at the left end of the upper row with the
+pass gate and the cut devices, drawn on the tiles' row and channels so that vn, vbp, en,
+enb and the rails run straight into tile 1. The port vctrl has a track of its own in the
+bias block, at the height of the tiles' sn track, and reaches the tiles only through the
+pass gate. Under the bias block, third-metal straps join the lower row's vdd, vn and vbp,
+and the far rails of both blend rows, to the bias block's tracks. The stages other than
+the first tie en to vdd with a third-metal vertical over their starving devices, where no
+link runs, and enb to vss inside their channel.
 
 Figures
 -------

@@ -87,38 +87,38 @@ No finger is wider than 2 um, because every gate is contacted at one end only.
 Layout
 ------
 
-The tile has three rows of devices with second-metal channels between them. From the
-bottom up:
+The tile is one row of devices between two second-metal channels. Along the row, from the
+left:
 
 .. list-table::
    :header-rows: 1
 
-   * - Row or channel
+   * - Part
      - Contents
-   * - channel
-     - vss rail, vctrl
-   * - NMOS starving row
-     - substrate tap, the NMOS starving device, the floor leg, substrate tap
-   * - channel
-     - en, sn, vss, enb
-   * - core row
+   * - starving devices
+     - well and substrate tap; the PMOS starving device over the NMOS one, each on a gate
+       of its own; the floor leg; well and substrate tap
+   * - core
      - dummy, the inverters in the order A B B A, the latch in two strips (LA LB and
-       LB LA), dummy, the switches on op and on; PMOS over NMOS with shared gates
-   * - channel
-     - vdd, sp, vbp
-   * - PMOS starving row
-     - well tap, the PMOS starving device, well tap
-   * - channel
-     - vdd rail
+       LB LA), dummy, the switches on op and on, well and substrate tap; PMOS over NMOS
+       with shared gates
 
-The starving devices face the strips they feed, so sn and sp are each one second-metal
-track between the rows, reached by first-metal columns a few um long; the sp track is
-12.4 um long and the sn track 10.7 um. Each
-output has its own second-metal track over the core row, op nearest the top and on three
-heights below it, so that the two outputs never run side by side. The inputs are
-first-metal columns at the left edge of the inverter strip, where the ring's links reach
-them. The left tap of each starving row joins the rails on both sides of its row, which
-ties the inner vdd and vss tracks to the outer rails.
+The channel under the row holds, from the bottom up, the vss rail, vctrl, enb, en and sn;
+the one over it sp, vbp and the vdd rail. The starving devices stand beside the core
+rather than over and under it, so sn and sp are each one second-metal track along the
+row from the starving drains to the core's sources, and nothing but the two channels lies
+between the core and the cells over and under the tile. The taps between the starving
+devices and the core keep every diffusion within the kit's latch-up distance of a tap.
+
+Each output has its own second-metal track over the core only, op two heights above on,
+one on each side of the middle of the six heights over the core, so that the two outputs
+never run side by side and reach their tracks through columns of the same length. The
+band over the core is the height of the core's strips, grown evenly where it needs room
+for six heights. The inputs are first-metal columns at the left edge of the inverter
+strip, the end of the core next to the starving devices, where the ring's links reach
+them. No finger is wider than 2 um, so the starving devices, in 2 um fingers, set the
+height of both strips and the core's shorter fingers hang from the gate lanes in the
+middle of the row.
 
 The enable switches were first sized, before en low cut the ring's starving bias, so that
 en low held op at vdd and on near vss against the stage at vctrl_lo at every corner
@@ -142,6 +142,20 @@ and the ring faster, but it gives on both end regions of the strip and op only t
 middle one, so op and on would carry unequal drain junctions and wiring (8.0 fF and
 8.6 fF alone, in an extraction of this work). In two strips each output owns one end
 region of each.
+
+Other finger counts
+-------------------
+
+The delay line's stage will be this tile at half the fingers: every multi-finger device
+keeps its width per finger and has half its fingers, and single-finger devices are halved
+down to the kit's 0.42 um. The generator draws it from the same code. An inverter or latch
+of one finger cannot be halved, so it stands whole, in the strips A B and LA LB, where op
+and on each own one end region; more fingers than one must be even, and are split in two
+halves as above. ``tests/test_layout.py`` builds the tile from such a table, made from
+``designs/pd.json``, and checks its pins against its ports and every drawn gate against
+the table. The inverters in A B at one finger give op and on end regions of one strip,
+but their drains are no longer shared between two fingers of one side; the line step signs
+that cell off and measures what it does to the stage.
 
 Sign-off
 --------

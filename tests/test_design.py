@@ -171,8 +171,17 @@ def test_odd_fingers_on_a_split_role_fail(tmp_path, design, name):
     for role in (f"{name}_n", f"{name}_p"):
         size = design["vco_stage"][role]
         design["vco_stage"][role] = {"w": round(3 * size["w"] / size["nf"], 3), "l": 0.15, "nf": 3}
-    with pytest.raises(DesignError, match=f"vco_stage.{name}_n: nf must be even"):
+    with pytest.raises(DesignError, match=f"vco_stage.{name}_n: nf must be 1 or even"):
         load_design(write(tmp_path, design), CELLS)
+
+
+@pytest.mark.parametrize("name", ["stage", "latch"])
+def test_one_finger_on_a_split_role_is_drawn_whole(tmp_path, design, name):
+    # one finger cannot be halved, so the device stands whole, as in the line stage
+    for role in (f"{name}_n", f"{name}_p"):
+        size = design["vco_stage"][role]
+        design["vco_stage"][role] = {"w": round(size["w"] / size["nf"], 3), "l": 0.15, "nf": 1}
+    load_design(write(tmp_path, design), CELLS)
 
 
 # pairs drawn together

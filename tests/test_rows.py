@@ -4,7 +4,7 @@ import pytest
 
 from delay_window.layout.placer import Pair, Taps, check_placement, fingers, halves, regions_for, side
 from delay_window.layout.primitives import Canvas, Column, N_EDGE, P_EDGE, Side, stack
-from delay_window.layout.rows import CHANNEL_GAP, Channel, Row, plan
+from delay_window.layout.rows import BAND_PITCH, CHANNEL_GAP, Channel, Row, band_level, build, plan
 from delay_window.layout.rules import TRACK
 from delay_window.netlist import Device
 
@@ -72,6 +72,67 @@ def test_taps_deeper_than_the_fingers_set_the_row(depth, origin_rise, height_ris
     tapped_origins, _, _, tapped_height = plan(tapped, depth)
     assert tapped_origins["core"] - origins["core"] == pytest.approx(origin_rise)
     assert tapped_height - height == pytest.approx(height_rise)
+
+
+# a band over some entries of a row
+
+def band_stackup(over=("C",), tracks=0):
+    """A row of a tall device, 2 um PMOS and 1 um NMOS fingers, beside a short one of
+    1 um and 0.6 um, whose band runs over the short one."""
+    tall = Pair("S", [device("PS", "vdd", "g", "vdd", kind="p", w=4.0, nf=2)],
+                [device("NS", "vss", "h", "vss", w=2.0, nf=2)])
+    short = Pair("C", [device("PC", "o", "i", "vdd", kind="p", w=1.0)], [device("NC", "o", "i", "vss", w=0.6)])
+    return [
+        Channel("bottom", ["vss", "h"], full={"vss"}),
+        Row("core", [tall, short], up={"vdd", "g"}, down={"vss", "h"}, band={"o", "i"},
+            band_over=over, band_tracks=tracks),
+        Channel("top", ["vdd", "g"], full={"vdd"}),
+    ]
+
+
+def band_of(stackup):
+    built = build(Canvas("band"), stackup, 0.42)
+    origin = built.rows["core"]
+    low, high = built.bands["core"]
+    return low - origin, high - origin
+
+
+def test_band_spans_only_the_entries_it_runs_over():
+    assert band_of(band_stackup()) == pytest.approx((-N_EDGE - 0.6, P_EDGE + 1.0))
+    # without band_over it spans the whole row, the tall device's strips
+    assert band_of(band_stackup(over=())) == pytest.approx((-N_EDGE - 1.0, P_EDGE + 2.0))
+
+
+def test_band_that_holds_its_tracks_does_not_grow():
+    # four tracks need 0.28 + 0.05 + 3 pitches = 2.43 um, and the short strips give 2.94 um
+    assert band_of(band_stackup(tracks=4)) == pytest.approx((-N_EDGE - 0.6, P_EDGE + 1.0))
+
+
+def test_band_too_low_for_its_tracks_grows_evenly_and_stops_at_the_row():
+    # six tracks need 3.83 um: 0.445 um more at each end, but the row ends 0.4 um below the
+    # short NMOS strip, so the rest goes to the top
+    low, high = band_of(band_stackup(tracks=6))
+    assert high - low == pytest.approx(0.28 + 0.05 + 5 * BAND_PITCH)
+    assert low == pytest.approx(-N_EDGE - 1.0)
+    assert high == pytest.approx(P_EDGE + 1.0 + 0.445 + 0.045)
+
+
+def test_band_grown_to_its_tracks_takes_the_highest():
+    built = build(Canvas("band"), band_stackup(tracks=6), 0.42)
+    low, high = built.bands["core"]
+    assert band_level(built, "core", 5) + TRACK / 2 == pytest.approx(high)
+    with pytest.raises(ValueError, match="no room for band track 6"):
+        band_level(built, "core", 6)
+
+
+def test_band_of_more_tracks_than_the_row_holds_fails():
+    with pytest.raises(ValueError, match="no room for 9 band tracks"):
+        band_of(band_stackup(tracks=9))
+
+
+def test_band_over_an_entry_the_row_lacks_fails():
+    with pytest.raises(ValueError, match="band spans entries it does not hold"):
+        band_of(band_stackup(over=("C", "X")))
 
 
 # placer

@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import pytest
 
 from delay_window import decks
-from delay_window.cells import CELLS
+from delay_window.cells import CELLS, ring_vco
 from delay_window.design import load_design
 from delay_window.netlist import render
 
@@ -46,6 +46,19 @@ def test_scaled_core_keeps_fingers_within_the_kit():
     same = scale.scaled(base, 1.0)["vco_stage"]
     assert same["stage_p"] == base["vco_stage"]["stage_p"]
     assert same["starve_p"] == base["vco_stage"]["starve_p"]
+
+
+def test_scaled_roles_alone_move():
+    base, _ = load_design(ROOT / "designs" / "pd.json", CELLS)
+    tile = base["vco_stage"]
+    core = scale.scaled(base, 0.75, ("stage_n", "stage_p"))["vco_stage"]
+    stage = tile["stage_n"]
+    assert core["stage_n"] == {"w": round(stage["w"] * 0.75, 2), "l": stage["l"], "nf": stage["nf"]}
+    # the starving devices and the latch stay
+    assert core["starve_p"] == tile["starve_p"]
+    assert core["latch_n"] == tile["latch_n"]
+    # the dummies follow the stage finger
+    assert core["dummy_n"]["w"] == pytest.approx(core["stage_n"]["w"] / stage["nf"], abs=0.006)
 
 
 def run_of(lines):
@@ -334,3 +347,34 @@ def test_crossings_refuse_a_run_that_did_not_reach_its_first_figure(tmp_path):
     for text in ("", "Error: no such vector\n", "stuck_swing_v = \n"):
         with pytest.raises(crossings.StudyError, match="printed no stuck_swing_v"):
             crossings.ran_through(text, "tt", tmp_path)
+
+
+wiring = study("wiring")
+
+
+def wiring_case():
+    design, kit = load_design(ROOT / "designs" / "pd.json", CELLS)
+    fed = wiring.loads(ring_vco.parse_instances(design, kit))
+    ring = {f"p{j}": 18.0 for j in range(8)}
+    tile = {"op": 8.0, "on": 7.5, "ip": 2.0, "in": 1.8}
+    pins = {"blend": dict.fromkeys(("a", "b", "an", "bn"), 0.5),
+            "blend_dummy": dict.fromkeys(("a", "b", "an", "bn"), 0.4)}
+    return ring, tile, pins, fed
+
+
+def test_wiring_parts_add_up_by_hand():
+    ring, tile, pins, fed = wiring_case()
+    split = wiring.parts(ring, tile, pins, ring_vco.stages(), fed)
+    # p0 is stage 1's op and stage 2's ip; it drives I0.a, I3.bn and J1.a and J1.b, all whole
+    assert split["p0"] == pytest.approx((18.0, 8.0, 2.0, 2.0, 6.0))
+    # p1 is stage 2's on and stage 3's in; I0.b is whole, I1.a and J2's two inputs are dummies
+    assert split["p1"] == pytest.approx((18.0, 7.5, 1.8, 1.7, 7.0))
+    assert sorted(fed["p1"]) == [("blend", "b"), ("blend_dummy", "a"), ("blend_dummy", "an"),
+                                 ("blend_dummy", "bn")]
+
+
+def test_wiring_of_a_node_that_feeds_no_blend_fails():
+    ring, tile, pins, fed = wiring_case()
+    del fed["p3"]
+    with pytest.raises(wiring.WiringError, match="p3 drives no blend input"):
+        wiring.parts(ring, tile, pins, ring_vco.stages(), fed)

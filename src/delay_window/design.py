@@ -56,8 +56,9 @@ def check_sizes(cell, sizes, kit):
         size = sizes[role]
         check_size(f"{name}.{role}", size, kit)
     for role in getattr(cell, "SPLIT", ()):
-        if sizes[role]["nf"] % 2:
-            raise DesignError(f"{name}.{role}: nf must be even, because the device is split in two halves")
+        if sizes[role]["nf"] % 2 and sizes[role]["nf"] != 1:
+            raise DesignError(f"{name}.{role}: nf must be 1 or even, because a device of more fingers "
+                              "is split in two halves")
     for first, second in getattr(cell, "SAME_LENGTH", ()):
         if float(sizes[first]["l"]) != float(sizes[second]["l"]):
             raise DesignError(f"{name}: {first} and {second} are drawn together and need one L")

@@ -40,12 +40,12 @@ def grid(width):
     return round(round(width / 0.01) * 0.01, 2)
 
 
-def scaled(base, factor):
-    """designs/pd.json with the tile's core widths times factor, each finger at least
+def scaled(base, factor, roles=SCALED):
+    """designs/pd.json with the widths of the tile's roles times factor, each finger at least
     0.42 um wide, the starving devices in 2 um fingers and the dummies a stage finger wide."""
     design = copy.deepcopy(base)
     tile = design["vco_stage"]
-    for role in SCALED:
+    for role in roles:
         size = tile[role]
         if role.startswith("starve"):
             size["nf"] = max(1, round(size["w"] * factor / STARVE_FINGER))
@@ -88,15 +88,21 @@ def main(argv):
     parser = argparse.ArgumentParser(description="ring_vco with its core scaled, on the extraction")
     parser.add_argument("factors", nargs="+", type=float, help="scale factors of the core widths")
     parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--roles", nargs="+", choices=SCALED, default=list(SCALED),
+                        help="the roles that scale; the others keep their sizes")
+    parser.add_argument("--out", default=RESULTS.name,
+                        help="results file in studies/scale; its stem also names the build folder")
     options = parser.parse_args(argv)
+    results = HERE / options.out
+    build = BUILD if options.out == RESULTS.name else BUILD / Path(options.out).stem
 
     corners = decks.corners(ROOT)
     base, kit = load_design(DESIGN, CELLS)
     paths, jobs, wiring = [], [], {}
     for factor in options.factors:
-        folder = BUILD / f"{factor:g}"
+        folder = build / f"{factor:g}"
         print(f"laying out and extracting the ring at {factor:g} times the core widths")
-        design = scaled(base, factor)
+        design = scaled(base, factor, options.roles)
         tile, netlist = extract(folder, design)
         own = nodes(capacitance(tile.read_text()), ["op", "on"])
         ring = nodes(capacitance(netlist.read_text()), [f"p{j}" for j in range(8)])
@@ -129,8 +135,9 @@ def main(argv):
     text = "\n".join(lines) + "\n"
     print(text, end="")
     command = shlex.join(["python3", "studies/scale/run.py"] + argv)
-    RESULTS.write_text(f"Written by studies/scale/run.py with `{command}`.\n\n" + text)
-    print(f"wrote {RESULTS.relative_to(ROOT)}")
+    roles = ", ".join(options.roles)
+    results.write_text(f"Written by studies/scale/run.py with `{command}`. Scaled: {roles}.\n\n" + text)
+    print(f"wrote {results.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":

@@ -61,9 +61,9 @@ def context(design):
 # 4-1 rise or fall straight to the load's row. Tile k: x origin index (0 left, 2 right),
 # mirrored, upside down.
 PLACES = {1: (0, False, False), 2: (2, True, False), 3: (2, True, True), 4: (0, False, True)}
-# band heights of the links over the tiles; the tiles' own outputs take heights 5 and 2, and
-# complementary nodes never take neighbouring heights
-LINK_ROWS = {"p0": 1, "p4": 4, "p7": 0, "p3": 3, "p5": 1, "p1": 4, "p2": 0, "p6": 3}
+# band heights of the links over the tiles; the tiles' own outputs take heights 4 and 2, and
+# complementary nodes never take neighbouring heights where they run side by side
+LINK_ROWS = {"p0": 5, "p4": 1, "p2": 5, "p6": 1, "p7": 0, "p3": 3, "p5": 0, "p1": 3}
 # blends over the upper cores and under the lower ones, two over each core: (name, row,
 # position from the middle outwards, left or right). The interpolating blend of stages k and
 # k+1 stands over stage k+1, and the joined blend of stage k next to it over stage k.
@@ -229,7 +229,11 @@ def draw(devices, design, kit, library, records):
         for port in ("op", "on"):
             net = stage[port]
             load, load_port = next((j, p) for j, s in stages.items() for p in ("ip", "in") if s[p] == net)
-            gate, = [at.column(load, c, net) for c in columns if c.net == load_port]
+            gates = [at.column(load, c, net) for c in columns if c.net == load_port]
+            if len(gates) != 1:
+                raise ValueError(f"the ring takes a tile whose inverters stand in one strip, with one "
+                                 f"gate column a side; this tile has {len(gates)} of {load_port}")
+            gate = gates[0]
             own = at.track(k, tile.built.tracks["band"][port])
             y = at.y(load, band_level(tile.built, "core", LINK_ROWS[net]))
             if at.upper(k) == at.upper(load):

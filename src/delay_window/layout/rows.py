@@ -36,6 +36,7 @@ class Row:
     band: set = field(default_factory=set)
     to: dict = field(default_factory=dict)    # net -> a channel further away, past empty rows
     band_over: tuple = ()                     # entries whose strips the band spans; all where empty
+    band_tracks: int = 0                      # band heights the band must hold, grown evenly about them
 
 
 @dataclass
@@ -175,8 +176,19 @@ def build(canvas, stackup, tap_depth, width=None, frame=None):
             if len(over) != len(row.band_over):
                 raise ValueError(f"row {row.name}: the band spans entries it does not hold")
             dy = origins[row.name]
-            bands[row.name] = (snap(dy - N_EDGE - max(i.n_depth for i in over)),
-                               snap(dy + P_EDGE + max(i.p_depth for i in over)))
+            low, high = dy - N_EDGE - max(i.n_depth for i in over), dy + P_EDGE + max(i.p_depth for i in over)
+            # a band too low for its tracks grows at both ends, within the row
+            need = r.TRACK + 0.05 + (row.band_tracks - 1) * BAND_PITCH if row.band_tracks else 0.0
+            grow = max(0.0, need - (high - low)) / 2
+            bottom, top = extents[row.name]
+            low, high = low - grow, high + grow
+            if low < bottom:
+                low, high = bottom, high + bottom - low
+            if high > top:
+                low, high = low - (high - top), top
+            if low < bottom - 1e-9:
+                raise ValueError(f"row {row.name} has no room for {row.band_tracks} band tracks")
+            bands[row.name] = (snap(low), snap(high))
         for column in columns[row.name]:
             ways = [way for way, nets in (("up", row.up), ("down", row.down), ("band", row.band),
                                           ("to", row.to)) if column.net in nets]
@@ -288,7 +300,7 @@ def band_level(built, row, index):
     """Height of band track index over a row, counted from the bottom of its strips."""
     low, high = built.bands[row]
     y = snap(low + r.TRACK / 2 + 0.05 + index * BAND_PITCH)
-    if y + r.TRACK / 2 > high:
+    if y + r.TRACK / 2 > high + 1e-6:
         raise ValueError(f"row {row} has no room for band track {index}")
     return y
 
