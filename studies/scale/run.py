@@ -40,6 +40,10 @@ def grid(width):
     return round(round(width / 0.01) * 0.01, 2)
 
 
+def finger(width):
+    return round(round(width / 0.005) * 0.005, 3)
+
+
 def scaled(base, factor, roles=SCALED):
     """designs/pd.json with the widths of the tile's roles times factor, each finger at least
     0.42 um wide, the starving devices in 2 um fingers and the dummies a stage finger wide."""
@@ -51,10 +55,11 @@ def scaled(base, factor, roles=SCALED):
             size["nf"] = max(1, round(size["w"] * factor / STARVE_FINGER))
             size["w"] = STARVE_FINGER * size["nf"]
         else:
-            size["w"] = max(grid(size["w"] * factor), 0.42 * size["nf"])
+            # every finger on the 5 nm grid
+            size["w"] = round(max(finger(size["w"] * factor / size["nf"]), 0.42) * size["nf"], 3)
     for kind in "np":
         stage = tile[f"stage_{kind}"]
-        tile[f"dummy_{kind}"]["w"] = grid(stage["w"] / stage["nf"])
+        tile[f"dummy_{kind}"]["w"] = finger(stage["w"] / stage["nf"])
     return design
 
 
@@ -135,8 +140,9 @@ def main(argv):
     text = "\n".join(lines) + "\n"
     print(text, end="")
     command = shlex.join(["python3", "studies/scale/run.py"] + argv)
-    roles = ", ".join(options.roles)
-    results.write_text(f"Written by studies/scale/run.py with `{command}`. Scaled: {roles}.\n\n" + text)
+    roles = ", ".join(f"{role} {base['vco_stage'][role]['w']:g} um" for role in options.roles)
+    results.write_text(f"Written by studies/scale/run.py with `{command}`. Scaled from designs/pd.json "
+                       f"as it then stood: {roles}.\n\n" + text)
     print(f"wrote {results.relative_to(ROOT)}")
 
 
