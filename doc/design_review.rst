@@ -212,7 +212,7 @@ Findings of the review of the plan change
        load of two AO22 inputs and one driver input.
      - vco_high and ring_supply of ``signoff run signoff/pd.toml`` on the extracted ring
        at all eleven corners. vco_high is met. ring_supply is not: it stands on
-       ``signoff/pending`` with its five attempts in ``signoff/pd.toml``. line_tracking
+       ``signoff/pending`` with its six attempts in ``signoff/pd.toml``. line_tracking
        follows with the delay line (``release1:cell:delay_line``).
    * - 21
      - Five of the ring's eight blend cells switched for nothing: their outputs charged
@@ -239,8 +239,13 @@ Findings of the review of the plan change
      - The supply row fails at ff, 100 C, and line_supply at every corner.
      - dout_int comes from the data_d1 blend, the line runs on the ring's vn and vbp, and
        the ring's tile is redrawn for about 12 fF a node before the line is built.
-     - In part. ``ring_vco`` brings vn and vbp out as ports. The redrawn tile, the line and
-       the macro are open under ``release1:cell:delay_line``, ``release1:cell:pd_vco``,
+     - In part. ``ring_vco`` brings vn and vbp out as ports. The tile is redrawn with its
+       starving devices beside the core and the ring in two rows of two
+       (``doc/vco_stage.rst``, ``doc/ring_vco.rst``): the nodes carry 15.5 fF to 16.4 fF
+       of wiring, against 20.4 fF to 22.8 fF, and 12 fF is out of reach with this tile
+       (``doc/ring_vco.rst``, section Wiring). With the core resized, ring_supply reads
+       1.066 mA to 1.178 mA, 22% to 24% less (attempt 6). The line and the macro are open
+       under ``release1:cell:delay_line``, ``release1:cell:pd_vco``,
        ``pd:spec:line_supply``, ``pd:spec:macro_supply`` and ``pd:spec:supply``.
    * - 24
      - The planned line was not the studied line: two joined blends on every line node
@@ -266,9 +271,9 @@ Findings of the review of the plan change
      - A starts on the rise of b3 and ends on the rise of b4, which needs b4 inverted.
      - In part. ``delay-window phases pd`` measured both constructions on the extracted
        ring at five corners (``doc/ring_vco.rst``, section Phase spacing): from the rise
-       of b3 to the fall of b0, T0/2 reaches 80 ps; from the rise of b3 to the rise of b4
-       it lies from 62.4 ps to 63.6 ps, with its centre 7.9 ps to 10.3 ps after the rise
-       of ck4. The gates and the a_width and pin_offset rows are open under
+       of b3 to the fall of b0, T0/2 reaches 81 ps; from the rise of b3 to the rise of b4
+       it lies from 63.0 ps to 64.6 ps, with its centre 8.8 ps to 11.8 ps after the rise
+       of ck4, on the tile with its starving devices beside the core. The gates and the a_width and pin_offset rows are open under
        ``release1:cell:pd_logic``, ``pd:spec:a_width`` and ``pd:spec:pin_offset``.
    * - 27
      - The bench budgets did not add up to the compute limit.

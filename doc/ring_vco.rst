@@ -149,12 +149,16 @@ and the far rails of both blend rows, to the bias block's tracks. The stages oth
 the first tie en to vdd with a third-metal vertical over their starving devices, where no
 link runs, and enb to vss inside their channel.
 
+The cell is 82.6 um by 32.2 um, 2659 um2 in the area figure of the sign-off run, against
+2204 um2 on the earlier tile, which stood in one row, and 3544 um2 for the ring before the
+stage tile. The wider tile and the rows of blends that no longer fill the row's length cost
+the area.
+
 Figures
 -------
 
-The sign-off run ``signoff run signoff/pd.toml`` (signoff 1.6c, ngspice 45) of ``.ci/run``
-on a clean clone at commit f18766c, on the ring extracted with wire and contact resistance,
-gave these figures. The one ``vco`` deck runs
+The sign-off run ``signoff run signoff/pd.toml`` (signoff 1.6c, ngspice 45) at commit
+08fe359, on the ring extracted with wire and contact resistance, gave these figures. The one ``vco`` deck runs
 one transient at a 25 ps step limit:
 
 - vdd ramps with en high while switches of the bench hold the ring in the stuck state
@@ -163,8 +167,8 @@ one transient at a 25 ps step limit:
 - vctrl_hi for 2.8 ns and vctrl_lo for 7.5 ns give ``fmax_ghz`` and ``fmin_ghz`` over
   whole periods once the bias branch has settled; each window holds a whole period down
   to 0.75 GHz and 0.25 GHz, and the restart window down to 0.5 GHz;
-- a ramp of vctrl from 0.68 V to 1.12 V at 25 mV/ns, over the range where 1 GHz falls at
-  the corners, is read period by period: each whole period gives a frequency, the mean vdd
+- a ramp of vctrl from 0.6 V to 1.12 V at 25 mV/ns, over the range where the band from
+  0.9 GHz to 1.1 GHz falls at the corners, is read period by period: each whole period gives a frequency, the mean vdd
   current over it and the vctrl at its middle. ``kvco_spread`` is the largest over the
   smallest slope between neighbouring points (vctrl_lo, the ramp's periods and vctrl_hi)
   whose mean frequency lies from 0.9 GHz to 1.1 GHz, and ``ring_idd_ma`` the current
@@ -184,98 +188,102 @@ one transient at a 25 ps step limit:
      - hold (mV), at most 50
      - ring_idd_ma (mA), at most 1.0
    * - tt
-     - 0.467
-     - 1.426
-     - 1.30
-     - 1.298
-     - 0.05
-     - 1.429
-   * - tt_cold
-     - 0.487
-     - 1.429
-     - 1.31
-     - 1.295
-     - 0.04
-     - 1.416
-   * - tt_hot
-     - 0.427
-     - 1.416
-     - 1.31
-     - 1.300
-     - 0.1
-     - 1.472
-   * - ss_cold
-     - 0.426
-     - 1.253
-     - 3.31
-     - 1.073
-     - 0.06
-     - 1.393
-   * - ss_hot
-     - 0.375
-     - 1.245
-     - 3.17
-     - 1.119
-     - 0.05
-     - 1.436
-   * - ff_cold
-     - 0.554
-     - 1.594
-     - 1.07
-     - 1.484
-     - 0.06
-     - 1.456
-   * - ff_hot
-     - 0.485
-     - 1.572
-     - 1.06
-     - 1.471
-     - 34.2
-     - 1.522
-   * - sf_cold
-     - 0.484
-     - 1.374
-     - 1.41
-     - 1.295
-     - 0.1
-     - 1.408
-   * - sf_hot
-     - 0.434
-     - 1.401
+     - 0.577
+     - 1.342
      - 1.33
-     - 1.325
-     - 0.08
-     - 1.468
-   * - fs_cold
-     - 0.480
-     - 1.452
-     - 1.25
-     - 1.203
+     - 1.262
+     - 0.02
+     - 1.108
+   * - tt_cold
+     - 0.591
+     - 1.343
+     - 1.35
+     - 1.251
+     - 0.13
+     - 1.097
+   * - tt_hot
+     - 0.545
+     - 1.338
+     - 1.39
+     - 1.261
+     - 0.1
+     - 1.135
+   * - ss_cold
+     - 0.517
+     - 1.167
+     - 6.45
+     - 1.047
      - 0.01
-     - 1.421
+     - 1.066
+   * - ss_hot
+     - 0.481
+     - 1.167
+     - 6.50
+     - 1.081
+     - 0.06
+     - 1.097
+   * - ff_cold
+     - 0.672
+     - 1.513
+     - 1.18
+     - 1.445
+     - 0.33
+     - 1.129
+   * - ff_hot
+     - 0.615
+     - 1.511
+     - 1.10
+     - 1.446
+     - 0.21
+     - 1.178
+   * - sf_cold
+     - 0.579
+     - 1.291
+     - 1.63
+     - 1.242
+     - 0.09
+     - 1.093
+   * - sf_hot
+     - 0.544
+     - 1.328
+     - 1.37
+     - 1.279
+     - 0.07
+     - 1.134
+   * - fs_cold
+     - 0.593
+     - 1.357
+     - 1.32
+     - 1.201
+     - 0.19
+     - 1.096
    * - fs_hot
-     - 0.414
-     - 1.405
-     - 1.42
-     - 1.233
-     - 0.5
-     - 1.479
+     - 0.535
+     - 1.323
+     - 1.64
+     - 1.198
+     - 1.19
+     - 1.129
 
-fmax is lowest at ss_hot, 1.245 GHz, 13% above the limit and 8% above the 1.15 GHz that
-was aimed at, against 1.237 GHz with a whole blend at every position: the dummies and the
-heavier output loads left it within 1%. The deck reads fmax about 1.2% low at ss_hot
-against the same extraction at a 5 ps step limit held longer at vctrl_hi (runs of this
-work): about 0.8% from its 25 ps step limit and 0.4% because the ring is still settling
-from the step of vctrl. The error makes the row harder to meet, not easier. fmin is highest at ff_cold, 0.554 GHz. restart reads
-lowest at ss_cold, 1.073 GHz, a mean over whole periods from 3.5 ns after en rises, while
-the ring is still coming up to speed (section Start-up). hold is 34 mV at worst (ff_hot,
-at vctrl_hi), against 2.0 mV before, and under 0.5 mV at the other corners. The 34 mV is
-not an oscillation but stage 1 settling against its switches after en falls (section
-Start-up). ring_supply reads 1.393 mA (ss_cold) to 1.522 mA (ff_hot), 21 to 23% less than
-the 1.759 mA to 1.966 mA with eight whole blends, and is still missed at every corner
-(section Ring supply). The stretch row kvco_linearity is missed at ss_cold (3.31) and
-ss_hot (3.17), where the band from 0.9 GHz to 1.1 GHz reaches the flat top of the tuning
-curve, and met elsewhere (1.42 at most). The deck takes the slope between neighbouring
+fmax is lowest at ss_hot and ss_cold, 1.167 GHz, 6% above the limit and 1.5% above the
+1.15 GHz that was aimed at; the core was sized down to it (section Sizing). The deck reads
+fmax about 1.2% low at ss_hot against the same extraction at a 5 ps step limit held
+longer at vctrl_hi (runs of this work on the earlier tile): about 0.8% from its 25 ps step
+limit and 0.4% because the ring is still settling from the step of vctrl. The error makes
+the row harder to meet, not easier. fmin is highest at ff_cold, 0.672 GHz. restart reads
+lowest at ss_cold, 1.047 GHz, a mean over whole periods from 3.5 ns after en rises, while
+the ring is still coming up to speed (section Start-up). hold is 1.2 mV at worst (fs_hot),
+against 34 mV at ff_hot on the earlier tile (section Start-up). ring_supply reads 1.066 mA
+(ss_cold) to 1.178 mA (ff_hot), 22% to 24% less than the 1.393 mA to 1.522 mA of the
+earlier tile at every corner, and is still missed at every corner (section Ring supply).
+The stretch row kvco_linearity is missed at ss_cold (6.45) and ss_hot (6.50), where fmax is
+1.167 GHz and the band from 0.9 GHz to 1.1 GHz reaches the flat top of the tuning curve
+(1.1 GHz falls at about 1.01 V at ss_hot and 1.06 V at ss_cold), and at sf_cold (1.63) and fs_hot (1.64), and met
+elsewhere. Sizing the core down to the 1.15 GHz aim made the top of the curve flatter at
+the slow corners: on the earlier tile, with fmax 1.245 GHz, they read 3.31 and 3.17. The
+ramp starts at 0.6 V, where it started at 0.68 V until this tile: at ff_hot the resized
+ring ran at 1.00 GHz already at 0.70 V, so the band's lower edge lay under the ramp and
+the deck printed no spread there. The deck takes the slope between neighbouring
 periods whose mean frequency lies in the band, and also the slope at each edge of the
 band, interpolated in frequency between the slopes on either side of it. Without the
 edges, the reading stopped up to one period inside the band and moved by up to 20% as the
@@ -287,8 +295,11 @@ apart, gave Kvco of 2.70 GHz/V at 0.9 GHz and 0.92 GHz/V at 1.1 GHz, a spread of
 ramp reads about 7% higher, because the bias follows the moving vctrl with a lag that
 grows from 14 mV at 0.93 GHz to 32 mV at 1.10 GHz at ss_hot, and only a slower ramp would
 read closer. ``tests/test_benches.py`` holds both cases on an ideal ring whose curve
-flattens as this one does: without a lag the deck reads its spread within 0.1%, and behind
-a lag of 1.2 ns it reads 4% high, a listed miss. The deck is checked on an ideal ring
+flattens as this one does: without a lag and behind a lag of 1.2 ns the deck reads its
+spread within 2%; behind the lag it read 4% high while the ramp started at 0.68 V. A
+linear ideal ring reads 1.109, where the test asks 1.1 at most, a listed miss: each period
+reads to about 0.06%, so slopes between neighbouring periods 25 mV apart alternate by about
+5%. The deck is checked on an ideal ring
 against hand calculations in ``tests/test_benches.py``, including the runs that must print
 nothing: a stalled ring, a ring that was never stuck, a ring that runs with en low at
 vctrl_hi only or at vctrl_lo only, and a ring with no period on the ramp, which must give no
@@ -297,22 +308,19 @@ current at 1 GHz.
 Bench time
 ----------
 
-The vco deck took 56 s and 54 s of user CPU time in ngspice at ss_hot, in two runs of the
-deck of a ``signoff sim signoff/pd.toml vco --corner ss_hot`` run of this work, each on one
-core while a study used two others, against the plan's 80 s. With a whole blend at every
-position it took 70 s and 84 s; the machine is a virtual one, and two runs of one deck
-differed by as much before. The extraction keeps 4,419 resistors for 426 devices, against
-4,513 for 446 with eight whole blends. Each timestep costs the same whether the ring moves or
-not, and at a 25 ps step limit ngspice rarely takes a shorter step, so the time follows
-the length of the transient, 46 ns. In runs of this work on the extracted ring at
-vctrl = 0.9 V and ss_hot, 20 ns of transient took 112 s at a 5 ps limit, 54 s at 10 ps,
-32 s at 20 ps and 27 s at 25 ps, four runs at a time, and read 0.9987, 0.9983, 0.9963 and
-0.9949 GHz. The three
-benches that this deck replaces took 280 s, 83 s and 88 s, and the spec check of the
-sign-off run fell from 751 s to 130 s on eight cores. ``.ci/run`` on a clean clone with an
-empty HOME took 222 s on eight cores at commit f18766c and 449 s pinned to two cores with
-taskset at commit 289b001, against 217 s and 562 s with eight whole blends (db08e06), and
-844 s (20eaf64) and 3010 s (a4a18a3) before the vco deck was one.
+The vco deck took 65 s and 67 s of user CPU time at ss_hot for the whole of
+``signoff sim signoff/pd.toml vco --corner ss_hot``, extraction included, in two runs at
+once on an otherwise idle machine at commit 08fe359, against the plan's 80 s. On the
+earlier tile the deck had taken 56 s and 54 s in ngspice alone. The transient is now 49 ns,
+because the ramp starts at 0.6 V in place of 0.68 V (section Figures), and the extraction
+keeps 4,245 resistors for 426 devices, against 4,419 on the earlier tile. Each timestep
+costs the same whether the ring moves or not, and at a 25 ps step limit ngspice rarely
+takes a shorter step, so the time follows the length of the transient. In runs of this
+work on the earlier tile's extracted ring at vctrl = 0.9 V and ss_hot, 20 ns of transient
+took 112 s at a 5 ps limit, 54 s at 10 ps, 32 s at 20 ps and 27 s at 25 ps, four runs at
+a time, and read 0.9987, 0.9983, 0.9963 and 0.9949 GHz. The three benches that this deck
+replaced took 280 s, 83 s and 88 s. ``.ci/run`` on a clean clone with an empty HOME took
+CI_TIMES
 
 Crossings
 ---------
@@ -329,8 +337,8 @@ the extraction with every resistor and capacitor scaled by the kit's shifts: the
 contacts, the extraction's largest resistances, go from 182 ohm to 296 ohm or 70 ohm
 (R x 1.63 or 0.38), and the field-oxide capacitance by 19% (C x 1.19 or 0.81). Metal
 resistance moves only 15% in the kit, so the resistor factors overstate it. With both
-factors at 1, that path of the study read the sign-off figures at ss_hot within 0.05%
-(fmax 1.2371 GHz against 1.2367 GHz; one run of this work). The results, from
+factors at 1, that path of the study read the sign-off figures at ss_hot within 0.05% on the
+earlier tile (fmax 1.2371 GHz against 1.2367 GHz; one run of this work). The results, from
 ``studies/crossings/results.md``:
 
 .. list-table::
@@ -344,171 +352,342 @@ factors at 1, that path of the study read the sign-off figures at ss_hot within 
      - ring_idd_ma (mA)
      - kvco_spread
    * - tt, 1.8 V, 27 C
-     - 0.467
-     - 1.426
-     - 1.298
-     - 0.05
-     - 1.429
-     - 1.12
+     - 0.577
+     - 1.342
+     - 1.262
+     - 0.02
+     - 1.108
+     - 1.33
    * - ss, 1.62 V, 0 C
-     - 0.333
-     - 1.023, missed
+     - 0.404
+     - 0.950, missed
      - no value
-     - 0.10
-     - 1.325
+     - 0.02
+     - no value
      - no value
    * - ff, 1.62 V, 100 C
-     - 0.398
-     - 1.378
-     - 1.286
-     - 0.24
-     - 1.335
-     - 1.47
-   * - ss_hot, res and cap keys high
-     - 0.375
-     - 1.245
-     - 1.119
-     - 0.05
-     - 1.436
-     - 2.49
-   * - ff_cold, res and cap keys low
-     - 0.554
-     - 1.594
-     - 1.484
-     - 0.06
-     - 1.456
+     - 0.509
+     - 1.319
+     - 1.257
      - 1.05
+     - 1.033
+     - 1.66
+   * - ss_hot, res and cap keys high
+     - 0.481
+     - 1.167
+     - 1.081
+     - 0.06
+     - 1.097
+     - 6.50
+   * - ff_cold, res and cap keys low
+     - 0.672
+     - 1.513
+     - 1.445
+     - 0.33
+     - 1.129
+     - 1.18
    * - ss_hot, R x 1.63, C x 1.19
-     - 0.338
-     - 1.076, missed
-     - 0.954
-     - 0.16
-     - 1.558
-     - 7.90
+     - 0.427
+     - 1.008, missed
+     - 0.930
+     - 0.24
+     - 1.298
+     - 9.23
    * - ff_cold, R x 0.38, C x 0.81
-     - 0.628
-     - 1.907
-     - 1.754
-     - 0.04
-     - 1.360
-     - 1.14
+     - 0.774
+     - 1.801
+     - 1.710
+     - 0.01
+     - 1.057
+     - 1.68
 
-The ring misses vco_high at two crossings. At ss_cold and 1.62 V it tops out at
-1.023 GHz; it also gives no restart figure, because the ring makes its first edge late
-after en rises (4.7 ns on the ring with eight whole blends, in a run of the same deck with
-its edges printed) and its read window, 3.5 ns to 6.5 ns after en rises, holds no whole
-period; the ring did restart. With the wiring's resistance 1.63 times and its capacitance
-1.19 times the extraction's at ss_hot, fmax falls 13.6% to 1.076 GHz. Both misses need a
-faster ring at the slow corners, which would draw more than the 1.39 mA to 1.52 mA that
-already miss ring_supply, so the ring is not mended for them here; they stand in the reason
-of ``release1:study:crossings_pd``. vco_low and hold are met at every crossing, and restart
-wherever it reads. ring_supply is missed at every crossing, as at the sign-off corners, and
-the stretch row kvco_linearity at ss_hot and at ss_hot with the scaled wiring. The ring with
-eight whole blends missed the same two rows, at 1.013 GHz and 1.068 GHz. The delay line
-and the macro have not been run at the crossings. The table is from
-``studies/crossings/results.md``, written by ``python3 studies/crossings/run.py`` on the
-ring with its blend dummies.
+The ring misses vco_high at two crossings, as the earlier tile did, and by more. At ss_cold
+and 1.62 V it tops out at 0.950 GHz, so it never reaches the 1 GHz point and gives no
+current there; it also gives no restart figure, because its read window, 3.5 ns to 6.5 ns
+after en rises, holds no whole period of a ring this slow coming up to speed (on the
+earlier tile the first edge came 4.7 ns after en rose, in a run of the same deck with its
+edges printed). With the wiring's resistance 1.63 times and its capacitance 1.19 times the
+extraction's at ss_hot, fmax falls 13.6% to 1.008 GHz. The earlier tile, with fmax
+1.245 GHz at ss_hot, read 1.023 GHz and 1.076 GHz there. This tile was sized down to the
+1.15 GHz aim at the sign-off corners for the least current (section Sizing), and the
+crossings show what that margin leaves: a ring that met vco_high at both crossings would
+need fmax 9% and 16% higher at the sign-off corners, 1.27 GHz and 1.35 GHz at ss_hot, more
+than even the earlier sizes gave on this tile (1.309 GHz at 1.464 mA on the scale deck). The ring is not mended for the crossings here;
+they stand in the reason of ``release1:study:crossings_pd``. vco_low and hold are met at
+every crossing, and restart wherever it reads. ring_supply is missed at every crossing
+where it reads, as at the sign-off corners, and the stretch row kvco_linearity at ss_hot,
+at ss_hot with the scaled wiring, at ff and 1.62 V and at ff_cold with the scaled wiring.
+The delay line and the macro have not been run at the crossings. The table is from
+``studies/crossings/results.md``, written by ``python3 studies/crossings/run.py`` at commit
+08fe359.
 
 Wiring
 ------
 
 The wiring of each ring node is the sum of the parasitic capacitors on it in the extracted
-netlist, to vss and to other nets. ``python3 studies/wiring/run.py`` extracts the ring as
-the sign-off does and prints it:
+netlist, to vss and to other nets. ``python3 studies/wiring/run.py`` extracts the ring and
+its cells as the sign-off does and prints it, split into four parts: the stage's own
+output in the tile extracted alone, the next stage's input in the tile alone, the four
+blend inputs the node drives, each in its cell alone, and the rest, which is the link, the
+drops and what all of these couple to once they stand in the ring. The run at commit
+08fe359 gave:
 
 .. list-table::
    :header-rows: 1
 
    * - Node
      - Wiring (fF)
+     - Own output alone
+     - Next input alone
+     - Blend inputs alone
+     - Rest
    * - p0
-     - 22.06
+     - 16.20
+     - 6.31
+     - 1.81
+     - 1.97
+     - 6.11
    * - p1
-     - 20.79
+     - 15.50
+     - 6.06
+     - 1.66
+     - 1.90
+     - 5.88
    * - p2
-     - 21.88
+     - 16.37
+     - 6.31
+     - 1.81
+     - 1.84
+     - 6.42
    * - p3
-     - 20.39
+     - 15.59
+     - 6.06
+     - 1.81
+     - 1.85
+     - 5.86
    * - p4
-     - 22.78
+     - 16.44
+     - 6.06
+     - 1.66
+     - 2.06
+     - 6.66
    * - p5
-     - 21.50
+     - 15.73
+     - 6.31
+     - 1.81
+     - 1.89
+     - 5.72
    * - p6
-     - 22.21
+     - 15.65
+     - 6.06
+     - 1.66
+     - 1.83
+     - 6.09
    * - p7
-     - 21.52
+     - 15.49
+     - 6.31
+     - 1.66
+     - 1.89
+     - 5.63
 
-The nodes carry 20.4 fF to 22.8 fF, against 20.8 fF to 22.8 fF with a whole blend at
-every position: a dummy puts the same inputs on a node, and only the wiring of the unused
-outputs has gone. The sum over all capacitors of the ring is 460.3 fF, against 485.5 fF
-with eight whole blends, 504.1 fF with the pass gate and cut devices and the earlier
-enable switches, 481.0 fF before the pass gate and the cut devices were added, 484.7 fF
-with the blend inputs in the order a an b bn, and 702 fF for the ring before the stage
-tile. The smaller switches took 0.9 fF to 1.9 fF off each node. Both figures miss what was asked of this
-layout: 10 fF or less on every ring node, the plan's limit, and 351 fF or less for the
-ring. The wiring limit is therefore not met, and the analysis below shows that this
-structure cannot meet it.
+The nodes carry 15.5 fF to 16.4 fF, against 20.4 fF to 22.8 fF on the earlier tile with
+its starving devices over and under the core. The sum over all capacitors of the ring is
+494.6 fF, against 460.3 fF before: the rails and the starving devices' tracks are longer
+in the wider tile, but they are not ring nodes. The plan aims this tile at about 12 fF a
+node (delay-window architecture, section Stage tile and current budget). That is out of
+reach with this tile and ring, for these reasons, each read from the table:
 
-Each node's wiring adds up from four parts, read from extractions of this work:
+- the first three parts come to 9.6 fF to 10.1 fF before a single um of link or drop. The
+  own output is the drain columns of the inverter, latch and switch strips, each running
+  through the core row beside source columns on sp and sn, and the latch gates; at the
+  earlier widths it was 7.8 fF, and scaling the core down moved it slowly (6.3 fF at 0.6
+  of the widths, ``studies/scale/results.md``);
+- the rest, 5.6 fF to 6.7 fF, holds the links and drops. A node whose link runs along its
+  row (p0, p2, p4, p6) has about 20 um of third-metal link over the load's core and 19 um
+  to 25 um of fourth-metal drops; a node whose link changes rows (p1, p3, p5, p7) has
+  about 35 um of fourth metal, its vertical and two drops, and 5 um to 9 um of third
+  metal. Those lengths are a core's width and a tile's height, the least that a ring of
+  four tiles with links equal by symmetry allows, with each link starting at the
+  driver's nearest output column and ending at the load's gate column;
+- 12 fF would leave 1.9 fF to 2.4 fF for all the links and drops, about a third of what
+  they take.
 
-- its own stage's output. Extracted alone, the tile puts 8.0 fF on op and 7.8 fF on on
-  (8.8 fF and 9.3 fF with the earlier enable switches): the drain columns of the
-  inverter, latch and switch strips, each running through the core row beside source
-  columns, and the output's own track. Scaled to 0.65 of the earlier widths the tile
-  still put 7.6 fF on op (``studies/scale/results.md``);
-- the next stage's input column, 1.8 fF to 2.0 fF;
-- the four blend half inputs it drives, 0.5 fF each inside the blend cell;
-- the link over one other tile and three fourth-metal drops of about 10 um to the blend
-  rows over and under the tiles, which past the starving rows add about 10 fF more.
+The nodes whose links run along a row carry 15.65 fF to 16.44 fF, and those that change
+rows 15.49 fF to 15.73 fF. The half turn makes the links of stages 1 to 2 and 3 to 4 alike and those of 2 to 3
+and 4 to 1 alike, but not the two kinds, so the node spacing alternates slightly (section
+Phase spacing). The largest single coupling is between a node and its complement, inside
+the tile and along the drops to a blend's a and an inputs.
 
-The first three parts alone come to about 12 fF at these sizes, and at 0.65 of the earlier widths the
-tile's output and the blend inputs still make about 10 fF before the next stage's input. A
-link cannot be shorter than one tile width in a row of four tiles with links equal by
-symmetry, and a drop cannot be shorter than the starving row and channel it crosses, so
-10 fF a node would need a tile with its starving devices beside the core rather than over
-and under it and blends on the node's own tracks, which is a different tile and ring plan.
-The largest single coupling is between a node and its complement (3.4 fF for p0 and p4).
-In extractions of this work at half of these widths, the new order of the blend inputs
-took it from 5.7 fF to 2.9 fF.
+Sizing
+------
+
+The tile's core was resized for this wiring on the extracted ring with
+``studies/scale/run.py``, which lays out and extracts the ring for each size set and reads
+fmax at vctrl_hi at ss_cold and ss_hot and the current at the 1 GHz point at ff_hot, where
+the ring draws the most. The aim was the least current with fmax at ss_hot at 1.15 GHz or
+more. Every set tried, with the width of each role (um) and its figures on the scale
+study's deck, which reads fmax up to 1% above the vco deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - Inverters n/p
+     - Latch n/p
+     - Starving n/p
+     - Node wiring (fF)
+     - fmax at ss_hot (GHz)
+     - Current at ff_hot (mA)
+   * - earlier sizes
+     - 4.8/8.0
+     - 1.68/3.0
+     - 40/60
+     - 17.3 to 18.6
+     - 1.309
+     - 1.464
+   * - all at 0.9
+     - 4.32/7.2
+     - 1.51/2.7
+     - 36/54
+     - 16.9 to 18.1
+     - 1.264
+     - 1.401
+   * - all at 0.8
+     - 3.84/6.4
+     - 1.34/2.4
+     - 32/48
+     - 16.4 to 17.5
+     - 1.204
+     - 1.338
+   * - all at 0.75
+     - 3.6/6.0
+     - 1.26/2.25
+     - 30/44
+     - 16.1 to 17.2
+     - 1.165
+     - 1.306
+   * - all at 0.7
+     - 3.36/5.6
+     - 1.18/2.1
+     - 28/42
+     - 16.1 to 17.1
+     - 1.132
+     - 1.278
+   * - all at 0.6
+     - 2.88/4.8
+     - 1.01/1.8
+     - 24/36
+     - 15.4 to 16.4
+     - 1.060
+     - 1.206
+   * - core at 0.75
+     - 3.6/6.0
+     - 1.26/2.25
+     - 40/60
+     - 16.1 to 17.2
+     - 1.197
+     - 1.306
+   * - core at 0.7
+     - 3.36/5.6
+     - 1.18/2.1
+     - 40/60
+     - 16.1 to 17.2
+     - 1.169
+     - 1.278
+   * - core at 0.65
+     - 3.12/5.2
+     - 1.09/1.95
+     - 40/60
+     - 15.9 to 17.0
+     - 1.141
+     - 1.241
+   * - core at 0.6
+     - 2.88/4.8
+     - 1.01/1.8
+     - 40/60
+     - 15.5 to 16.5
+     - 1.105
+     - 1.207
+   * - core at 0.7, latch at 0.85 of it
+     - 3.36/5.6
+     - 1.0/1.78
+     - 40/60
+     - 15.8 to 16.7
+     - 1.214
+     - 1.230
+   * - core at 0.7, latch at 0.7 of it
+     - 3.36/5.6
+     - 0.84/1.47
+     - 40/60
+     - 15.8 to 16.7
+     - 1.249
+     - 1.198
+   * - signed off
+     - 3.02/5.04
+     - 0.84/1.47
+     - 40/60
+     - 15.5 to 16.4
+     - 1.175
+     - 1.180
+   * - inverters at 2.68/4.48
+     - 2.68/4.48
+     - 0.84/1.47
+     - 40/60
+     - 15.5 to 16.4
+     - 1.091
+     - 1.166
+
+(``studies/scale/results.md``, ``results_core.md``, ``results_latch.md`` and
+``results_stage.md``; the first holds the sets scaled from the earlier sizes, the others
+the sets named.) Scaling the starving devices with the core lost fmax for no current: at
+0.7 the current was the same with them whole and fmax 3% higher. The latch was the
+larger lever: at 0.7 of the core, a latch of 0.84/1.47 um raised fmax by 7% and cut the
+current by 6%, because a weaker latch fights each edge less, and its NMOS is then the
+kit's 0.42 um a finger. The inverters then went down until fmax at ss_hot came near
+1.15 GHz. The sign-off runs of two sets agree with the study within 1%: the core at 0.7
+read fmax 1.161 GHz at ss_hot and 1.161 mA to 1.279 mA at the 1 GHz point, and the signed
+off set the figures of section Figures.
 
 Ring supply
 -----------
 
 The project's row ``ring_supply`` holds the ring at 1.0 mA at its 1 GHz point, the budget of
-the ring core with its blends and bias. The sign-off run gives 1.393 mA to 1.522 mA, so the
-row stays on ``signoff/pending`` and is marked out of reach in ``signoff/pd.toml`` with
-five attempts (``studies/ring_supply/``). The fifth is this ring: three whole blends and
-five dummies in place of eight whole blends took 21% to 23% off the 1.759 mA to 1.966 mA
-of the fourth, with each output now loaded by 9.6 fF in place of 6.4 fF. The plan
-projected about 1.54 mA at ff_hot for it.
+the ring core with its blends and bias. The sign-off run gives 1.066 mA (ss_cold) to
+1.178 mA (ff_hot), so the row stays on ``signoff/pending`` and is marked out of reach in
+``signoff/pd.toml`` with six attempts (``studies/ring_supply/``). The sixth is this ring:
+the tile with its starving devices beside the core, the ring in two rows of two and the
+core resized for the new wiring took 22% to 24% off the 1.393 mA to 1.522 mA of the fifth
+at every corner. The plan projected about 1.2 mA at ff_hot for a tile of 12 fF a node;
+this one, at 15.5 fF to 16.4 fF a node, reads 1.178 mA, because the weaker latch saved
+more than the plan counted on.
 
 The schematic study ``studies/sizing/run.py`` splits the current between the ring core
-and the blends, which it feeds from a supply of their own. With 22 fF on every node in
-place of the wiring (``studies/sizing/results_22fF.md``), the three whole blends draw
-0.221 mA to 0.275 mA at 1 GHz over six corners and the rest of the ring 0.985 mA to
-1.074 mA. By hand the six outputs, each charging its 9.6 fF, its own drains and its share
-of the latch, draw 0.136 mA at 1.8 V and 1 GHz, against 0.232 mA on the schematic at tt.
-The rest is contention: the halves of an interpolator fight for T/8 on every edge, and the
-slow ring edges keep both devices of a half inverter on while they pass its threshold
+and the blends, which it feeds from a supply of their own. With 16 fF on every node in
+place of the wiring (``studies/sizing/results_16fF.md``), the three whole blends draw
+0.221 mA to 0.275 mA at 1 GHz over six corners, as on the earlier tile, and the rest of the
+ring 0.695 mA to 0.746 mA, against 0.985 mA to 1.074 mA with the earlier core and 22 fF
+(``studies/sizing/results_22fF.md``). The schematic's total, 0.920 mA to 1.022 mA, meets
+the row at five of the six corners; the extraction reads 0.15 mA to 0.17 mA more. The
+schematic stands in for the layout with 16 fF from each node to vss, 4 fF on each rail and
+60 ohm in each starving source only, so it holds no coupling between nodes, no wiring on
+the blends' outputs and no resistance in the links. By hand
+the six outputs, each charging its 9.6 fF, its own drains and its share of the latch, draw
+0.136 mA at 1.8 V and 1 GHz, against 0.232 mA on the schematic at tt. The rest is
+contention: the halves of an interpolator fight for T/8 on every edge, and the slow ring
+edges keep both devices of a half inverter on while they pass its threshold
 (``studies/ring_supply/attempt_5.md``). ``tests/test_studies.py`` keeps the hand figure as
 a listed miss.
 
-Most of the current is now the core, which drives about 22 fF of wiring on every node.
-Scaling the core down cuts it slowly and fmax fast: on the extraction of the ring with
-eight whole blends (``python3 studies/scale/run.py 0.65 0.8 1.0``,
-``studies/scale/results.md``) 0.8 of the widths lowered the current at ff_hot by 7% and
-0.65 by 12%, while fmax at ss_cold fell by 9% and 17%, below the 1.1 GHz row at both
-factors, because the wiring and the blend inputs do not scale with the core. The next
-tile, with its starving devices beside the core and about 12 fF a node, is drawn to cut
-the wiring itself.
+What remains of the gap is the wiring that section Wiring shows out of reach with this
+tile, and the blends' contention, which no size of the core removes.
 
 High time of the blend outputs
 ------------------------------
 
 The sizing study also reads how long b0 and ck0 stay above vdd/2 in a period at the 1 GHz
-point. With the signed-off sizes, the blend dummies and 22 fF on every node
-(``studies/sizing/results_22fF.md``) that time departs from half a period by -0.25 T/8
-(sf_cold) to +0.19 T/8 (fs_hot), and ck0 follows b0 within 0.04 T/8, so the departure is
+point. With the signed-off sizes, the blend dummies and 16 fF on every node
+(``studies/sizing/results_16fF.md``) that time departs from half a period by -0.26 T/8
+(sf_cold) to +0.15 T/8 (fs_hot), and ck0 follows b0 within 0.04 T/8, so the departure is
 common to both kinds of blend output: it comes from where the ring nodes cross the blends'
 threshold, not from the interpolation. A width of A taken from a rising edge of one blend
 output and a falling edge of another would move by as much, about 30 ps at 1 GHz, so the
@@ -524,7 +703,7 @@ vctrl at which the ring runs at 1 GHz, in short runs from vctrl_lo and vctrl_hi,
 reads one run there after the ring has settled: the spacing of each ring node to the next,
 in units of T/8, and the edges of the outputs after a rising edge of node 0, each at
 vdd/2. ``tests/test_phases.py`` checks the search and every edge on an ideal ring with
-known delays. The run of the ring with its three blends and five dummies gave:
+known delays. The run at commit 08fe359 gave:
 
 .. list-table::
    :header-rows: 1
@@ -538,66 +717,68 @@ known delays. The run of the ring with its three blends and five dummies gave:
      - b7 fall (ps)
      - ck4 rise (ps)
    * - tt
-     - 0.816
-     - +2.78
-     - 68.4
-     - 188.0
-     - 194.2
-     - 64.1
-     - 122.8
+     - 0.784
+     - -3.85
+     - 68.8
+     - 191.5
+     - 196.5
+     - 64.5
+     - 123.3
    * - ss_hot
-     - 0.856
-     - +1.87
-     - 68.6
-     - 222.0
-     - 194.7
-     - 96.8
+     - 0.831
+     - +3.87
+     - 69.6
+     - 224.5
+     - 196.7
+     - 97.0
      - 121.4
    * - ff_cold
-     - 0.769
-     - +3.36
-     - 69.8
-     - 167.7
-     - 195.6
-     - 44.0
-     - 124.3
+     - 0.735
+     - -2.47
+     - 69.1
+     - 170.2
+     - 197.0
+     - 44.4
+     - 123.5
    * - sf_cold
-     - 0.784
-     - +1.39
-     - 72.5
-     - 161.3
-     - 197.2
-     - 37.2
-     - 126.9
+     - 0.757
+     - -4.90
+     - 71.1
+     - 165.1
+     - 197.1
+     - 38.2
+     - 125.4
    * - fs_hot
-     - 0.840
-     - +3.76
-     - 60.6
-     - 221.3
-     - 187.8
-     - 97.1
-     - 116.0
+     - 0.805
+     - +3.50
+     - 62.9
+     - 224.4
+     - 192.1
+     - 96.9
+     - 118.0
 
 Every output lags its nodes by one blend delay, about 120 ps on the extraction with 9.6 fF
-on each output: ck4 rises 116 ps to 127 ps after node 0, and b3 and b4, whose nodes cross
-T/16 before and after node 0, 61 ps to 73 ps and 188 ps to 197 ps after it. A taken from
-the rise of b3 to the rise of b4 is 124.7 ps to 127.2 ps wide, so T0/2 lies from 62.4 ps to
-63.6 ps, within the plan's 42 ps to 66 ps at these five corners, and the centre of A lies
-7.9 ps to 10.3 ps after the rise of ck4. A taken from the rise of b3 to the fall of b0
-would be 89 ps to 161 ps wide (T0/2 up to 80 ps at fs_hot), because the fall of b0 carries
-the blend's rise and fall skew, and b7 falls from 35 ps before to 37 ps after the rise of
-b3, so it cannot stand in for an inverted b4. The detector's A is therefore started and
-ended on rising edges of b3 and b4 (``release1:cell:pd_logic``).
+on each output: ck4 rises 118 ps to 125 ps after node 0, and b3 and b4, whose nodes cross
+T/16 before and after node 0, 63 ps to 71 ps and 192 ps to 197 ps after it. A taken from
+the rise of b3 to the rise of b4 is 126.0 ps to 129.1 ps wide, so T0/2 lies from 63.0 ps to
+64.6 ps, within the plan's 42 ps to 66 ps at these five corners, and the centre of A lies
+8.8 ps to 11.8 ps after the rise of ck4. On the earlier tile T0/2 lay from 62.4 ps to
+63.6 ps and the centre 7.9 ps to 10.3 ps after ck4. A taken from the rise of b3 to the fall
+of b0 would be 94 ps to 162 ps wide (T0/2 up to 81 ps at fs_hot), because the
+fall of b0 carries the blend's rise and fall skew, and b7 falls from 33 ps before to 34 ps
+after the rise of b3, so it cannot stand in for an inverted b4. The detector's A is
+therefore started and ended on rising edges of b3 and b4 (``release1:cell:pd_logic``).
 
-The spacing error of the ring nodes is up to 3.8% of T/8 at 1 GHz (4.7 ps, fs_hot),
-against 2.6% at vctrl = 1.0 V with a whole blend at every position, which read 1.1 GHz to
-1.5 GHz. At tt, ff_cold and fs_hot the largest errors fall on either side of p6, which comes
-2.8% to 3.8% of T/8 late after p5 and leaves p7 2.2% to 3.0% early after it, so the nodes
-do not load alike on the extraction although each carries the same gates: the node wiring
-differs by up to 2.4 fF (section Wiring). The
-spacing enters A only through the nodes around node 0, and the width of A above already
-holds it. The spacing of the other blend outputs is no longer measured, because only b0,
-b3, b4, b7, ck0 and ck4 remain.
+The spacing error of the ring nodes is up to 4.9% of T/8 at 1 GHz (6.1 ps, sf_cold),
+against 3.8% on the earlier tile. At tt, ss_hot and sf_cold the spacings alternate: the
+delays into stages 2 and 4 (p0 to p1 and p2 to p3) are 2.5% to 4.0% of T/8 long and those
+into stages 3 and 1 (p1 to p2 and p3 to p4) 1.3% to 4.9% short, while the spacings from p4
+back to p0 lie within 3.3%. ff_cold shows the same pattern within 2.5%, and at fs_hot the
+largest errors fall from p5 to p7 (+3.5% and -2.8%). Stages 2 and 4 drive the links that
+change rows, so the two kinds of link do not load alike, although their nodes' wiring
+differs by less than 1 fF (section Wiring). The spacing enters A only through the nodes around node 0, and the width of A
+above already holds it. The spacing of the other blend outputs is no longer measured,
+because only b0, b3, b4, b7, ck0 and ck4 remain.
 
 Start-up
 --------
@@ -621,13 +802,14 @@ first falls, so the pulse starts from it at every corner: without them, a CI run
 ring with the latch in one strip found the ring leaving the state by itself at ss_cold,
 where another run of the same netlist had stayed in it, so the state is marginal there and
 its outcome was left to numerical noise. The switches belong to the bench only. The row
-``restart`` (at least 0.5 GHz) is met with 1.057 GHz at worst (ss_cold; section Figures).
+``restart`` (at least 0.5 GHz) is met with 1.047 GHz at worst (ss_cold; section Figures).
 The deck prints ``restart_ghz`` only for a run whose outputs did not move before the pulse.
 
 en low cuts the starving bias (section Circuit), so the ring stands still at every vctrl:
 the row ``hold`` reads the swing of ck0 and ck4 with en low at vctrl_hi and at vctrl_lo,
-34 mV at worst (ff_hot) and under 0.5 mV at the other corners. The 34 mV is a slow settling,
-not an oscillation. A run of the same deck at ff_hot with the nodes printed every 0.25 ns
+1.2 mV at worst (fs_hot) on this tile and under 0.4 mV at the other corners. The earlier
+tile read 34 mV at ff_hot and under 0.5 mV elsewhere. The 34 mV was a slow settling, not an
+oscillation. A run of the same deck on the earlier tile at ff_hot with the nodes printed every 0.25 ns
 (one run of this work) showed that p0, held high by its 0.84 um switch, fell from 1.77 V
 to 1.15 V over the 4 ns after en fell, and p4 rose from 0 V to 0.39 V, as stage 1's own
 inverters reached them through the stage's floating rails (the bridge described below),
@@ -635,8 +817,10 @@ and ck0 followed from 0 V to 47 mV. Seven more runs at ff_hot, with en falling a
 phases of the ring (the end of the ramp moved by 3 mV steps), left p0 at 1.22 V to 1.47 V,
 p4 at 0.20 V to 0.33 V and the hold swing at 12 mV or less. With a whole blend at every
 position the same row read 2.0 mV, so where stage 1 comes to rest depends on the state
-in which en finds the ring. The switches are the kit's smallest, and the next tile may
-need them larger if a later load moves p0 nearer the blends' threshold. On the schematic at the signed-off sizes, in runs of this work
+in which en finds the ring. The switches are the kit's smallest, and this tile, with its
+weaker inverters and latch, keeps them; its inverters and latch, which reach a held node
+through the floating rails, are weaker against the same switches. On the schematic at the earlier sizes,
+in runs of this work
 with en low for 35 ns after the supply ramp (decks not kept), the swing stayed under
 3.4 mV at vctrl = 0.3 V and 1.5 V at tt, ss_cold, ff_hot, ff_cold, sf_cold and fs_hot, and
 at 1.5 V at ss_hot. The ring rested with p0 at 1.18 V to 1.36 V, p1 to p3 at 1.10 V to
@@ -645,8 +829,8 @@ ring only at vctrl_lo. A cut of vbp alone, with the NMOS starving devices
 left on vctrl, did not hold it: at 1.5 V stage 1's NMOS pulled p0 down to 0.45 V against
 the PMOS switch, and at ff_hot the outputs swung by 0.98 V.
 
-With en low the ring still draws current from vdd. On the schematic at vctrl = 1.5 V,
-with en low from the supply ramp (runs of this work, decks not kept), the mean vdd
+With en low the ring still draws current from vdd. On the schematic of the earlier tile at
+vctrl = 1.5 V, with en low from the supply ramp (runs of this work, decks not kept), the mean vdd
 current was 0.26 mA at ss_cold, 0.35 mA at tt, 0.32 mA at sf_cold, 0.40 mA at fs_hot,
 0.46 mA at ff_cold and 0.57 mA at ff_hot. It flows through stage 1 itself, the one stage
 whose input asks for the other state: the switch on p0 feeds the stage's unbiased rail sp
@@ -660,8 +844,8 @@ with the earlier switches), because p3 at vdd turns stage 1's NMOS bridge on har
 bounds this current.
 
 When en rises, the bias branch must bring vbp down from vdd before the stages can pull a
-node up. At vctrl = 1.0 V the ring makes its first edge up to about 3 ns after en rises
-(ss_cold, 3.1 ns) and runs at speed a nanosecond later. At vctrl_lo, where the bias
+node up. At vctrl = 1.0 V the earlier tile's ring made its first edge up to about 3 ns
+after en rose (ss_cold, 3.1 ns) and ran at speed a nanosecond later. At vctrl_lo, where the bias
 branch carries only its floor current, vbp takes longer still, so the vco deck reads fmin
 before en falls for the hold and not after. A loop that raises en should allow for this
 delay; no row bounds it.

@@ -64,11 +64,11 @@ The sizes are the ``vco_stage`` section of ``designs/pd.json``:
      - NMOS W/L (um), nf
      - PMOS W/L (um), nf
    * - inverter, each side
-     - 4.8/0.15, 4
-     - 8.0/0.15, 4
+     - 3.02/0.15, 4
+     - 5.04/0.15, 4
    * - latch inverter, each side
-     - 1.68/0.15, 2
-     - 3.0/0.15, 2
+     - 0.84/0.15, 2
+     - 1.47/0.15, 2
    * - starving device
      - 40/0.15, 20
      - 60/0.15, 30
@@ -79,8 +79,8 @@ The sizes are the ``vco_stage`` section of ``designs/pd.json``:
      - 0.42/0.15, 1
      - 0.84/0.15, 1
    * - dummy, two of each
-     - 1.2/0.15, 1
-     - 2.0/0.15, 1
+     - 0.755/0.15, 1
+     - 1.26/0.15, 1
 
 No finger is wider than 2 um, because every gate is contacted at one end only.
 
@@ -134,13 +134,28 @@ strip. The current that the ring draws with en low fell by 24% to 41% with them
 about 2 ns after en falls, against under 1.5 ns before.
 
 vss, vctrl, vbp and both vdd tracks run the full width of the tile, so tiles placed side by
-side, or mirrored, join them. Every port is labelled on metal. The tile is 15.9 um by
-18.55 um (295 um2 in the area figure of the sign-off run of ``doc/ring_vco.rst``).
+side, or mirrored, join them. Every port is labelled on metal. The tile is 34.9 um by
+10.9 um (382 um2 in the area figure of the sign-off run of ``doc/ring_vco.rst``), against
+15.9 um by 18.55 um (295 um2) with the starving devices over and under the core: the
+starving devices, 2 um high in 30 and 20 fingers, now lie along the row.
 
-The latch stays in two strips. One strip LA LB LB LA would make the tile 0.9 um narrower
-and the ring faster, but it gives on both end regions of the strip and op only the shared
-middle one, so op and on would carry unequal drain junctions and wiring (8.0 fF and
-8.6 fF alone, in an extraction of this work). In two strips each output owns one end
+The inverters and the latch were resized for this tile's wiring on the extracted ring
+(``doc/ring_vco.rst``, section Sizing): the inverters are at 0.63 of the widths of the
+earlier tile (4.8/8.0 um) and the latch at half (1.68/3.0 um), its NMOS at the kit's
+0.42 um a finger, and the dummies are a finger of the inverters. The starving devices, the
+floor leg and the switches kept their sizes.
+
+Extracted alone, the tile puts 6.31 fF of wiring on op and 6.06 fF on on
+(``python3 studies/wiring/run.py`` at commit 08fe359), 4% apart; at the earlier widths it
+was 7.80 fF and 7.87 fF. With op's track at the top of the band and on's three heights
+below, as on the earlier tile, they were 8.02 fF and 7.81 fF, and at 0.7 of the widths
+7.26 fF and 6.58 fF, so the tracks now stand one each side of the band's middle (runs of
+this work).
+
+The latch stays in two strips. One strip LA LB LB LA would make the earlier tile 0.9 um
+narrower and the ring faster, but it gives on both end regions of the strip and op only
+the shared middle one, so op and on would carry unequal drain junctions and wiring (8.0 fF
+and 8.6 fF alone, in an extraction of this work). In two strips each output owns one end
 region of each.
 
 Other finger counts

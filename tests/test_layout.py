@@ -137,10 +137,10 @@ def tile_gates_alone(layout):
 def test_the_tile_at_half_the_fingers_builds_with_its_pins_and_sizes(tmp_path):
     table = half_fingers(json.loads(TABLES["pd"].read_text()))
     sizes = table["vco_stage"]
-    # by hand from designs/pd.json: 60 um in 30 fingers, 5.6 um in 4, 2.1 um in 2, 0.84 um in 1
+    # by hand from designs/pd.json: 60 um in 30 fingers, 5.04 um in 4, 1.47 um in 2, 0.84 um in 1
     assert (sizes["starve_p"]["w"], sizes["starve_p"]["nf"]) == (30.0, 15)
-    assert (sizes["stage_p"]["w"], sizes["stage_p"]["nf"]) == (2.8, 2)
-    assert (sizes["latch_p"]["w"], sizes["latch_p"]["nf"]) == (1.05, 1)
+    assert (sizes["stage_p"]["w"], sizes["stage_p"]["nf"]) == (2.52, 2)
+    assert (sizes["latch_p"]["w"], sizes["latch_p"]["nf"]) == (0.735, 1)
     assert (sizes["switch_p"]["w"], sizes["switch_n"]["w"]) == (0.42, 0.42)
     path = tmp_path / "half.json"
     path.write_text(json.dumps(table))

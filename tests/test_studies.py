@@ -51,14 +51,18 @@ def test_scaled_core_keeps_fingers_within_the_kit():
 def test_scaled_roles_alone_move():
     base, _ = load_design(ROOT / "designs" / "pd.json", CELLS)
     tile = base["vco_stage"]
+    tile["stage_n"] = {"w": 4.8, "l": 0.15, "nf": 4}
+    tile["stage_p"] = {"w": 3.02, "l": 0.15, "nf": 4}
     core = scale.scaled(base, 0.75, ("stage_n", "stage_p"))["vco_stage"]
-    stage = tile["stage_n"]
-    assert core["stage_n"] == {"w": round(stage["w"] * 0.75, 2), "l": stage["l"], "nf": stage["nf"]}
+    # 4.8 um in four fingers goes to 3.6 um; 3.02 um to 2.265 um, whose fingers of
+    # 0.56625 um land on the 5 nm grid at 0.565 um, 2.26 um in all
+    assert core["stage_n"] == {"w": 3.6, "l": 0.15, "nf": 4}
+    assert core["stage_p"] == {"w": 2.26, "l": 0.15, "nf": 4}
     # the starving devices and the latch stay
     assert core["starve_p"] == tile["starve_p"]
     assert core["latch_n"] == tile["latch_n"]
     # the dummies follow the stage finger
-    assert core["dummy_n"]["w"] == pytest.approx(core["stage_n"]["w"] / stage["nf"], abs=0.006)
+    assert (core["dummy_n"]["w"], core["dummy_p"]["w"]) == (0.9, 0.565)
 
 
 def run_of(lines):
@@ -240,22 +244,22 @@ def test_the_deck_refuses_a_point_too_slow_for_three_crossings(tmp_path):
         sizing.summary(ideal_run(tmp_path, levels=[0.3, 0.5, 1.5], f0=0.1e9, kv=0.2e9))
 
 
-# the ends and two points either side of 1 GHz at tt with 22 fF on each ring node, which
-# lies at 0.812 V (studies/sizing/results_22fF.md)
-LEVELS_TT = [0.3, 0.8, 0.825, 1.5]
+# the ends and two points either side of 1 GHz at tt with 16 fF on each ring node, which
+# lies at 0.759 V (studies/sizing/results_16fF.md)
+LEVELS_TT = [0.3, 0.75, 0.775, 1.5]
 
 
 @pytest.fixture(scope="module")
 def row_at_tt(tmp_path_factory):
     print(f"running the schematic ring at tt, vctrl = {LEVELS_TT} V")
     build = tmp_path_factory.mktemp("sizing")
-    [(_, _, deck)] = sizing.write_decks(build, ["signed_off"], ["tt"], 22.0, levels=LEVELS_TT)
+    [(_, _, deck)] = sizing.write_decks(build, ["signed_off"], ["tt"], 16.0, levels=LEVELS_TT)
     [done] = decks.run([deck])
     return sizing.summary(done)
 
 
 def test_the_schematic_ring_reaches_1ghz_at_tt_as_in_the_results(row_at_tt):
-    assert row_at_tt[2] == pytest.approx(0.812, abs=0.002)
+    assert row_at_tt[2] == pytest.approx(0.759, abs=0.002)
 
 
 # Hand figure for one whole output (y of a blend) at tt, from the bins of
@@ -277,7 +281,7 @@ HAND_BLEND_MA = 6 * 12.585e-15 * 1.8 * 1e9 * 1e3
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason="the blends draw 0.232 mA at tt and 1 GHz "
-                   "(studies/sizing/results_22fF.md), 1.7 times C V f: the hand figure holds no "
+                   "(studies/sizing/results_16fF.md), 1.7 times C V f: the hand figure holds no "
                    "short-circuit current, and the interpolating blends' inputs lie T/8 apart and fight")
 def test_blend_current_at_1ghz_matches_the_hand_figure(row_at_tt):
     # a run without a 1 GHz point gives None, which must error rather than count as the miss

@@ -63,11 +63,11 @@ extraction keeps wire and contact resistance as well as capacitance.
 
 | Bench | What it prints | CPU time, one run at ss_hot on the extracted ring |
 |---|---|---|
-| vco | from one transient: restart_ghz, the frequency after a 3 ns low pulse on en from the stuck state, in which switches on the ring nodes hold the ring until en first falls; fmax_ghz and fmin_ghz at vctrl_hi and vctrl_lo; kvco_spread and ring_idd_ma, period by period on a ramp of vctrl from 0.68 V to 1.12 V at 25 mV/ns; and hold_swing_v, the larger output swing with en low at vctrl_hi and at vctrl_lo | 56 s and 54 s |
+| vco | from one transient: restart_ghz, the frequency after a 3 ns low pulse on en from the stuck state, in which switches on the ring nodes hold the ring until en first falls; fmax_ghz and fmin_ghz at vctrl_hi and vctrl_lo; kvco_spread and ring_idd_ma, period by period on a ramp of vctrl from 0.6 V to 1.12 V at 25 mV/ns; and hold_swing_v, the larger output swing with en low at vctrl_hi and at vctrl_lo | 65 s and 67 s |
 
-The time is the user CPU time of ngspice on the ss_hot deck of a `signoff sim` run of
-this release, run again twice on one core while a study used two others; the plan's
-budget is 80 s. The extraction keeps 4,419 resistors for 426 devices. The deck takes 25 ps as its step
+The time is the user CPU time of `signoff sim signoff/pd.toml vco --corner ss_hot`,
+extraction included, in two runs at once on an otherwise idle machine at commit 08fe359;
+the plan's budget is 80 s. The extraction keeps 4,245 resistors for 426 devices. The deck takes 25 ps as its step
 limit, which reads the ring's frequency 0.4% below a 5 ps limit and takes half the time
 of 10 ps. Before this release the vco, hold and restart benches were three decks that
 took 280 s, 83 s and 88 s, each loading the models once, and the spec check of the
@@ -80,8 +80,8 @@ commands in `studies/README.md`.
 
 | File | Contents |
 |---|---|
-| `doc/ring_vco.rst` | the ring VCO: ports, circuit, sizes, layout, figures, wiring, current, start-up |
-| `doc/vco_stage.rst` | the stage tile: ports, circuit, sizes, layout |
+| `doc/ring_vco.rst` | the ring VCO: ports, circuit, sizes, layout, figures, crossings, wiring, sizing, current, start-up |
+| `doc/vco_stage.rst` | the stage tile: ports, circuit, sizes, layout, other finger counts |
 | `doc/blend.rst` | the blend cell: ports, sizes, layout |
 | `doc/blend_dummy.rst` | the blend's input-only dummy: ports, sizes, layout |
 | `studies/README.md` | the studies outside CI and where their results are recorded |

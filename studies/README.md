@@ -10,8 +10,8 @@ writes its decks and logs under `build/`, which is never committed. The decks ar
 |---|---|---|---|
 | Start-up | `studies/startup/startup_en_high.sp` on the schematic ring with en tied high: a vdd ramp of 1 ns and of 50 ns, and a start from the static state with small and large kicks on p0 and a 3 ns low pulse on en, each at vctrl = 0.3 V, 0.9 V and 1.5 V | `python3 studies/startup/run.py tt ss_hot ff_cold` | `doc/ring_vco.rst`, section Start-up |
 | Phase spacing | `src/delay_window/templates/phases.spice.j2` on the extracted ring with 9.6 fF on each of its six outputs: short runs that search the vctrl for 1 GHz from vctrl_lo and vctrl_hi, then one run there that reads the spacing of the ring nodes and the edges of b3, b0, b4, b7 and ck4 after the rising edge of node 0 | `delay-window phases pd --corners tt,ss_hot,ff_cold,sf_cold,fs_hot` | `doc/ring_vco.rst`, section Phase spacing |
-| Sizing | `studies/sizing/ring_points.sp` on the schematic ring of five size sets (`first_guess`, `compact`, `half`, `weak_blend` and `signed_off`, as overrides of `designs/pd.json`) with 8 fF (or `--node-cap`) on every ring node, 4 fF on every sn and sp net and 60 ohm at the source of each starving device in place of the layout, and with the blends and their dummies on their own supply vddb. It reads the frequency, the current of vdd and vddb and the high times of b0 and ck0 at fixed vctrl from 0.3 V to 1.5 V, with 9.6 fF on each of the six outputs. Each point is read from 14 ns to 22 ns (the 0.3 V point to 46 ns), after the bias has settled, over every rising crossing, and a point with fewer than three crossings or a frequency that drifts by more than 0.1% across its window fails | `python3 studies/sizing/run.py --node-cap 22 --sets signed_off tt ss_hot ff_cold ff_hot sf_cold fs_hot`; the earlier files came from `python3 studies/sizing/run.py --sets first_guess,compact,signed_off tt ss_hot ff_cold ff_hot` and `python3 studies/sizing/run.py --node-cap 10 --sets half,weak_blend,signed_off tt ss_hot ff_cold ff_hot sf_cold fs_hot` on the ring with eight whole blends and 6.4 fF on sixteen outputs, read from 6 ns | `studies/sizing/results_22fF.md`, and the earlier `studies/sizing/results.md` and `studies/sizing/results_10fF.md`, quoted in `doc/ring_vco.rst` and in the attempts of `studies/ring_supply/` |
-| Scale | `studies/scale/ring_at.sp` on the extracted ring with some of the tile's widths scaled by each factor (all of inverters, latch, starving devices and switches unless `--roles` names some): each factor is laid out and extracted in its own folder as the sign-off does, then run at vctrl_hi at ss_cold and ss_hot and at six vctrl points at ff_hot, with 9.6 fF on each of the ring's six outputs | `python3 studies/scale/run.py 1.0 0.9 0.8 0.75 0.7 0.6`; `python3 studies/scale/run.py 0.6 0.65 0.7 0.75 --roles stage_n stage_p latch_n latch_p --out results_core.md` | `studies/scale/results.md` and `studies/scale/results_core.md`, quoted in `doc/ring_vco.rst` and in `studies/ring_supply/attempt_6.md`; `studies/scale/results_stacked_tile.md` is the earlier tile's, with eight whole blends and 6.4 fF on all sixteen outputs |
+| Sizing | `studies/sizing/ring_points.sp` on the schematic ring of five size sets (`first_guess`, `compact`, `half`, `weak_blend` and `signed_off`, as overrides of `designs/pd.json`) with 8 fF (or `--node-cap`) on every ring node, 4 fF on every sn and sp net and 60 ohm at the source of each starving device in place of the layout, and with the blends and their dummies on their own supply vddb. It reads the frequency, the current of vdd and vddb and the high times of b0 and ck0 at fixed vctrl from 0.3 V to 1.5 V, with 9.6 fF on each of the six outputs. Each point is read from 14 ns to 22 ns (the 0.3 V point to 46 ns), after the bias has settled, over every rising crossing, and a point with fewer than three crossings or a frequency that drifts by more than 0.1% across its window fails | `python3 studies/sizing/run.py --node-cap 16 --sets signed_off tt ss_hot ff_cold ff_hot sf_cold fs_hot`, on the sizes of the tile with its starving devices beside the core; `results_22fF.md` came from the same command with `--node-cap 22` on the earlier core (inverters 4.8/8.0 um, latch 1.68/3.0 um); the earlier files came from `python3 studies/sizing/run.py --sets first_guess,compact,signed_off tt ss_hot ff_cold ff_hot` and `python3 studies/sizing/run.py --node-cap 10 --sets half,weak_blend,signed_off tt ss_hot ff_cold ff_hot sf_cold fs_hot` on the ring with eight whole blends and 6.4 fF on sixteen outputs, read from 6 ns | `studies/sizing/results_16fF.md`, and the earlier `studies/sizing/results_22fF.md`, `studies/sizing/results.md` and `studies/sizing/results_10fF.md`, quoted in `doc/ring_vco.rst` and in the attempts of `studies/ring_supply/` |
+| Scale | `studies/scale/ring_at.sp` on the extracted ring with some of the tile's widths scaled by each factor (all of inverters, latch, starving devices and switches unless `--roles` names some): each factor is laid out and extracted in its own folder as the sign-off does, then run at vctrl_hi at ss_cold and ss_hot and at six vctrl points at ff_hot, with 9.6 fF on each of the ring's six outputs | `python3 studies/scale/run.py 1.0 0.9 0.8 0.75 0.7 0.6`; `python3 studies/scale/run.py 0.6 0.65 0.7 0.75 --roles stage_n stage_p latch_n latch_p --out results_core.md`, both from the earlier core (inverters 4.8/8.0 um, latch 1.68/3.0 um); then, from the core at 0.7, `python3 studies/scale/run.py 0.7 0.85 --roles latch_n latch_p --out results_latch.md`, and from that with the latch at 0.84/1.47 um, `python3 studies/scale/run.py 0.8 0.9 --roles stage_n stage_p --out results_stage.md` | `studies/scale/results.md`, `results_core.md`, `results_latch.md` and `results_stage.md`, each set with its widths in `doc/ring_vco.rst`, section Sizing, quoted in `doc/ring_vco.rst` and in `studies/ring_supply/attempt_6.md`; `studies/scale/results_stacked_tile.md` is the earlier tile's, with eight whole blends and 6.4 fF on all sixteen outputs |
 | Wiring | `signoff extract signoff/pd.toml vco_stage blend blend_dummy ring_vco`, then the sum of the parasitic capacitors on each ring node and over the whole ring (`delay_window.wiring`), and each node's wiring in parts: its stage's output and the next stage's input in the tile extracted alone, the blend inputs it drives in their cells alone, and the rest | `python3 studies/wiring/run.py` | `doc/ring_vco.rst`, section Wiring |
 | Crossings | `benches/vco.sp` on the extracted ring at corners outside the specification: `signoff sim studies/crossings/pd_crossings.toml vco` at tt, ss_cold at 1.62 V, ff at 100 C and 1.62 V, and ss_hot and ff_cold with the kit's high and low res and cap keys; and, because those keys leave the extracted wiring as it is, the deck on copies of the extraction with every resistor and capacitor scaled (ss_hot with R x 1.63 and C x 1.19, ff_cold with R x 0.38 and C x 0.81) | `python3 studies/crossings/run.py` | `studies/crossings/results.md`, quoted in `doc/ring_vco.rst`, section Crossings |
 | AO22 load | `studies/load/ao22_input.sp`: the charge that one AO22 input (nfet 0.84 um and pfet 1.68 um, L = 0.15 um) draws over a full edge at tt, 6.4 fF for two inputs | `ngspice -b studies/load/ao22_input.sp` (see its first lines) | the `cload` comment of each bench in `benches/` |

@@ -9,10 +9,10 @@ A missed row is marked; no value means that the deck printed none.
 
 | Corner | fmin (GHz) | fmax (GHz) | restart (GHz) | hold (V) | ring current at 1 GHz (mA) | Kvco spread |
 |---|---|---|---|---|---|---|
-| tt | 0.4668 | 1.426 | 1.298 | 4.881e-05 | 1.429 (missed) | 1.117 |
-| ss_cold_1v62 | 0.3327 | 1.023 (missed) | no value (none) | 9.7e-05 | 1.325 (missed) | no value (none) |
-| ff_100c_1v62 | 0.3981 | 1.378 | 1.286 | 0.0002394 | 1.335 (missed) | 1.468 |
-| ss_hot_rc_high | 0.3751 | 1.245 | 1.119 | 5.123e-05 | 1.436 (missed) | 2.486 (missed) |
-| ff_cold_rc_low | 0.554 | 1.594 | 1.484 | 6.165e-05 | 1.456 (missed) | 1.054 |
-| ss_hot_wiring_high | 0.3383 | 1.076 (missed) | 0.9537 | 0.0001559 | 1.558 (missed) | 7.904 (missed) |
-| ff_cold_wiring_low | 0.6278 | 1.907 | 1.754 | 3.7e-05 | 1.36 (missed) | 1.139 |
+| tt | 0.5767 | 1.342 | 1.262 | 2.142e-05 | 1.108 (missed) | 1.328 |
+| ss_cold_1v62 | 0.4044 | 0.9501 (missed) | no value (none) | 2.488e-05 | no value (none) | no value (none) |
+| ff_100c_1v62 | 0.5091 | 1.319 | 1.257 | 0.001051 | 1.033 (missed) | 1.659 (missed) |
+| ss_hot_rc_high | 0.4812 | 1.167 | 1.081 | 6.352e-05 | 1.097 (missed) | 6.499 (missed) |
+| ff_cold_rc_low | 0.6724 | 1.513 | 1.445 | 0.0003279 | 1.129 (missed) | 1.178 |
+| ss_hot_wiring_high | 0.4265 | 1.008 (missed) | 0.9295 | 0.0002449 | 1.298 (missed) | 9.228 (missed) |
+| ff_cold_wiring_low | 0.7736 | 1.801 | 1.71 | 1.439e-05 | 1.057 (missed) | 1.678 (missed) |
