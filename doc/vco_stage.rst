@@ -163,14 +163,24 @@ Other finger counts
 
 The delay line's stage will be this tile at half the fingers: every multi-finger device
 keeps its width per finger and has half its fingers, and single-finger devices are halved
-down to the kit's 0.42 um. The generator draws it from the same code. An inverter or latch
-of one finger cannot be halved, so it stands whole, in the strips A B and LA LB, where op
-and on each own one end region; more fingers than one must be even, and are split in two
-halves as above. ``tests/test_layout.py`` builds the tile from such a table, made from
-``designs/pd.json``, and checks its pins against its ports and every drawn gate against
-the table. The inverters in A B at one finger give op and on end regions of one strip,
-but their drains are no longer shared between two fingers of one side; the line step signs
-that cell off and measures what it does to the stage.
+down to the kit's 0.42 um. The generator draws it from the same code, with one rule for
+the inverters and the latch alike. Halves of several fingers stand in one strip X Y Y X,
+where every drain region lies inside a half, as the inverters do here. Halves of one
+finger stand in two strips, X Y and Y X, as the latch does here, because one strip X Y Y X
+would give one side both end regions and the other only the shared middle one. A device of
+one finger cannot be halved and stands whole, in one strip X Y, where each side owns one
+end region. Where the inverters stand in two strips, two second-metal tracks over the
+core, at the lowest and highest band heights, join the gates of each side. At half the
+fingers the inverters (two fingers a side) stand in two strips and the latch (one finger a
+side) in one.
+
+``tests/test_layout.py`` builds the tile from such a table, made from ``designs/pd.json``,
+and checks its pins against its ports and every drawn gate against the table; one run of
+this work found that tile clean in DRC and LVS (25.9 um by 10.9 um). ``ring_vco`` refuses a
+tile whose inverters stand in two strips, because its links land on one gate column a
+side and run at the heights of those two tracks; a test checks that it does. The line step
+signs the half tile off as a cell of its own and measures what the single-finger drains do
+to the stage.
 
 Sign-off
 --------

@@ -74,11 +74,14 @@ def test_pins_match_the_subcircuit_ports(built, name):
         assert box.left <= x0 < x1 <= box.right and box.bottom <= y0 < y1 <= box.top, pin
 
 
-def tile_gates(layout, instance):
-    """Gates inside one placed tile, as (kind, W, L) from the ring's flat view."""
+def tile_gates(layout, instance=None):
+    """Gates inside one placed tile, as (kind, W, L) from the ring's flat view, or every gate
+    of the top cell where no instance is given."""
     top = layout.top_cell()
     shapes = lambda spec: kdb.Region(top.begin_shapes_rec(layout.layer(*spec))).merged()
-    gates = (shapes(r.POLY) & shapes(r.DIFF)).inside(kdb.Region(instance.bbox()))
+    gates = shapes(r.POLY) & shapes(r.DIFF)
+    if instance is not None:
+        gates = gates.inside(kdb.Region(instance.bbox()))
     p_gates = gates.inside(shapes(r.NWELL))
     counts = Counter()
     for kind, region in (("p", p_gates), ("n", gates - p_gates)):
@@ -88,18 +91,18 @@ def tile_gates(layout, instance):
     return counts
 
 
+def expected_gates(sizes):
+    """The fingers a tile's size table asks for, with the layout's two dummy pairs."""
+    expected = Counter()
+    for role in list(ROLES["vco_stage"].values()) + ["dummy_n", "dummy_p"] * 2:
+        size = sizes[role]
+        expected[(role[-1], round(size["w"] / size["nf"], 3), round(size["l"], 3))] += size["nf"]
+    return expected
+
+
 def test_every_tile_in_the_ring_has_the_sizes_asked_for(built):
     build, _, table = built
-    sizes = json.loads(table.read_text())["vco_stage"]
-
-    # count the fingers the table asks for, with the layout's two dummy pairs
-    roles = list(ROLES["vco_stage"].values()) + ["dummy_n", "dummy_p"] * 2
-    expected = Counter()
-    for role in roles:
-        size = sizes[role]
-        finger = (role[-1], round(size["w"] / size["nf"], 3), round(size["l"], 3))
-        expected[finger] += size["nf"]
-
+    expected = expected_gates(json.loads(table.read_text())["vco_stage"])
     layout = read(build / "gds" / "ring_vco.gds")
     tiles = [i for i in layout.top_cell().each_inst() if layout.cell(i.cell_index).name == "vco_stage"]
     assert len(tiles) == 4
@@ -119,19 +122,6 @@ def half_fingers(table):
         else:
             size["w"] = max(round(size["w"] / 2, 3), 0.42)
     return half
-
-
-def tile_gates_alone(layout):
-    top = layout.top_cell()
-    shapes = lambda spec: kdb.Region(top.begin_shapes_rec(layout.layer(*spec))).merged()
-    gates = shapes(r.POLY) & shapes(r.DIFF)
-    p_gates = gates.inside(shapes(r.NWELL))
-    counts = Counter()
-    for kind, region in (("p", p_gates), ("n", gates - p_gates)):
-        for gate in region.each():
-            box = gate.bbox().to_dtype(layout.dbu)
-            counts[(kind, round(box.height(), 3), round(box.width(), 3))] += 1
-    return counts
 
 
 def test_the_tile_at_half_the_fingers_builds_with_its_pins_and_sizes(tmp_path):
@@ -158,11 +148,7 @@ def test_the_tile_at_half_the_fingers_builds_with_its_pins_and_sizes(tmp_path):
         x0, y0, x1, y1 = pin.box
         assert box.left <= x0 < x1 <= box.right and box.bottom <= y0 < y1 <= box.top, pin
 
-    expected = Counter()
-    for role in list(ROLES["vco_stage"].values()) + ["dummy_n", "dummy_p"] * 2:
-        size = sizes[role]
-        expected[(role[-1], round(size["w"] / size["nf"], 3), round(size["l"], 3))] += size["nf"]
-    assert tile_gates_alone(read(tmp_path / "vco_stage.gds")) == expected
+    assert tile_gates(read(tmp_path / "vco_stage.gds")) == expected_gates(sizes)
 
 
 def test_the_ring_refuses_a_tile_of_two_inverter_strips(tmp_path):

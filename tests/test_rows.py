@@ -76,11 +76,11 @@ def test_taps_deeper_than_the_fingers_set_the_row(depth, origin_rise, height_ris
 
 # a band over some entries of a row
 
-def band_stackup(over=("C",), tracks=0):
-    """A row of a tall device, 2 um PMOS and 1 um NMOS fingers, beside a short one of
-    1 um and 0.6 um, whose band runs over the short one."""
-    tall = Pair("S", [device("PS", "vdd", "g", "vdd", kind="p", w=4.0, nf=2)],
-                [device("NS", "vss", "h", "vss", w=2.0, nf=2)])
+def band_stackup(over=("C",), tracks=0, tall_p=2.0, tall_n=1.0):
+    """A row of a tall device, 2 um PMOS and 1 um NMOS fingers unless given, beside a short
+    one of 1 um and 0.6 um, whose band runs over the short one."""
+    tall = Pair("S", [device("PS", "vdd", "g", "vdd", kind="p", w=2 * tall_p, nf=2)],
+                [device("NS", "vss", "h", "vss", w=2 * tall_n, nf=2)])
     short = Pair("C", [device("PC", "o", "i", "vdd", kind="p", w=1.0)], [device("NC", "o", "i", "vss", w=0.6)])
     return [
         Channel("bottom", ["vss", "h"], full={"vss"}),
@@ -115,6 +115,14 @@ def test_band_too_low_for_its_tracks_grows_evenly_and_stops_at_the_row():
     assert high - low == pytest.approx(0.28 + 0.05 + 5 * BAND_PITCH)
     assert low == pytest.approx(-N_EDGE - 1.0)
     assert high == pytest.approx(P_EDGE + 1.0 + 0.445 + 0.045)
+
+
+def test_band_too_low_for_its_tracks_stops_at_the_top_of_the_row():
+    # the tall device's PMOS is as short as the short one's, so the row ends at the short
+    # PMOS strip and the band grows down by all 0.89 um
+    low, high = band_of(band_stackup(tracks=6, tall_p=1.0, tall_n=2.0))
+    assert high == pytest.approx(P_EDGE + 1.0)
+    assert low == pytest.approx(P_EDGE + 1.0 - (0.28 + 0.05 + 5 * BAND_PITCH))
 
 
 def test_band_grown_to_its_tracks_takes_the_highest():
