@@ -150,7 +150,7 @@ the first tie en to vdd with a third-metal vertical over their starving devices,
 link runs, and enb to vss inside their channel.
 
 The cell is 82.6 um by 32.2 um, 2659 um2 in the area figure of the sign-off run, against
-2204 um2 on the earlier tile, which stood in one row, and 3544 um2 for the ring before the
+2204 um2 for the earlier ring, whose tiles stood in one row, and 3544 um2 for the ring before the
 stage tile. The wider tile and the rows of blends that no longer fill the row's length cost
 the area.
 

@@ -9,7 +9,8 @@ import pytest
 from conftest import CASES
 from delay_window.cells import CELLS, by_name, ring_vco
 from delay_window.design import load_design
-from delay_window.layout.rows import Channel
+from delay_window.layout.primitives import Canvas
+from delay_window.layout.rows import Channel, Track
 from delay_window.netlist import flatten, parse, render, subckt_ports
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -219,3 +220,22 @@ def test_bias_block_renames_the_tiles_tracks_at_their_heights():
     origins, levels, extents, height = ring_vco.renamed_frame(frame, 10.0)
     assert origins == {"core": 11.0} and extents == {"core": (10.5, 12.0)} and height == 30.0
     assert levels == {"bottom": {"vss": 10.4, "vn": 11.2, "vctrl": 13.5}, "top": {"vdd": 19.0}}
+
+
+def test_a_track_runs_on_to_a_pin_within_reach_and_clear_of_others():
+    track = Track("p0", 10.0, 20.0, 5.0)
+    canvas = Canvas("run_on")
+    # a pin 2 um past the right end: the track runs on 0.25 um past it
+    grown = ring_vco.run_on(canvas, track, 22.0, [])
+    assert (grown.left, grown.right, grown.y) == (10.0, 22.25, 5.0)
+    # and the other way
+    assert ring_vco.run_on(canvas, track, 8.0, []).left == 7.75
+    # a run of REACH or more is refused, either way; just under it is not
+    assert ring_vco.run_on(canvas, track, 20.0 + ring_vco.REACH - 0.26, []) is not None
+    assert ring_vco.run_on(canvas, track, 20.0 + ring_vco.REACH - 0.25, []) is None
+    assert ring_vco.run_on(canvas, track, 10.0 - ring_vco.REACH + 0.25, []) is None
+    # another net's track at the same height in the way refuses it; at another height it
+    # does not
+    assert ring_vco.run_on(canvas, track, 22.0, [Track("p4", 22.5, 30.0, 5.0)]) is None
+    assert ring_vco.run_on(canvas, track, 22.0, [Track("p4", 22.5, 30.0, 5.7)]) is not None
+    assert ring_vco.run_on(canvas, track, 22.0, [Track("p4", 22.6, 30.0, 5.0)]) is not None

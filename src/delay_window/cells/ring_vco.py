@@ -224,6 +224,8 @@ def draw(devices, design, kit, library, records):
     # on to that blend's pin.
     columns = tile.built.columns["core"]
     half = r.LINK / 2
+    owns = {stage[port]: at.track(k, tile.built.tracks["band"][port])
+            for k, stage in stages.items() for port in ("op", "on")}
     segments, taken, done = {}, [], set()
     for k, stage in stages.items():
         for port in ("op", "on"):
@@ -234,7 +236,7 @@ def draw(devices, design, kit, library, records):
                 raise ValueError(f"the ring takes a tile whose inverters stand in one strip, with one "
                                  f"gate column a side; this tile has {len(gates)} of {load_port}")
             gate = gates[0]
-            own = at.track(k, tile.built.tracks["band"][port])
+            own = owns[net]
             y = at.y(load, band_level(tile.built, "core", LINK_ROWS[net]))
             if at.upper(k) == at.upper(load):
                 outputs = [at.column(k, c, net) for c in columns if c.net == port]
@@ -250,12 +252,10 @@ def draw(devices, design, kit, library, records):
                     and (value[1][1] > height) == at.upper(load))
                 x = round((box[0] + box[2]) / 2, 3)
                 pin_y = (box[1] + box[3]) / 2
-                if not own.left + 0.2 <= x <= own.right - 0.2:
-                    left, right = min(own.left, x - 0.25), max(own.right, x + 0.25)
-                    if right - left - (own.right - own.left) > REACH:
-                        raise ValueError(f"{net}: the pin of {name} lies {REACH} um past the track")
-                    own = replace(own, left=left, right=right)
-                    canvas.box(r.MET2, left, own.y - own.width / 2, right, own.y + own.width / 2)
+                if not covers_x(own, x):
+                    own = run_on(canvas, own, x, [t for n, t in owns.items() if n != net])
+                    if own is None:
+                        raise ValueError(f"{net}: no track can run on to the pin of {name}")
                 low, high = sorted((own.y, pin_y))
                 if free([x], low, high, taken) is None:
                     raise ValueError(f"no room for the link of {net}")
@@ -284,18 +284,13 @@ def draw(devices, design, kit, library, records):
                       key=lambda t: abs(t.y - y))
         if not near:
             raise ValueError(f"{name}.{port}: {net} has no track on the blend's side")
-        covers = lambda t: t.left + 0.2 <= x <= t.right - 0.2
-        if not any(covers(t) for t in near):
-            # a pin just past the end of a track: run the track on to it, where no other net's
-            # track of that height is in the way
-            for track in near:
-                left, right = min(track.left, x - 0.25), max(track.right, x + 0.25)
-                clear = all(other.y != track.y or other.right + 0.3 < left or other.left - 0.3 > right
-                            for key, pair in segments.items() if key != net for other in pair)
-                if clear and right - left - (track.right - track.left) < REACH:
-                    track.left, track.right = left, right
-                    layer = r.MET3 if track.width == r.LINK else r.MET2
-                    canvas.box(layer, left, track.y - track.width / 2, right, track.y + track.width / 2)
+        if not any(covers_x(t, x) for t in near):
+            # a pin just past the end of a track: run the track on to it
+            others = [t for key, pair in segments.items() if key != net for t in pair]
+            for index, track in enumerate(near):
+                grown = run_on(canvas, track, x, others)
+                if grown is not None:
+                    segments[net][segments[net].index(track)] = near[index] = grown
                     break
             else:
                 raise ValueError(f"{name}.{port} at x = {x:.2f} lies over no track of {net}")
@@ -397,6 +392,19 @@ def riser(canvas, column, y):
 
 def covers_x(track, x):
     return track.left + 0.2 <= x <= track.right - 0.2
+
+
+def run_on(canvas, track, x, others):
+    """The track run on by less than REACH to cover x, drawn, where no other net's track of
+    its height is in the way; None where it cannot."""
+    left, right = min(track.left, x - 0.25), max(track.right, x + 0.25)
+    if right - left - (track.right - track.left) >= REACH:
+        return None
+    if any(other.y == track.y and other.right + 0.3 >= left and other.left - 0.3 <= right for other in others):
+        return None
+    layer = r.MET3 if track.width == r.LINK else r.MET2
+    canvas.box(layer, left, track.y - track.width / 2, right, track.y + track.width / 2)
+    return replace(track, left=left, right=right)
 
 
 def tie_inputs(canvas, cell, origin, yb, flip_x, flip_y):
