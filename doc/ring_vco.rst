@@ -324,7 +324,8 @@ took 112 s at a 5 ps limit, 54 s at 10 ps, 32 s at 20 ps and 27 s at 25 ps, four
 a time, and read 0.9987, 0.9983, 0.9963 and 0.9949 GHz. The three benches that this deck
 replaced took 280 s, 83 s and 88 s. ``.ci/run`` on a clean clone with an empty HOME took
 188 s on eight cores at commit d97bb95, against 222 s on the earlier tile (f18766c), and
-TWO_CORE pinned to two cores with taskset, against 449 s on the earlier tile (289b001).
+436 s pinned to two cores with taskset at commit 208da51, against 449 s on the earlier tile
+(289b001).
 
 Crossings
 ---------
