@@ -511,9 +511,9 @@ reach with this tile and ring, for these reasons, each read from the table:
   row (p0, p2, p4, p6) has about 20 um of third-metal link over the load's core and 19 um
   to 25 um of fourth-metal drops; a node whose link changes rows (p1, p3, p5, p7) has
   about 35 um of fourth metal, its vertical and two drops, and 5 um to 9 um of third
-  metal. Those lengths are a core's width and a tile's height, the least that a ring of
-  four tiles with links equal by symmetry allows, with each link starting at the
-  driver's nearest output column and ending at the load's gate column;
+  metal. Those lengths follow from a core's width and a tile's height, since each link
+  starts at the driver's nearest output column and ends at the load's gate column, and
+  each drop crosses the tile's channel to a blend pin;
 - 12 fF would leave 1.9 fF to 2.4 fF for all the links and drops, about a third of what
   they take.
 
