@@ -36,10 +36,6 @@ CURRENT = {"ff_hot": [0.65, 0.7, 0.75, 0.8, 0.85, 0.9]}
 # points and the two around 1 GHz must print
 
 
-def grid(width):
-    return round(round(width / 0.01) * 0.01, 2)
-
-
 def finger(width):
     return round(round(width / 0.005) * 0.005, 3)
 

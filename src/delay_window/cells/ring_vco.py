@@ -246,10 +246,12 @@ def draw(devices, design, kit, library, records):
                     riser(canvas, end, y)
             else:
                 # the interpolating blend over or under the load that takes this node
-                (name, pin_port), (_, box) = next(
-                    (key, value) for key, value in pins.items()
-                    if key[0].startswith("I") and value[0] == net and key[1] in ("a", "an")
-                    and (value[1][1] > height) == at.upper(load))
+                found = next(((key, value) for key, value in pins.items()
+                              if key[0].startswith("I") and value[0] == net and key[1] in ("a", "an")
+                              and (value[1][1] > height) == at.upper(load)), None)
+                if found is None:
+                    raise ValueError(f"no interpolating blend on the side of stage {load} takes {net}")
+                (name, pin_port), (_, box) = found
                 x = round((box[0] + box[2]) / 2, 3)
                 pin_y = (box[1] + box[3]) / 2
                 if not covers_x(own, x):
