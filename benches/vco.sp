@@ -37,9 +37,9 @@ Shold1 xdut.p1 vdd hold 0 hold_sw
 Shold7 xdut.p7 vdd hold 0 hold_sw
 Shold3 xdut.p3 vdd hold 0 hold_sw
 
-* each output the macro uses carries two AO22 inputs and one driver input: 6.4 fF and 3.2 fF
-* simulated at tt (studies/load), until those cells are drawn
-.param cload=9.6f
+* each output the macro uses carries two AO22 inputs and one driver input: 9.6 fF and 3.8 fF
+* on the extracted cells at tt (studies/load)
+.param cload=13.4f
 
 Xdut vdd 0 vctrl en vn vbp ck0 ck4 b0 b3 b4 b7 ring_vco
 Cck0 ck0 0 {cload}

@@ -37,6 +37,14 @@ ROLES = {
         "BN": "bias_n", "BF": "bias_floor_n", "BP": "bias_p", "EN": "enable_n", "EP": "enable_p",
         "TN": "pass_n", "TP": "pass_p", "CN": "cut_n", "CP": "cut_p",
     },
+    "ao22": {
+        "NA1": "aoi_n", "NA2": "aoi_n", "NB1": "aoi_n", "NB2": "aoi_n",
+        "PA1": "aoi_p", "PA2": "aoi_p", "PB1": "aoi_p", "PB2": "aoi_p",
+        "NO": "out_n", "PO": "out_p",
+    },
+    "and2": {"NA": "nand_n", "NB": "nand_n", "PA": "nand_p", "PB": "nand_p", "NO": "out_n", "PO": "out_p"},
+    "driver": {"NI": "in_n", "PI": "in_p", "NO": "out_n", "PO": "out_p"},
+    "inverter": {"NI": "inv_n", "PI": "inv_p"},
 }
 
 
@@ -48,7 +56,8 @@ def distinct():
 
 
 def test_registry_lists_children_first():
-    assert [cell.NAME for cell in CELLS] == ["vco_stage", "blend", "blend_dummy", "ring_vco"]
+    assert [cell.NAME for cell in CELLS] == ["vco_stage", "blend", "blend_dummy", "ring_vco", "ao22", "and2",
+                                             "driver", "inverter"]
     assert by_name("blend").NAME == "blend"
     with pytest.raises(KeyError, match="nocell"):
         by_name("nocell")

@@ -7,7 +7,7 @@ import klayout.db as kdb
 import pytest
 
 from conftest import CASES, ROOT
-from delay_window.cells import CELLS, vco_stage
+from delay_window.cells import CELLS, and2, ao22, by_name, driver, inverter, vco_stage
 from delay_window.design import load_design
 from delay_window.layout import rules as r
 from delay_window.layout_cmd import layout_pd
@@ -158,3 +158,92 @@ def test_the_ring_refuses_a_tile_of_two_inverter_strips(tmp_path):
     path.write_text(json.dumps(half_fingers(json.loads(TABLES["pd"].read_text()))))
     with pytest.raises(ValueError, match="one strip, with one gate column a side; this tile has 2 of i"):
         layout_pd(tmp_path, path)
+
+
+# static gates
+
+GATES = [ao22.NAME, and2.NAME, driver.NAME, inverter.NAME]
+
+
+@pytest.mark.parametrize("name", GATES)
+def test_gate_roles_end_in_their_kind(name):
+    # the shared frame reads a role's kind from its name
+    for role, kind in by_name(name).ROLES.items():
+        assert role.endswith("_" + kind), role
+
+
+def test_gates_share_one_height_and_rails(built):
+    _, records, _ = built
+    first = records[GATES[0]]
+    for name in GATES:
+        record = records[name]
+        assert record.outline[3] == first.outline[3], name
+        assert record.built.rows == first.built.rows, name
+        for net in ("vdd", "vss"):
+            assert record.pins[net].box == first.pins[net].box, (name, net)
+
+
+@pytest.mark.parametrize("name", GATES)
+def test_gate_pins_stand_on_their_layers_within_the_outline(built, name):
+    _, records, _ = built
+    record = records[name]
+    ports = by_name(name).PORTS
+    assert set(record.pins) == set(ports)
+    for net in ports:
+        expected = "met2" if net in ("vdd", "vss", "y") else "met1"
+        assert record.pins[net].layer == expected, net
+
+    # check the drawing fills its outline exactly, so that gates abut on it
+    box = record.bbox()
+    assert (box.left, box.bottom, box.right, box.top) == pytest.approx(record.outline)
+
+
+def draw_gates(table, path):
+    """The gates drawn from a size table written to path, with the netlist of each."""
+    path.write_text(json.dumps(table))
+    design, kit = load_design(path, CELLS)
+    library = kdb.Layout()
+    library.dbu = 0.001
+    drawn = {}
+    for cell in (ao22, and2, driver, inverter):
+        text = render(cell, design, kit)
+        _, devices, _ = parse(text)[cell.NAME]
+        record = cell.draw(devices, design, kit, library, {})
+        record.write(path.parent / f"{cell.NAME}.gds")
+        drawn[cell.NAME] = (record, devices, kit)
+    return drawn
+
+
+def test_gates_at_other_finger_counts_draw_every_finger(tmp_path):
+    table = json.loads(TABLES["pd"].read_text())
+    size = lambda w, nf: {"w": w, "l": 0.15, "nf": nf}
+    table["ao22"].update(aoi_n=size(1.68, 2), aoi_p=size(3.36, 2))
+    table["and2"].update(nand_n=size(2.52, 3), nand_p=size(2.52, 3), out_n=size(1.68, 2), out_p=size(3.36, 2))
+    table["driver"].update(out_n=size(1.89, 3), out_p=size(3.78, 3))
+    for name, (record, devices, kit) in draw_gates(table, tmp_path / "fingers.json").items():
+        assert set(record.pins) == set(by_name(name).PORTS), name
+        expected = Counter()
+        for device in devices:
+            kind = "p" if device.model == kit.pfet else "n"
+            expected[(kind, round(device.w / device.nf, 3), round(device.l, 3))] += device.nf
+        assert tile_gates(read(tmp_path / f"{name}.gds")) == expected, name
+
+
+def test_widest_finger_of_any_gate_sets_the_height_of_all(tmp_path):
+    table = json.loads(TABLES["pd"].read_text())
+    # cap every PMOS finger of the gates at 1.68 um, then widen the driver's output PMOS
+    # fingers alone to 2 um
+    widest = 1.68
+    for name in GATES:
+        for role, size in table[name].items():
+            if role.endswith("_p") and size["w"] / size["nf"] > widest:
+                size["w"] = round(widest * size["nf"], 3)
+    base = draw_gates(table, tmp_path / "base.json")
+    fingers = table["driver"]["out_n"]["nf"]
+    table["driver"]["out_p"] = {"w": 2.0 * fingers, "l": 0.15, "nf": fingers}
+    wider = draw_gates(table, tmp_path / "wider.json")
+    rise = wider["ao22"][0].outline[3] - base["ao22"][0].outline[3]
+    assert rise == pytest.approx(2.0 - widest)
+    for name in GATES:
+        assert wider[name][0].pins["vdd"].box[1] - base[name][0].pins["vdd"].box[1] == pytest.approx(rise), name
+        assert wider[name][0].pins["vss"].box == base[name][0].pins["vss"].box, name

@@ -220,7 +220,7 @@ def test_deck_holds_the_ring_with_its_loads(root):
     ring = next(line.split() for line in text.splitlines() if line.startswith("Xdut"))
     assert ring[1:-1] == ["vdd", "0"] + ring_vco.PORTS[2:]
     assert ring[-1] == "ring_vco"
-    assert ".param cload=9.6f" in text
+    assert ".param cload=13.4f" in text
     for net in ring_vco.OUTPUTS:
         assert f"C{net} {net} 0 {{cload}}" in text
     assert "let va = 0.3\n" in text and "let vb = 1.5\n" in text

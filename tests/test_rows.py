@@ -4,7 +4,7 @@ import pytest
 
 from delay_window.layout.placer import Pair, Taps, check_placement, fingers, halves, regions_for, side
 from delay_window.layout.primitives import Canvas, Column, N_EDGE, P_EDGE, Side, stack
-from delay_window.layout.rows import BAND_PITCH, CHANNEL_GAP, Channel, Row, band_level, build, plan
+from delay_window.layout.rows import BAND_PITCH, CHANNEL_GAP, TRACK_END, Channel, Row, band_level, build, join, plan
 from delay_window.layout.rules import TRACK
 from delay_window.netlist import Device
 
@@ -141,6 +141,27 @@ def test_band_of_more_tracks_than_the_row_holds_fails():
 def test_band_over_an_entry_the_row_lacks_fails():
     with pytest.raises(ValueError, match="band spans entries it does not hold"):
         band_of(band_stackup(over=("C", "X")))
+
+
+def test_join_runs_a_track_over_the_given_columns_only():
+    canvas = Canvas("join")
+    built = build(canvas, band_stackup(), 0.42)
+    origin = built.rows["core"]
+    # join the short device's output, whose PMOS and NMOS terminals share one column
+    output, = [c for c in built.columns["core"] if c.net == "o"]
+    track = join(canvas, [output], origin)
+    assert (track.net, track.y) == ("o", origin)
+    assert (track.left, track.right) == pytest.approx((output.x - TRACK_END, output.x + TRACK_END))
+    reached = join(canvas, [output], origin + 1.0, reach=(output.x + 2.0,))
+    assert reached.right == pytest.approx(output.x + 2.0 + TRACK_END)
+
+
+def test_join_of_two_nets_fails():
+    canvas = Canvas("join")
+    built = build(canvas, band_stackup(), 0.42)
+    mixed = [c for c in built.columns["core"] if c.net in ("o", "i")]
+    with pytest.raises(ValueError, match=r"one net, got \['i', 'o'\]"):
+        join(canvas, mixed, built.rows["core"])
 
 
 # placer

@@ -22,7 +22,7 @@ def main(argv=None):
     phases.add_argument("design", choices=["pd"])
     phases.add_argument("--corners", default="tt,ss_hot,ff_cold")
     phases.add_argument("--workers", type=int, default=3, help="ngspice runs at a time")
-    phases.add_argument("--cload", default="9.6f", help="load on every output")
+    phases.add_argument("--cload", default="13.4f", help="load on every output")
     phases.add_argument("--root", default=".")
     args = parser.parse_args(argv)
 

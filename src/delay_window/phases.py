@@ -31,8 +31,9 @@ class MeasureError(DeckError):
     pass
 
 
-def read_run(text):
-    """The figures of one run of the phases deck, with every search failure named."""
+def read_run(text, extra=()):
+    """The figures of one run of the phases deck, with every search failure named. Extra
+    names the figures of further edges that the run must also have printed."""
     try:
         values = decks.figures(text)
     except DeckError as error:
@@ -51,7 +52,7 @@ def read_run(text):
                                f"vctrl and {high:.4f} GHz at the second")
 
     needed = ["vctrl_v", "search_runs", "period", "tref"]
-    needed += [f"p{j}" for j in range(1, 8)] + [name for name, _, _ in EDGES]
+    needed += [f"p{j}" for j in range(1, 8)] + [name for name, _, _ in EDGES] + list(extra)
     missing = [name for name in needed if name not in values]
     if missing:
         raise MeasureError(f"the run printed no value for {', '.join(missing)}")
@@ -118,7 +119,11 @@ def measure(text):
     }
 
 
-def render(corner, cload="9.6f", stop_ns=16, settle_ns=10, steps=8, search_tolerance=0.001):
+def render(corner, cload="13.4f", stop_ns=16, settle_ns=10, steps=8, search_tolerance=0.001,
+           load="", extra=()):
+    """The deck of one corner. A load, netlist lines on the outputs, takes the place of
+    cload on each, and extra names further edges as (figure, net, sense), measured as
+    the outputs' are."""
     params = corner.get("params", {})
     missing = [key for key in ("vctrl_lo", "vctrl_hi") if key not in params]
     if missing:
@@ -128,9 +133,11 @@ def render(corner, cload="9.6f", stop_ns=16, settle_ns=10, steps=8, search_toler
 
     # measure the ring nodes from the node 0 edge and the outputs from GUARD before it
     edges = [(f"p{j}", f"xdut.p{j}", "rise", "") for j in range(1, 8)]
-    edges += [(name, net, sense, f" - {GUARD * 1e12:g}p") for name, net, sense in EDGES]
+    edges += [(name, net, sense, f" - {GUARD * 1e12:g}p") for name, net, sense in EDGES + tuple(extra)]
+    watched = sorted({net for _, net, _ in extra} - set(OUTPUTS))
     return decks.render(
         "phases.spice.j2", corner=corner, outputs=OUTPUTS, edges=edges, cload=cload,
+        load=load.strip(), watched=watched,
         vctrl_lo=decks.spice_number("vctrl_lo", params["vctrl_lo"]),
         vctrl_hi=decks.spice_number("vctrl_hi", params["vctrl_hi"]),
         stop=stop_ns, settle=settle_ns, steps=steps, tolerance=search_tolerance,
@@ -138,7 +145,7 @@ def render(corner, cload="9.6f", stop_ns=16, settle_ns=10, steps=8, search_toler
     )
 
 
-def run(root, names, workers=3, cload="9.6f"):
+def run(root, names, workers=3, cload="13.4f"):
     root = Path(root)
     kit = load_kit("sky130")
     corners = decks.corners(root)

@@ -1,9 +1,9 @@
 """Cell registry"""
 
-from . import blend, blend_dummy, ring_vco, vco_stage
+from . import and2, ao22, blend, blend_dummy, driver, inverter, ring_vco, vco_stage
 
 # children come before the cells that place them
-CELLS = [vco_stage, blend, blend_dummy, ring_vco]
+CELLS = [vco_stage, blend, blend_dummy, ring_vco, ao22, and2, driver, inverter]
 
 
 def by_name(name):

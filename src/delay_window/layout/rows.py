@@ -309,11 +309,20 @@ def band_track(canvas, built, row, net, index, reach=()):
     """A second-metal track over a row at band height index, joined to every column of
     net in that row and stretched over the extra x positions in reach."""
     y = band_level(built, row, index)
-    xs = [c.x for c in built.columns[row] if c.net == net]
-    if not xs:
+    columns = [c for c in built.columns[row] if c.net == net]
+    if not columns:
         raise ValueError(f"row {row} has no column of {net}")
-    left = min(xs + list(reach)) - TRACK_END
-    right = max(xs + list(reach)) + TRACK_END
-    track = Track(net, snap(left), snap(right), y)
-    draw_tracks(canvas, [c for c in built.columns[row] if c.net == net], {net: track})
+    return join(canvas, columns, y, reach)
+
+
+def join(canvas, columns, y, reach=()):
+    """A second-metal track at height y joined to the given columns, all of one net, and
+    stretched over the extra x positions in reach; each column runs on to the track."""
+    nets = {c.net for c in columns}
+    if len(nets) != 1:
+        raise ValueError(f"a track joins columns of one net, got {sorted(nets)}")
+    net = nets.pop()
+    xs = [c.x for c in columns] + list(reach)
+    track = Track(net, snap(min(xs) - TRACK_END), snap(max(xs) + TRACK_END), y)
+    draw_tracks(canvas, columns, {net: track})
     return track

@@ -9,11 +9,15 @@ Ven en 0 pwl(0 0 2n 0 2.05n {vdd})
 Vctrl vctrl 0 {{ vctrl_lo }}
 
 * ring with the macro's load on every output
-.param cload={{ cload }}
 Xdut vdd 0 vctrl en vn vbp {{ outputs | join(" ") }} ring_vco
+{% if load %}
+{{ load }}
+{% else %}
+.param cload={{ cload }}
 {% for net in outputs %}
 C{{ net }} {{ net }} 0 {cload}
 {% endfor %}
+{% endif %}
 
 * vdd is also a node, so the control block takes the supply by another name
 .csparam supply={vdd}
@@ -21,7 +25,7 @@ C{{ net }} {{ net }} 0 {cload}
 .control
 set num_threads=1
 set numdgt=12
-save {% for j in range(8) %}v(xdut.p{{ j }}) {% endfor %}{% for net in outputs %}v({{ net }}) {% endfor %}
+save {% for j in range(8) %}v(xdut.p{{ j }}) {% endfor %}{% for net in outputs %}v({{ net }}) {% endfor %}{% for net in watched %}v({{ net }}) {% endfor %}
 
 let half = supply / 2
 let settle = {{ settle }}n
