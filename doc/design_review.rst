@@ -3,9 +3,10 @@ Design review
 
 These tables follow the twenty-seven findings of the three reviews of the PD/VCO plan: the
 design review, the second review and the review of the plan change. Each row gives the failing case, its severity, the fix in the design, and the
-test or run that covers it in this repository. Only the ring VCO ``ring_vco`` and its
-cells ``vco_stage``, ``blend`` and ``blend_dummy`` are built so far, so rows whose part is not built say so
-and point to the pending row that keeps them open.
+test or run that covers it in this repository. Only the ring VCO ``ring_vco`` with its
+cells ``vco_stage``, ``blend`` and ``blend_dummy``, and the detector's gates ``ao22``,
+``and2``, ``driver`` and ``inverter`` are built so far, so rows whose part is not built say
+so and point to the pending row that keeps them open.
 
 Findings of the first review
 ----------------------------
@@ -74,7 +75,10 @@ Findings of the first review
      - Lock pulses of 62.5 ps can be clipped.
      - Risk to spo at the slow corners.
      - up and dn gates sized to pass the overlap at ss_hot.
-     - Not built. Open under ``release1:cell:pd_logic``.
+     - In part. ``and2`` and ``driver`` pass a 45 ps overlap of their inputs to a pin with
+       20 fF at every corner on their extraction (``doc/and2.rst``,
+       ``studies/lock_pulse/results.md``). Their wiring in the macro is open under
+       ``release1:cell:pd_logic``.
    * - 10
      - Unequal loads and mixed edge directions move the phases.
      - Likely to fail monotonic at the skewed cold corner.
@@ -191,8 +195,9 @@ Findings of the review of the plan change
        43 ps overlap of a short T0 and an off-lock sample.
      - lock_pulse and monotonic fail on a healthy detector at a skewed corner.
      - The up and dn gates and drivers pass a 45 ps overlap at every corner.
-     - Not built. The gates are open under ``release1:cell:pd_logic``; the lock_pulse row
-       comes with the pdchar bench.
+     - In part. On their extraction the least overlap that reaches the pin is 30.7 ps to
+       43.1 ps over the eleven corners (``doc/and2.rst``). The lock_pulse row comes with
+       the pdchar bench (``pd:spec:lock_pulse``).
    * - 19
      - clk took the wrong edge: a joined blend of node 0 rises on the falling edge of
        node 0.
@@ -208,8 +213,9 @@ Findings of the review of the plan change
      - vco_high and line_tracking fail once the macro is assembled.
      - ``ring_vco`` carries its final blends: whole ``blend`` cells with their latch where
        the macro takes ck0, ck4, b0, b3, b4 and b7, and ``blend_dummy`` at the other five
-       positions (finding 21). Every bench loads each of the six outputs with 9.6 fF, the
-       load of two AO22 inputs and one driver input.
+       positions (finding 21). Every bench loads each of the six outputs with 13.4 fF,
+       the extracted input capacitance of two drawn AO22 inputs and one drawn driver
+       input.
      - vco_high and ring_supply of ``signoff run signoff/pd.toml`` on the extracted ring
        at all eleven corners. vco_high is met. ring_supply is not: it stands on
        ``signoff/pending`` with its six attempts in ``signoff/pd.toml``. line_tracking
@@ -273,8 +279,12 @@ Findings of the review of the plan change
        ring at five corners (``doc/ring_vco.rst``, section Phase spacing): from the rise
        of b3 to the fall of b0, T0/2 reaches 81 ps; from the rise of b3 to the rise of b4
        it lies from 63.0 ps to 64.6 ps, with its centre 8.8 ps to 11.8 ps after the rise
-       of ck4, on the tile with its starving devices beside the core. The gates and the a_width and pin_offset rows are open under
-       ``release1:cell:pd_logic``, ``pd:spec:a_width`` and ``pd:spec:pin_offset``.
+       of ck4, on the tile with its starving devices beside the core. With the drawn
+       gates, A from the rise of b3 to the rise of b4 through ``inverter`` reads T0/2 of
+       71.5 ps to 97.5 ps on the extraction at all eleven corners, and the centre of its
+       input edges lies 22.0 ps to 31.0 ps after the rise of ck4 (``doc/ao22.rst``,
+       section The width of A). Both miss, and stay open under ``pd:spec:a_width``,
+       ``pd:spec:pin_offset`` and ``release1:cell:pd_logic``.
    * - 27
      - The bench budgets did not add up to the compute limit.
      - The compute limit and the 60 minutes of CI on two cores fail once the macro's

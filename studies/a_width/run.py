@@ -44,8 +44,14 @@ Cclk clk 0 20f
 UNUSED = ("ck0", "b0", "b7")
 
 
-# where b3 and the inverted b4 enter A's gate: a1 is next to x in the NMOS stack, a2 next to vss
-CONSTRUCTIONS = {"b3_at_x": "XA vdd 0 b3 nb4 0 vdd a ao22", "b3_at_vss": "XA vdd 0 nb4 b3 0 vdd a ao22"}
+# where b3 and the inverted b4 enter A's gate: a1 is next to x in the NMOS stack, a2 next to
+# vss; the second pair is tied one input low and one high, as an XOR gate's pair stands, or
+# both low, which leaves both of its PMOS on in the pull-up of x
+CONSTRUCTIONS = {
+    "b3_at_x": "XA vdd 0 b3 nb4 0 vdd a ao22",
+    "b3_at_vss": "XA vdd 0 nb4 b3 0 vdd a ao22",
+    "b3_at_vss_pair_low": "XA vdd 0 nb4 b3 0 0 a ao22",
+}
 
 
 def load(construction):

@@ -5,10 +5,10 @@ stateless phase detector of Tang and Geiger ("Phase detector for PLL-based high-
 recovery", Electronics Letters, 2002) around a four-stage differential ring VCO, and a
 ring-oscillator process monitor. This release holds the ring VCO `ring_vco`, built from
 four instances of the stage tile `vco_stage`, three instances of the blend cell `blend`
-and five of its input-only dummy `blend_dummy`, each drawn and signed off as a cell of its
-own. The delay line, the detector
-logic, the macro `pd_vco` and the monitor follow, and `signoff/pending` lists every part
-and figure that is still open.
+and five of its input-only dummy `blend_dummy`, and the detector's static gates `ao22`,
+`and2`, `driver` and `inverter`, each drawn and signed off as a cell of its own. The delay
+line, the macro `pd_vco` with the detector's wiring and the monitor follow, and
+`signoff/pending` lists every part and figure that is still open.
 
 ## Set-up
 
@@ -55,10 +55,11 @@ instances.
 
 `signoff/pd.toml` includes the locked `signoff/pd.limits.toml` and names the cells, the
 benches and the project's own rows. `signoff run signoff/pd.toml` runs DRC, LVS and
-extraction on `vco_stage`, `blend`, `blend_dummy` and `ring_vco`, and then every bench on
-the extracted ring at the eleven corners. Each bench is a plain ngspice deck in `benches/`,
-and every output of the ring carries 9.6 fF, the load of two AO22 inputs and one driver
-input (`studies/load/`). The
+extraction on `vco_stage`, `blend`, `blend_dummy`, `ring_vco`, `ao22`, `and2`, `driver` and
+`inverter`, and then every bench on the extracted ring at the eleven corners. Each bench
+is a plain ngspice deck in `benches/`, and every output of the ring carries 13.4 fF, the
+input capacitance of two drawn AO22 inputs and one drawn driver input on their extraction
+(`studies/load/`). The
 extraction keeps wire and contact resistance as well as capacitance.
 
 | Bench | What it prints | CPU time, one run at ss_hot on the extracted ring |
@@ -84,5 +85,9 @@ commands in `studies/README.md`.
 | `doc/vco_stage.rst` | the stage tile: ports, circuit, sizes, layout, other finger counts |
 | `doc/blend.rst` | the blend cell: ports, sizes, layout |
 | `doc/blend_dummy.rst` | the blend's input-only dummy: ports, sizes, layout |
+| `doc/ao22.rst` | the AND-OR gate: ports, sizes, input load, the width of A, the gates' shared frame |
+| `doc/and2.rst` | the AND gate of up and dn: ports, sizes, short overlaps, layout |
+| `doc/driver.rst` | the output driver: ports, sizes, input load, supply current, layout |
+| `doc/inverter.rst` | the inverter of b4 for A: ports, sizes, layout |
 | `studies/README.md` | the studies outside CI and where their results are recorded |
 | `doc/design_review.rst` | the findings of the design reviews and where each one is covered |

@@ -14,8 +14,10 @@ writes its decks and logs under `build/`, which is never committed. The decks ar
 | Scale | `studies/scale/ring_at.sp` on the extracted ring with some of the tile's widths scaled by each factor (all of inverters, latch, starving devices and switches unless `--roles` names some): each factor is laid out and extracted in its own folder as the sign-off does, then run at vctrl_hi at ss_cold and ss_hot and at six vctrl points at ff_hot, with 9.6 fF on each of the ring's six outputs | `python3 studies/scale/run.py 1.0 0.9 0.8 0.75 0.7 0.6`; `python3 studies/scale/run.py 0.6 0.65 0.7 0.75 --roles stage_n stage_p latch_n latch_p --out results_core.md`, both from the earlier core (inverters 4.8/8.0 um, latch 1.68/3.0 um); then, from the core at 0.7, `python3 studies/scale/run.py 0.7 0.85 --roles latch_n latch_p --out results_latch.md`, and from that with the latch at 0.84/1.47 um, `python3 studies/scale/run.py 0.8 0.9 --roles stage_n stage_p --out results_stage.md` | `studies/scale/results.md`, `results_core.md`, `results_latch.md` and `results_stage.md`, each set with its widths in `doc/ring_vco.rst`, section Sizing, quoted in `doc/ring_vco.rst` and in `studies/ring_supply/attempt_6.md`; `studies/scale/results_stacked_tile.md` is the earlier tile's, with eight whole blends and 6.4 fF on all sixteen outputs |
 | Wiring | `signoff extract signoff/pd.toml vco_stage blend blend_dummy ring_vco`, then the sum of the parasitic capacitors on each ring node and over the whole ring (`delay_window.wiring`), and each node's wiring in parts: its stage's output and the next stage's input in the tile extracted alone, the blend inputs it drives in their cells alone, and the rest | `python3 studies/wiring/run.py` | `doc/ring_vco.rst`, section Wiring |
 | Crossings | `benches/vco.sp` on the extracted ring at corners outside the specification: `signoff sim studies/crossings/pd_crossings.toml vco` at tt, ss_cold at 1.62 V, ff at 100 C and 1.62 V, and ss_hot and ff_cold with the kit's high and low res and cap keys; and, because those keys leave the extracted wiring as it is, the deck on copies of the extraction with every resistor and capacitor scaled (ss_hot with R x 1.63 and C x 1.19, ff_cold with R x 0.38 and C x 0.81) | `python3 studies/crossings/run.py` | `studies/crossings/results.md`, quoted in `doc/ring_vco.rst`, section Crossings |
-| AO22 load | `studies/load/ao22_input.sp`: the charge that one AO22 input (nfet 0.84 um and pfet 1.68 um, L = 0.15 um) draws over a full edge at tt, 6.4 fF for two inputs | `ngspice -b studies/load/ao22_input.sp` (see its first lines) | the `cload` comment of each bench in `benches/` |
-| Driver load | `studies/load/driver_input.sp`: the same for the input of an output driver, estimated as an inverter of the AO22 input's size driving one four times larger, 3.2 fF; with the AO22 inputs it sets the 9.6 fF on every ring output until the gates are drawn | `ngspice -b studies/load/driver_input.sp` | the `cload` comment of each bench in `benches/` |
+| AO22 load | `studies/load/ao22_input.sp`: the charge that each input of the extracted `ao22` draws over a full edge at tt, with the other inputs wired as for A and 14 fF on its output; 4.6 fF to 5.0 fF an input, 9.6 fF for two | `signoff extract signoff/pd.toml ao22`, then `ngspice -b studies/load/ao22_input.sp` (see its first lines) | the `cload` comment of `benches/vco.sp`, and `doc/ao22.rst` |
+| Driver load | `studies/load/driver_input.sp`: the same for the input of the extracted `driver` with 20 fF on its output, 3.8 fF; with two AO22 inputs it sets the 13.4 fF on every ring output | `signoff extract signoff/pd.toml driver`, then `ngspice -b studies/load/driver_input.sp` | the `cload` comment of `benches/vco.sp`, and `doc/driver.rst` |
+| Width of A | `studies/a_width/run.py`: the extracted `ring_vco` with the extracted gates on its outputs, A made by an `ao22` from b3 and b4 through `inverter`, ck4 through an `ao22` wired as a buffer, and every blend output loaded by two `ao22` inputs and one `driver` input. At each corner it searches the vctrl for 1 GHz as the phases study does and reads the edges of b3, b4, ck4, b4 inverted, A and the buffered ck4 after the rising edge of node 0. `--ideal EDGE` puts three extracted blends on ideal phases with edges of EDGE ps in place of the ring, which takes seconds, for trying sizes | `python3 studies/a_width/run.py --gates extracted --construction b3_at_vss` and the eleven corners, after `signoff extract signoff/pd.toml ring_vco ao22 and2 driver inverter` | `studies/a_width/results.md`, quoted in `doc/ao22.rst` |
+| Lock pulse | `studies/lock_pulse/run.py`: A, B and C from three `ao22` gates wired as buffers, the up and dn `and2` gates and their drivers into 20 fF, on the extracted cells. The overlap of A with C (dn) and of B with A (up) is swept in 10 ps steps and read at the and2 inputs; it prints the pin's peak at 45 ps and the least overlap whose pulse reaches vdd/2 | `python3 studies/lock_pulse/run.py --gates extracted` and the eleven corners | `studies/lock_pulse/results.md`, quoted in `doc/and2.rst` |
 
 The start-up study first runs `delay-window layout pd` and includes every netlist of
 `build/netlist/` in its deck. It prints the `case` lines of each corner, and it fails if
