@@ -311,3 +311,19 @@ def test_deck_finds_1ghz_on_a_ring_slow_at_vctrl_lo(root, tmp_path):
     # f = 0.15 + 0.85 x GHz runs at 0.15 GHz at vctrl_lo and reaches 1 GHz at vctrl = 1.3 V
     result = measure(simulate(root, tmp_path, f0=0.15e9, kv=0.85e9, kq=0))
     assert result["vctrl"] == pytest.approx(1.3, abs=0.002)
+
+
+def test_a_load_takes_the_place_of_the_capacitors_and_its_edges_are_measured(root):
+    text = render(decks.corners(root)["tt"], load="XA vdd 0 b3 nb4 0 vdd a ao22",
+                  extra=(("a_rise", "a", "rise"), ("x_fall", "xa.x", "fall")))
+    assert "XA vdd 0 b3 nb4 0 vdd a ao22" in text
+    assert "cload" not in text and not any(line.startswith("Cck0") for line in text.splitlines())
+    assert "v(a) " in text and "v(xa.x) " in text
+    assert "meas tran t_a_rise when v(a)=$&half rise=1 from=$&tfrom" in text
+    assert "meas tran t_x_fall when v(xa.x)=$&half fall=1 from=$&tfrom" in text
+
+
+def test_a_run_missing_an_extra_edge_fails():
+    with pytest.raises(MeasureError, match="a_fall"):
+        read_run(log(), ["a_fall"])
+    assert read_run(log(extra=["a_fall = 1.0e-08"]), ["a_fall"])["a_fall"] == pytest.approx(1e-8)
