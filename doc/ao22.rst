@@ -6,8 +6,8 @@ inverter, and it makes the detector's signals A, B and C, so that all three pass
 one kind of cell of one depth. B and C are XOR gates, with data and data_d1_b on one pair
 and data_b and data_d1 on the other (and the same for data_d1 and data_d2). A is an AND
 gate of b3 and b4 inverted, with the second pair tied off: b1 to vss and b2 to vdd. That
-tie-off leaves one PMOS on in the second pair, as in an XOR gate, so that x rises through
-one PMOS in series with one, as it does in B and C.
+tie-off leaves one PMOS of the second pair on, as in an XOR gate, so that x, the output of
+the AND-OR-INVERT stage, rises through two PMOS in series as it does in B and C.
 
 .. list-table::
    :header-rows: 1
@@ -138,13 +138,14 @@ pull-up of x through two PMOS in series, which is slower than the pull-down that
 A is about as short as the gate's own delay (from the rise of b3 to the rise of A takes
 117 ps to 168 ps), so its width follows the gate's rise and fall delays closely. The sizes
 that narrow A narrow it most at the hot corners, where the pull-down of x from the slow
-edge of b3 is slowest, and A vanishes there before the cold corners reach 66 ps. Across
-the size sets tried the hot and cold corners stay 25 ps or more apart, more than the 24 ps
-of the range. Taking b3 on the input next to vss narrowed A by 9 ps to 16 ps against b3
-next to x on the ideal-phase runs of the study. Tying the second pair both low narrowed it
-by 14 ps to 34 ps more on the ring, but to 37.4
-ps at ss_hot, under the 42 ps that the window margin needs, and it would give A a faster
-pull-up than B and C have. The attempts are in ``studies/a_width/results.md``.
+edge of b3 is slowest. On one set T0/2 fell to 13.4 ps at ss_hot while the cold corners
+still read over 66 ps, and on another A vanished. Across the size sets tried the hot and
+cold corners stay 25 ps or more apart, more than the 24 ps of the range. Taking b3 on the
+input next to vss narrowed A by 9 ps to 16 ps against b3 next to x on the ideal-phase runs
+of the study. Tying the second pair both low narrowed it by 14 ps to 34 ps more on the
+ring, but to 37.4 ps at ss_hot, under the 42 ps that the window margin needs, and it would
+give A a faster pull-up than B and C have. The attempts are in
+``studies/a_width/results.md``.
 
 The inverter's delay cannot be matched inside A's gate, because both of A's edges are
 rising blend edges, so one of its two inputs must pass an inversion that the other does
