@@ -7,7 +7,7 @@ import pytest
 from conftest import ROOT
 from delay_window.cli import main
 from delay_window.cells import CELLS
-from delay_window.design import DesignError, load_design
+from delay_window.design import DesignError, load_design, with_sizes
 from delay_window.kit import KitError
 
 
@@ -257,3 +257,20 @@ def test_size_that_is_not_finite_fails(tmp_path, design, size):
     design["vco_stage"]["floor_n"] = size
     with pytest.raises(DesignError, match="vco_stage.floor_n"):
         load_design(write(tmp_path, design), CELLS)
+
+
+def test_a_size_change_replaces_width_and_fingers_of_one_role_in_a_copy():
+    design, _ = load_design(ROOT / "designs" / "pd.json", CELLS)
+    changed = with_sizes(design, ["ao22.out_n=2.52,3"])
+    assert changed["ao22"]["out_n"] == dict(design["ao22"]["out_n"], w=2.52, nf=3)
+    assert changed["ao22"]["out_p"] == design["ao22"]["out_p"]
+    assert design["ao22"]["out_n"]["nf"] != 3
+
+
+@pytest.mark.parametrize("change", ["ao22.out_n=2.52", "ao22out_n=2.52,3", "ao22.out_n 2.52,3",
+                                    "ao22.nosuch=1,1", "nocell.out_n=1,1", "ao22.out_n=wide,2",
+                                    "ao22.out_n=1.0,2.5"])
+def test_a_garbled_size_change_fails(change):
+    design, _ = load_design(ROOT / "designs" / "pd.json", CELLS)
+    with pytest.raises(DesignError, match="size change"):
+        with_sizes(design, [change])

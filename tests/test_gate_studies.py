@@ -47,7 +47,7 @@ def test_the_constructions_differ_only_in_the_input_order_of_a():
 
 
 def rows(points, case="dn"):
-    return [(case, index, overlap, peak, None) for index, (overlap, peak) in enumerate(points)]
+    return [(case, index, overlap, peak) for index, (overlap, peak) in enumerate(points)]
 
 
 def test_least_overlap_interpolates_where_the_peak_passes_half_the_supply():

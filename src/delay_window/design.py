@@ -92,3 +92,23 @@ def check_size(role, size, kit):
     # layout grid is 5 nm, so every finger must land on it
     if abs(round(w / nf / 0.005) * 0.005 - w / nf) > 1e-6 or abs(round(l / 0.005) * 0.005 - l) > 1e-6:
         raise DesignError(f"{role}: W per finger and L must be multiples of 5 nm")
+
+
+def with_sizes(design, changes):
+    """A copy of design with each change, CELL.ROLE=W,NF, in place of that role's width and
+    finger count; a study tries sizes this way without editing the size table."""
+    design = json.loads(json.dumps(design))
+    for change in changes:
+        name, equals, size = change.partition("=")
+        cell, dot, role = name.partition(".")
+        parts = size.split(",")
+        if not equals or not dot or len(parts) != 2:
+            raise DesignError(f"size change {change!r} is not CELL.ROLE=W,NF")
+        if role not in design.get(cell, {}):
+            raise DesignError(f"size change {change!r} names no role of the size table")
+        try:
+            w, nf = float(parts[0]), int(parts[1])
+        except ValueError:
+            raise DesignError(f"size change {change!r} needs a number W and a whole NF") from None
+        design[cell][role] = dict(design[cell][role], w=w, nf=nf)
+    return design

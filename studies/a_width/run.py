@@ -7,7 +7,7 @@ from pathlib import Path
 
 from delay_window import decks, phases
 from delay_window.cells import CELLS
-from delay_window.design import load_design
+from delay_window.design import load_design, with_sizes
 from delay_window.kit import load_kit
 from delay_window.netlist import render
 
@@ -120,11 +120,7 @@ EXTRA = (("a_rise", "a", "rise"), ("a_fall", "a", "fall"), ("ckd_rise", "ckd", "
 
 def gate_netlist(folder, changes=(), cells=GATES, file="gates.spice"):
     design, kit = load_design(ROOT / "designs" / "pd.json", CELLS)
-    for change in changes:
-        role, _, size = change.partition("=")
-        cell, _, role = role.partition(".")
-        w, nf = size.split(",")
-        design[cell][role] = dict(design[cell][role], w=float(w), nf=int(nf))
+    design = with_sizes(design, changes)
     text = "".join(render(cell, design, kit) for cell in CELLS if cell.NAME in cells)
     path = folder / file
     path.write_text(text)

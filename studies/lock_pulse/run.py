@@ -7,7 +7,7 @@ from pathlib import Path
 
 from delay_window import decks
 from delay_window.cells import CELLS
-from delay_window.design import load_design
+from delay_window.design import load_design, with_sizes
 from delay_window.kit import load_kit
 from delay_window.netlist import render
 
@@ -54,7 +54,7 @@ let half = supply / 2
 """
 
 def events():
-    """(case, overlap in ps, start in ns): case dn is A rising and B falling after it, case
+    """(case, overlap in ps, start in ns): case dn is A rising and C falling after it, case
     up is B rising and A falling after it."""
     found = []
     t = FIRST
@@ -88,8 +88,6 @@ def measures(found):
             f"meas tran r{index} when v({first})=half rise=1 from={start}n to={stop}n",
             f"meas tran f{index} when v({second})=half fall=1 from={start}n to={stop}n",
             f"meas tran peak{index} max v(pin_{case}) from={start}n to={stop}n",
-            f"meas tran up{index} when v(pin_{case})=half rise=1 from={start}n to={stop}n",
-            f"meas tran down{index} when v(pin_{case})=half fall=1 from={start}n to={stop}n",
             f"let ov{index} = f{index} - r{index}",
             f"print ov{index}",
         ]
@@ -101,19 +99,15 @@ def read(text, found):
     rows = []
     for index, (case, overlap, _) in enumerate(found):
         try:
-            width = values[f"down{index}"] - values[f"up{index}"] if f"up{index}" in values else None
-            rows.append((case, overlap, values[f"ov{index}"] * 1e12, values[f"peak{index}"], width))
+            rows.append((case, overlap, values[f"ov{index}"] * 1e12, values[f"peak{index}"]))
         except KeyError as missing:
             raise SystemExit(f"the run printed no {missing}")
     return rows
 
 
-def at(rows, case, target=45.0, column=3):
-    """A figure of the pin at an overlap of target ps at the and2 inputs, by linear
-    interpolation: the peak, or with column 4 the time above vdd/2."""
-    points = sorted((row[2], row[column]) for row in rows if row[0] == case)
-    if any(y is None for _, y in points):
-        raise SystemExit(f"{case}: the pin did not cross vdd/2 at every overlap read")
+def at(rows, case, target=45.0):
+    """The pin's peak at an overlap of target ps at the and2 inputs, by linear interpolation."""
+    points = sorted((row[2], row[3]) for row in rows if row[0] == case)
     for (x0, y0), (x1, y1) in zip(points, points[1:]):
         if x0 <= target <= x1:
             return y0 + (y1 - y0) * (target - x0) / (x1 - x0)
@@ -137,11 +131,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     if args.gates == "schematic":
         design, _ = load_design(ROOT / "designs" / "pd.json", CELLS)
-        for change in args.set:
-            role, _, size = change.partition("=")
-            cell, _, role = role.partition(".")
-            w, nf = size.split(",")
-            design[cell][role] = dict(design[cell][role], w=float(w), nf=int(nf))
+        design = with_sizes(design, args.set)
         gates = folder / "gates.spice"
         gates.write_text("".join(render(cell, design, kit) for cell in CELLS if cell.NAME in GATES))
         includes = [gates]
